@@ -1,0 +1,99 @@
+rinola open-loop bench
+.param code=32 unity_on=0
+.include pins.spice
+vsup vdd 0 {vdd}
+vrefsrc refsrc 0 {vref}
+rref refsrc vref 10
+vsig sig 0 {vref}
+rsrc sig vip 1k
+
+* the blocks of rinola, joined as in its top level, with the loop opened at the
+* inverting input for a voltage and a current injection (middlebrook)
+xbias vdd 0 vbp vbpc vbnc vbn vbo bias
+xcore vdd 0 vip inn x vbp vbpc vbnc vbn trim5 trim4 trim3 trim2 trim1 trim0 rinola_core
+xout vdd 0 x vout vbo out_stage
+xfb vdd 0 vout vfb vref unity fb_divider
+xcw_vfb vfb 0 cparasitic c=20f
+xcw_x x 0 cparasitic c=15f
+xcw_vout vout 0 cparasitic c=40f
+xcw_vref vref 0 cparasitic c=20f
+rload vout 0 10k
+cload vout 0 10p
+
+vreturn vfb inj 0
+vinject inn inj dc 0 ac 1
+iinject 0 inj dc 0 ac 0
+
+* transmission gate on-resistance: the divider with the gate on and off, 1 mv across
+.param rtest_low=0.5 rtest_mid=1.5 rtest_high=2.5
+xgon1 vdd 0 on1 fon1 vref vdd fb_divider
+xgoff1 vdd 0 off1 foff1 vref 0 fb_divider
+von1 on1 0 {rtest_low}
+vfon1 fon1 0 {rtest_low-1m}
+voff1 off1 0 {rtest_low}
+vfoff1 foff1 0 {rtest_low-1m}
+xgon2 vdd 0 on2 fon2 vref vdd fb_divider
+xgoff2 vdd 0 off2 foff2 vref 0 fb_divider
+von2 on2 0 {rtest_mid}
+vfon2 fon2 0 {rtest_mid-1m}
+voff2 off2 0 {rtest_mid}
+vfoff2 foff2 0 {rtest_mid-1m}
+xgon3 vdd 0 on3 fon3 vref vdd fb_divider
+xgoff3 vdd 0 off3 foff3 vref 0 fb_divider
+von3 on3 0 {rtest_high}
+vfon3 fon3 0 {rtest_high-1m}
+voff3 off3 0 {rtest_high}
+vfoff3 foff3 0 {rtest_high-1m}
+
+.control
+op
+let vout_op = v(vout)
+let itail_ua = abs(@n.xcore.xfc.xtail.nsg13_hv_pmos[ids])*1e6
+let ron1 = 1m/(i(voff1) - i(von1))
+let ron2 = 1m/(i(voff2) - i(von2))
+let ron3 = 1m/(i(voff3) - i(von3))
+set vout_op = "$&vout_op"
+set itail_ua = "$&itail_ua"
+let ron_ohm = max(max(abs(ron1), abs(ron2)), abs(ron3))
+echo "vout_op_v = $vout_op"
+echo "itail_ua = $itail_ua"
+echo "ron_tg_ohm = $&ron_ohm"
+
+* voltage injection: the amplifier and the voltage loop gain
+ac dec 20 0.1 1g
+let amp = v(vout)/(v(vip) - v(inn))
+let tv = -v(inj)/v(inn)
+
+* current injection
+alter vinject acmag = 0
+alter iinject acmag = 1
+ac dec 20 0.1 1g
+let ti = -i(vreturn)/(-i(vinject))
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let amp = ac1.amp
+
+let amp_mag = mag(amp)
+let amp_phase = 180/pi*cph(amp)
+let loop_mag = mag(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac ugf when amp_mag=1 fall=1
+meas ac amp_phase_u find amp_phase at=ugf
+meas ac fc_gain4 when loop_mag=1 fall=1
+meas ac loop_phase_c find loop_phase at=fc_gain4
+let dc_gain = 20*log10(amp_mag[0])
+let ugf_mhz = ugf/1e6
+let pm = 180 + amp_phase_u
+let pm_gain4 = 180 + loop_phase_c
+let fc_gain4_mhz = fc_gain4/1e6
+
+if abs($vout_op - 1.5) < 0.01 & $itail_ua > 80 & $itail_ua < 240
+  echo "dc_gain_db = $&dc_gain"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm"
+  echo "pm_gain4_deg = $&pm_gain4"
+  echo "fc_gain4_mhz = $&fc_gain4_mhz"
+else
+  echo "dead: output or tail current out of range, no loop figure"
+end
+.endc
+.end

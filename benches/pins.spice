@@ -1,0 +1,11 @@
+* code and unity pins, each a fixed share of the supply so that they rise with its ramp
+.param b5={floor(code/32)-2*floor(code/64)} b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)}
+.param b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+eunity unity 0 vdd 0 {unity_on}
+et5 trim5 0 vdd 0 {b5}
+et4 trim4 0 vdd 0 {b4}
+et3 trim3 0 vdd 0 {b3}
+et2 trim2 0 vdd 0 {b2}
+et1 trim1 0 vdd 0 {b1}
+et0 trim0 0 vdd 0 {b0}

@@ -1,0 +1,22 @@
+.subckt fb_divider vdd vss out fb ref unity
+
+* gain of 4 from four matched units
+xr1 out f1 vss rhigh w=2u l=13.9u $ 10 kohm unit, w=2u for matching
+xr2 f1 f2 vss rhigh w=2u l=13.9u $ same unit
+xr3 f2 fb vss rhigh w=2u l=13.9u $ same unit
+xr4 fb ref vss rhigh w=2u l=13.9u $ same unit
+
+* unity gate across the upper three
+xmgn out unity fb vss sg13_hv_nmos w=12u l=0.45u ng=2 $ ron 520 ohm worst at ss_cold with the pmos
+xmgp out unity_b fb vdd sg13_hv_pmos w=24u l=0.45u ng=4 $ twice the nmos for the upper half of the range
+
+* unity complement
+xmin unity_b unity vss vss sg13_hv_nmos w=1u l=0.45u $ drives gate load only
+xmip unity_b unity vdd vdd sg13_hv_pmos w=2u l=0.45u $ drives gate load only
+
+* wire loads
+xcwo out vss cparasitic c=10f
+xcwf fb vss cparasitic c=10f
+xcwu unity_b vss cparasitic c=3f
+
+.ends fb_divider
