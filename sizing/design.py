@@ -1,0 +1,746 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from sizing import fit as fitting
+from sizing.gp import GPError, Problem, equal, greater_equal, less_equal, monomial, variable
+from sizing.sweep import CORNERS, TABLES, load_passives, load_table
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "sizing" / "sizes.json"
+COMMAND = "python3 -m sizing.design"
+
+BOLTZMANN = 1.380649e-23
+KIRCHHOFF_TOLERANCE = 0.01
+
+# targets, at every corner unless a corner is named
+GAIN_DB = 95.0
+UNITY_HZ = 12e6
+POLE_RATIO = 4.0
+POLE_RATIO_LOW_OUTPUT = 2.5
+PHASE_MARGIN_DEG = 62.0
+NOISE_10K = 18e-9
+FLICKER_1HZ = 0.75e-6
+OFFSET_SIGMA = 0.7e-3
+GM_DRIFT = 0.01
+COMMON_MODE_SWING = 0.25
+TRIM_SPAN = 12e-3
+TRIM_UNITS = 63
+GATE_RON = 1000.0
+
+# circuit around the amplifier
+LOAD_RESISTANCE = 10e3
+DIVIDER_TOP, DIVIDER_BOTTOM = 30e3, 10e3
+LOAD_CAPACITANCE_FF = 10000.0
+VREF = 1.5
+VIP_MAX, VIP_MIN = 1.75, 1.25
+VOUT_MAX, VOUT_MIN = 2.5, 0.5
+SATURATION_MARGIN = 0.05
+INPUT_CAPACITANCE_FF = 4000.0
+
+# mismatch per device, mV um
+PELGROM_P, PELGROM_N = 4.5, 7.0
+
+# bias core: beta multiplier of ratio K with rppd R_S, plus the out_stage contract diode
+BIAS_K = 4
+BIAS_CORE_UA = 10.0
+BIAS_LENGTH = 2.0
+BIAS_GM_ID = 14.0
+CONTRACT_DIODE = dict(w=10.0, l=1.0, current=20.0)
+
+# flicker exponents of the kit's sg13_hv models (efo)
+FLICKER_EXPONENT = {"nmos": 1.0, "pmos": 1.152}
+
+# grids of the node voltages and the load share of the driver current
+FOLD_VOLTAGES = (0.30, 0.35, 0.40)
+MIRROR_VOLTAGES = (0.30, 0.35, 0.40)
+LOAD_SHARES = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
+REFINE_ROUNDS = 4
+
+AREA_WEIGHT = 1e-4
+
+GRID_NM = 5
+FINGER_MAX = 10.0
+LENGTH_RANGE = (0.5, 4.0)
+WIDTH_RANGE = (0.5, 2000.0)
+GM_ID_RANGE = (7.0, 18.0)
+
+
+class CurrentSumError(RuntimeError):
+    pass
+
+
+def check_current_sums(nodes, tolerance=KIRCHHOFF_TOLERANCE):
+    """nodes maps a node name to (currents in, currents out); raise if any sum is off."""
+    report = []
+    for name, (entering, leaving) in nodes.items():
+        total_in = float(sum(entering))
+        total_out = float(sum(leaving))
+        scale = max(abs(total_in), abs(total_out))
+        if scale <= 0:
+            raise CurrentSumError(f"node {name} carries no current")
+        error = (total_in - total_out) / scale
+        report.append((name, total_in, total_out, error))
+    bad = [r for r in report if abs(r[3]) > tolerance]
+    if bad:
+        text = ", ".join(f"{n} ({100 * e:+.2f} %)" for n, _, _, e in bad)
+        raise CurrentSumError(f"current sums off by more than {100 * tolerance:g} %: {text}")
+    return report
+
+
+def load_share_search(solve, shares=LOAD_SHARES, rounds=REFINE_ROUNDS):
+    """Solve at each load share, then refine around the best; solve returns (cost, result) or None."""
+    tried = {}
+
+    def attempt(share):
+        if share not in tried:
+            tried[share] = solve(share)
+        return tried[share]
+
+    grid = sorted(shares)
+    for share in grid:
+        attempt(share)
+    step = (grid[-1] - grid[0]) / max(len(grid) - 1, 1)
+    for _ in range(rounds):
+        feasible = [(r[0], s) for s, r in tried.items() if r is not None]
+        if not feasible:
+            break
+        best = min(feasible)[1]
+        step /= 2
+        for share in (best - step, best + step):
+            if 0 < share < 1:
+                attempt(share)
+    feasible = [(r[0], s, r[1]) for s, r in tried.items() if r is not None]
+    if not feasible:
+        raise GPError("no load share gave a feasible program")
+    cost, share, result = min(feasible, key=lambda item: item[0])
+    return share, result, len(tried)
+
+
+# device models built from the fits
+
+class Corner:
+    def __init__(self, name, fits, passives, tt_passives, factor):
+        self.name = name
+        self.fits = fits
+        self.vdd = CORNERS[name]["vdd"]
+        self.kelvin = CORNERS[name]["temp"] + 273.15
+        self.rppd = passives["rppd_sheet"] / tt_passives["rppd_sheet"]
+        self.rhigh = passives["rhigh_sheet"] / tt_passives["rhigh_sheet"]
+        self.cmim = passives["cmim_area"] / tt_passives["cmim_area"]
+        self.current = factor
+        node = np.array(passives["gate_node"])
+        ron = np.array(passives["gate_ron_w10"])
+        keep = (node >= VIP_MIN - 1e-9) & (node <= VIP_MAX + 1e-9)
+        self.gate_ron_w10 = float(ron[keep].max())
+
+    def fit(self, region, quantity):
+        return self.fits[f"{self.name}/{region}/{quantity}"]
+
+
+def region_for(kind, vds, cascode=False):
+    prefix = "n" if kind == "nmos" else "p"
+    if cascode:
+        return f"{prefix}_cas"
+    return f"{prefix}_low" if vds <= 0.55 else f"{prefix}_high"
+
+
+def clamp_vds(region, vds):
+    low, high = fitting.REGIONS[region]["vds"]
+    return min(max(vds, low), high)
+
+
+class Device:
+    """One role at one corner: current (uA), W and L (um) as GP expressions, VDS fixed."""
+
+    def __init__(self, corner, kind, current, width, length, vds, cascode=False):
+        self.corner = corner
+        self.kind = kind
+        self.current = current
+        self.width = width
+        self.length = length
+        self.region = region_for(kind, vds, cascode)
+        self.vds = clamp_vds(self.region, vds)
+
+    def model(self, quantity):
+        f = self.corner.fit(self.region, quantity)
+        density = self.current / self.width
+        total = None
+        for c, (a_j, a_l, a_v) in zip(f.coefficients, f.exponents):
+            term = (c * self.vds ** a_v) * density ** a_j * self.length ** a_l
+            total = term if total is None else total + term
+        return total
+
+    def gm(self):
+        return self.current * self.model("gm_id")
+
+    def gm_id(self):
+        return self.model("gm_id")
+
+    def gds(self):
+        return self.current * self.model("gds_id")
+
+    def vgs(self):
+        return self.model("vgs")
+
+    def vdsat(self):
+        return self.model("vdsat")
+
+    def cgg(self):
+        return self.width * self.model("cgg_w")
+
+    def cgd(self):
+        return self.width * self.model("cgd_w")
+
+    def cdb(self):
+        return self.width * self.model("cdb_w")
+
+    def thermal(self):
+        """drain noise over gm squared, in V^2/Hz per uS of gm"""
+        return 4 * BOLTZMANN * self.corner.kelvin * 1e6 * self.model("gamma")
+
+    def flicker(self, frequency):
+        """gate-referred flicker density, V^2/Hz"""
+        return self.model("kf") / (self.width * self.length) / frequency ** FLICKER_EXPONENT[self.kind]
+
+
+# bias core solved on the tables
+
+def _vgs_lookup(table, length, vds=0.7):
+    keep = (table["l"] == length) & (table["vds"] == vds)
+    curves = {}
+    for vsb in sorted(set(table["vsb"][keep])):
+        mask = keep & (table["vsb"] == vsb)
+        order = np.argsort(table["id_w"][mask])
+        curves[vsb] = (np.log(table["id_w"][mask][order]), table["vgs"][mask][order])
+    levels = sorted(curves)
+
+    def vgs(density, vsb):
+        values = [np.interp(math.log(density), *curves[v]) for v in levels]
+        return float(np.interp(vsb, levels, values))
+    return vgs
+
+
+def gm_id_lookup(table, length, gm_id, vds=0.7):
+    keep = (table["l"] == length) & (table["vds"] == vds) & (table["vsb"] == 0)
+    order = np.argsort(table["gm_id"][keep])
+    return float(np.exp(np.interp(gm_id, table["gm_id"][keep][order],
+                                  np.log(table["id_w"][keep][order]))))
+
+
+def bias_core(tables):
+    nmos_tt = tables["tt"]
+    density = gm_id_lookup(nmos_tt, BIAS_LENGTH, BIAS_GM_ID)
+    width = round_grid(BIAS_CORE_UA / density)
+    vgs_tt = _vgs_lookup(nmos_tt, BIAS_LENGTH)
+    resistance = 0.0
+    for _ in range(20):
+        drop = vgs_tt(BIAS_CORE_UA / width, 0.0) - vgs_tt(BIAS_CORE_UA / (BIAS_K * width), resistance * BIAS_CORE_UA)
+        resistance = drop / BIAS_CORE_UA
+    currents = {}
+    for corner, table in tables.items():
+        vgs = _vgs_lookup(table, BIAS_LENGTH)
+        r = resistance * table_factor(corner)
+
+        def balance(current):
+            return (vgs(current / width, 0.0) - vgs(current / (BIAS_K * width), current * r)) - current * r
+        currents[corner] = brentq(balance, 0.3 * BIAS_CORE_UA, 3.0 * BIAS_CORE_UA, xtol=1e-9)
+    return dict(width=width, length=BIAS_LENGTH, resistance_megohm=resistance,
+                vgs=vgs_tt(BIAS_CORE_UA / width, 0.0), currents=currents)
+
+
+_PASSIVES = {}
+
+
+def table_factor(corner):
+    return _PASSIVES[corner]["rppd_sheet"] / _PASSIVES["tt"]["rppd_sheet"]
+
+
+def round_grid(value, grid_nm=GRID_NM):
+    step = grid_nm * 1e-3
+    return round(max(value, step) / step) * step
+
+
+def fingers(width):
+    count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    finger = round_grid(width / count)
+    return count, finger
+
+
+# the program
+
+ROLES = {
+    "pair": "pmos", "tail": "pmos", "sink": "nmos", "ncas": "nmos", "pcas": "pmos",
+    "mirror": "pmos", "driver": "pmos", "osink": "nmos", "bias_p": "pmos", "dac_unit": "pmos",
+}
+
+
+def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
+    w = {r: variable(f"w_{r}") for r in ROLES}
+    l = {r: variable(f"l_{r}") for r in ROLES}
+    i_pair, i_cas, i_sink = variable("i_pair"), variable("i_cas"), variable("i_sink")
+    i_unit, i_driver, i_osink = variable("i_unit"), variable("i_driver"), variable("i_osink")
+    cc, w_gate = variable("cc"), variable("w_gate")
+    load_rest = VREF / LOAD_RESISTANCE * 1e6
+
+    constraints = [
+        # the driver current is the variable, tied to the load and the sink by this share
+        equal("driver load share", load_rest, share * i_driver),
+        equal("sink share", i_osink, (1 - share) * i_driver),
+        # out_stage sink mirrors the contract diode, so its density and length are fixed
+        equal("osink contract", w["osink"], i_osink * (CONTRACT_DIODE["w"] / CONTRACT_DIODE["current"])),
+        equal("osink length", l["osink"], CONTRACT_DIODE["l"]),
+        greater_equal("fold sum", i_sink, i_pair + i_cas + (TRIM_UNITS / 2) * i_unit),
+        less_equal("trim within branch", TRIM_UNITS * i_unit, i_cas),
+    ]
+
+    devices = {}
+    for name, corner in corners.items():
+        k = corner.current
+        vdd = corner.vdd
+        vsg_pair_guess = 0.85
+        d = {
+            "pair": Device(corner, "pmos", k * i_pair, w["pair"], l["pair"], VREF + vsg_pair_guess - fold),
+            "tail": Device(corner, "pmos", 2 * k * i_pair, w["tail"], l["tail"], vdd - VREF - vsg_pair_guess),
+            "tail_low": Device(corner, "pmos", 2 * k * i_pair, w["tail"], l["tail"],
+                               max(vdd - VIP_MAX - 0.95, 0.25)),
+            "sink": Device(corner, "nmos", k * i_sink, w["sink"], l["sink"], fold),
+            "ncas": Device(corner, "nmos", k * i_cas, w["ncas"], l["ncas"], vdd - 0.9 - fold, cascode=True),
+            "pcas": Device(corner, "pmos", k * i_cas, w["pcas"], l["pcas"], 0.9 - mirror_drop, cascode=True),
+            "mirror": Device(corner, "pmos", k * i_cas, w["mirror"], l["mirror"], mirror_drop),
+            # driver and sink currents as monomials of the driver current at this share
+            "driver": Device(corner, "pmos", (k * (1 - share) + share) * i_driver, w["driver"], l["driver"],
+                             vdd - VREF),
+            "driver_low": Device(corner, "pmos", (k * (1 - share) + share * load_low() / load_rest) * i_driver,
+                                 w["driver"], l["driver"], vdd - VOUT_MIN),
+            "driver_high": Device(corner, "pmos", (k * (1 - share) + share * load_high() / load_rest) * i_driver,
+                                  w["driver"], l["driver"], vdd - VOUT_MAX),
+            "osink": Device(corner, "nmos", k * (1 - share) * i_driver, w["osink"], l["osink"], VREF),
+            "osink_low": Device(corner, "nmos", k * (1 - share) * i_driver, w["osink"], l["osink"], VOUT_MIN),
+            "bias_p": Device(corner, "pmos", k * BIAS_CORE_UA * monomial(1.0), w["bias_p"], l["bias_p"], 0.8),
+            "dac_unit": Device(corner, "pmos", k * i_unit, w["dac_unit"], l["dac_unit"], vdd - fold - 0.2),
+        }
+        devices[name] = d
+        constraints += corner_constraints(name, corner, d, cc, fold, mirror_drop, flicker_goal)
+
+    tt = devices["tt"]
+    constraints += [
+        # mirrors: equal gate voltage at tt
+        equal("tail mirrors bias_p", tt["tail"].vgs(), tt["bias_p"].vgs()),
+        equal("tail and bias_p length", l["tail"], l["bias_p"]),
+        equal("dac unit mirrors bias_p", tt["dac_unit"].vgs(), tt["bias_p"].vgs()),
+        equal("sink mirrors bias_n", tt["sink"].vgs(), bias["vgs"]),
+        equal("trim step", i_unit, tt["pair"].gm() * (TRIM_SPAN / TRIM_UNITS)),
+        greater_equal("dac unit L", l["dac_unit"], l["bias_p"]),
+        less_equal("input capacitance", tt["pair"].cgg(), INPUT_CAPACITANCE_FF),
+        # offset before trim, tt, in mV^2
+        less_equal("offset sigma", 2 * PELGROM_P ** 2 / (w["pair"] * l["pair"])
+                   + 2 * PELGROM_N ** 2 * (tt["sink"].gm() / tt["pair"].gm()) ** 2 / (w["sink"] * l["sink"])
+                   + 2 * PELGROM_P ** 2 * (tt["mirror"].gm() / tt["pair"].gm()) ** 2 / (w["mirror"] * l["mirror"]),
+                   (OFFSET_SIGMA * 1e3) ** 2),
+        # transmission gate at ss_cold, equal n and p widths
+        less_equal("gate on-resistance", corners["ss_cold"].gate_ron_w10 * 10.0 / w_gate, GATE_RON),
+    ]
+
+    supply = 2 * i_pair + 2 * i_cas + TRIM_UNITS * i_unit + i_driver \
+        + (2 * BIAS_CORE_UA + CONTRACT_DIODE["current"])
+    # a small area term picks the smallest devices where the current does not care
+    area = sum((w[r] * l[r] for r in ROLES), monomial(0.5, w_gate=1))
+    bounds = {f"w_{r}": WIDTH_RANGE for r in ROLES}
+    bounds.update({f"l_{r}": LENGTH_RANGE for r in ROLES})
+    bounds.update(i_pair=(1.0, 1000.0), i_cas=(1.0, 1000.0), i_sink=(1.0, 2000.0), i_unit=(0.01, 10.0),
+                  i_driver=(10.0, 5000.0), i_osink=(1.0, 5000.0), cc=(100.0, 1e5), w_gate=WIDTH_RANGE)
+    problem = Problem(supply + AREA_WEIGHT * area, constraints, bounds)
+    problem.supply = supply
+    return problem, devices
+
+
+GUESS = dict(i_pair=80.0, i_cas=40.0, i_sink=130.0, i_unit=0.25, i_driver=450.0, i_osink=300.0, cc=13000.0,
+             w_gate=20.0, w_pair=200.0, l_pair=2.0, w_tail=100.0, l_tail=2.0, w_sink=60.0, l_sink=2.0,
+             w_ncas=40.0, l_ncas=1.0, w_pcas=60.0, l_pcas=1.0, w_mirror=60.0, l_mirror=2.0,
+             w_driver=200.0, l_driver=0.5, w_osink=150.0, l_osink=1.0, w_bias_p=10.0, l_bias_p=2.0,
+             w_dac_unit=1.0, l_dac_unit=4.0)
+
+
+def load_low():
+    return (VOUT_MIN / LOAD_RESISTANCE + (VOUT_MIN - VREF) / (DIVIDER_TOP + DIVIDER_BOTTOM)) * 1e6
+
+
+def load_high():
+    return (VOUT_MAX / LOAD_RESISTANCE + (VOUT_MAX - VREF) / (DIVIDER_TOP + DIVIDER_BOTTOM)) * 1e6
+
+
+def load_conductance():
+    return (1 / LOAD_RESISTANCE + 1 / (DIVIDER_TOP + DIVIDER_BOTTOM)) * 1e6
+
+
+def node_capacitances(d, cc):
+    c_x = d["driver"].cgg() + d["ncas"].cdb() + d["ncas"].cgd() + d["pcas"].cdb() + d["pcas"].cgd()
+    c_load = LOAD_CAPACITANCE_FF + d["driver"].cdb() + d["osink"].cdb()
+    c_fold = d["sink"].cdb() + d["sink"].cgd() + d["pair"].cdb() + d["pair"].cgd() + d["ncas"].cgg()
+    c_mirror = 2 * d["mirror"].cgg() + d["ncas"].cdb() + d["pcas"].cdb()
+    return c_x, c_load, c_fold, c_mirror
+
+
+def corner_constraints(name, corner, d, cc, fold, mirror_drop, flicker_goal):
+    out = []
+    vdd = corner.vdd
+    cc_c = cc * corner.cmim
+    gm1 = d["pair"].gm()
+    gm2 = d["driver"].gm()
+
+    def tag(text):
+        return f"{text} [{name}]"
+
+    # gain
+    first = (d["ncas"].gds() * (d["sink"].gds() + d["pair"].gds()) / d["ncas"].gm()
+             + d["pcas"].gds() * d["mirror"].gds() / d["pcas"].gm())
+    second = load_conductance() + d["driver"].gds() + d["osink"].gds()
+    out.append(less_equal(tag("dc gain"), first * second / (gm1 * gm2), 10 ** (-GAIN_DB / 20)))
+
+    # poles and phase
+    c_x, c_load, c_fold, c_mirror = node_capacitances(d, cc_c)
+    omega_u = gm1 / cc_c
+    if name == "ss_cold":
+        out.append(less_equal(tag("unity-gain frequency"), 2 * math.pi * UNITY_HZ * 1e-9 * cc_c / gm1, 1.0))
+    second_pole = (c_x * c_load + cc_c * (c_x + c_load)) / (gm2 * cc_c)
+    out.append(less_equal(tag("p2 over f_u"), POLE_RATIO * omega_u * second_pole, 1.0))
+    gm2_low = d["driver_low"].gm()
+    out.append(less_equal(tag("p2 over f_u at 0.5 V out"),
+                          POLE_RATIO_LOW_OUTPUT * omega_u * (c_x * c_load + cc_c * (c_x + c_load)) / (gm2_low * cc_c),
+                          1.0))
+    if name == "ff_hot":
+        phase = omega_u * (second_pole + c_fold / d["ncas"].gm() + c_mirror / d["mirror"].gm())
+        out.append(less_equal(tag("phase margin"), phase, math.radians(90 - PHASE_MARGIN_DEG)))
+
+    # noise, V^2/Hz, scaled to nV^2/Hz
+    scale = 1e18
+    pair, sink, mirror = d["pair"], d["sink"], d["mirror"]
+    thermal = 2 * (pair.thermal() / gm1 + sink.thermal() * sink.gm() / gm1 ** 2
+                   + mirror.thermal() * mirror.gm() / gm1 ** 2)
+    flicker_10k = 2 * (pair.flicker(1e4) + (sink.gm() / gm1) ** 2 * sink.flicker(1e4)
+                       + (mirror.gm() / gm1) ** 2 * mirror.flicker(1e4))
+    divider = divider_noise(corner)
+    if name == "ff_hot":
+        budget = NOISE_10K ** 2 - divider
+        if budget <= 0:
+            raise GPError("the divider alone exceeds the noise target")
+        out.append(less_equal(tag("noise at 10 kHz"), scale * (thermal + flicker_10k), scale * budget))
+    flicker_1 = 2 * (pair.flicker(1.0) + (sink.gm() / gm1) ** 2 * sink.flicker(1.0)
+                     + (mirror.gm() / gm1) ** 2 * mirror.flicker(1.0))
+    if name == "tt" and flicker_goal:
+        out.append(less_equal(tag("flicker at 1 Hz"), 1e12 * flicker_1, 1e12 * FLICKER_1HZ ** 2))
+
+    # headroom
+    out.append(less_equal(tag("input pair and tail headroom"),
+                          d["pair"].vgs() + d["tail_low"].vdsat(), vdd - VIP_MAX - SATURATION_MARGIN))
+    if name == "ss_cold":
+        out.append(less_equal(tag("input pair VSG"), d["pair"].vgs(), vdd - VIP_MAX - 0.30))
+    out.append(less_equal(tag("sink saturation"), d["sink"].vdsat(), fold - SATURATION_MARGIN))
+    out.append(less_equal(tag("mirror saturation"), d["mirror"].vdsat(), mirror_drop - SATURATION_MARGIN))
+    out.append(less_equal(tag("ncas at X"), d["driver"].vgs() + d["ncas"].vdsat(),
+                          vdd - fold - SATURATION_MARGIN))
+    out.append(less_equal(tag("pcas at X"), d["pcas"].vdsat() + mirror_drop + SATURATION_MARGIN,
+                          d["driver"].vgs()))
+    out.append(less_equal(tag("pcas at mirror input"), d["pcas"].vdsat() + mirror_drop + SATURATION_MARGIN,
+                          d["mirror"].vgs()))
+    out.append(greater_equal(tag("X low limit"), d["driver"].vgs(), 0.6))
+    out.append(less_equal(tag("X high limit"), d["driver"].vgs(), vdd - 0.6))
+    out.append(less_equal(tag("driver saturation at 2.5 V"), d["driver_high"].vdsat(),
+                          0.35 if name == "ss_cold" else vdd - VOUT_MAX - 0.15))
+    out.append(less_equal(tag("osink saturation at 0.5 V"), d["osink_low"].vdsat(), 0.30))
+
+    # gm1 drift over the common mode: tail output conductance and the pair's own drain term
+    alpha = 1 + corner.fit(d["pair"].region, "gm_id").exponents[0][0]
+    drain = abs(corner.fit(d["pair"].region, "gm_id").exponents[0][2]) * COMMON_MODE_SWING / d["pair"].vds
+    if drain >= GM_DRIFT:
+        raise GPError(f"pair drain term alone moves gm1 by {100 * drain:.2f} % at {name}")
+    out.append(less_equal(tag("gm1 drift over common mode"),
+                          alpha * COMMON_MODE_SWING * d["tail_low"].model("gds_id"), GM_DRIFT - drain))
+
+    # stay inside the fitted region
+    for role in ("pair", "tail", "sink", "ncas", "pcas", "mirror", "driver", "osink", "dac_unit"):
+        out.append(greater_equal(tag(f"{role} gm/ID min"), d[role].gm_id(), GM_ID_RANGE[0]))
+        out.append(less_equal(tag(f"{role} gm/ID max"), d[role].gm_id(), GM_ID_RANGE[1]))
+    return out
+
+
+def divider_noise(corner):
+    parallel = DIVIDER_TOP * DIVIDER_BOTTOM / (DIVIDER_TOP + DIVIDER_BOTTOM) * corner.rhigh
+    return 4 * BOLTZMANN * corner.kelvin * parallel
+
+
+# evaluation at the optimum
+
+def evaluate(expression, values):
+    return float(expression(values)) if hasattr(expression, "terms") else float(expression)
+
+
+def predictions(corners, devices, values, bias):
+    result = {}
+    for name, corner in corners.items():
+        d = devices[name]
+        cc = values["cc"] * corner.cmim
+        e = {r: {q: evaluate(getattr(d[r], q)(), values) for q in ("gm", "gds", "cgg", "cgd", "cdb", "vgs", "vdsat")}
+             for r in ("pair", "tail", "sink", "ncas", "pcas", "mirror", "driver", "osink", "dac_unit")}
+        for r in e:
+            e[r]["current_ua"] = evaluate(d[r].current, values)
+        gm1, gm2 = e["pair"]["gm"], e["driver"]["gm"]
+        c_x, c_load, c_fold, c_mirror = (evaluate(c, values) for c in node_capacitances(d, cc))
+        rout1 = 1 / (e["ncas"]["gds"] * (e["sink"]["gds"] + e["pair"]["gds"]) / e["ncas"]["gm"]
+                     + e["pcas"]["gds"] * e["mirror"]["gds"] / e["pcas"]["gm"])
+        second = load_conductance() + e["driver"]["gds"] + e["osink"]["gds"]
+        gain = gm1 * rout1 * gm2 / second
+        f_u = gm1 * 1e-6 / (2 * math.pi * cc * 1e-15)
+        p2 = gm2 * 1e-6 * cc / (c_x * c_load + cc * (c_x + c_load)) / 1e-15 / (2 * math.pi)
+        p_fold = e["ncas"]["gm"] * 1e-6 / (c_fold * 1e-15) / (2 * math.pi)
+        p_mirror = e["mirror"]["gm"] * 1e-6 / (c_mirror * 1e-15) / (2 * math.pi)
+        phase = 90 - math.degrees(math.atan(f_u / p2) + math.atan(f_u / p_fold) + math.atan(f_u / p_mirror))
+        pair, sink, mirror = d["pair"], d["sink"], d["mirror"]
+        gm1_expr = pair.gm()
+        thermal = 2 * evaluate(pair.thermal() / gm1_expr + sink.thermal() * sink.gm() / gm1_expr ** 2
+                               + mirror.thermal() * mirror.gm() / gm1_expr ** 2, values)
+
+        def flicker(f):
+            return 2 * evaluate(pair.flicker(f) + (sink.gm() / gm1_expr) ** 2 * sink.flicker(f)
+                                + (mirror.gm() / gm1_expr) ** 2 * mirror.flicker(f), values)
+        divider = divider_noise(corner)
+        rz = (1 + (c_x + c_load) / cc + c_x * c_load / cc ** 2) / (gm2 * 1e-6)
+        result[name] = dict(
+            devices=e, gm1_us=gm1, gm2_us=gm2, rout1_mohm=rout1, gain_db=20 * math.log10(gain),
+            first_stage_db=20 * math.log10(gm1 * rout1), f_u_mhz=f_u / 1e6, p2_mhz=p2 / 1e6,
+            p2_over_f_u=p2 / f_u, fold_pole_mhz=p_fold / 1e6, mirror_pole_mhz=p_mirror / 1e6,
+            phase_margin_estimate_deg=phase, c_x_ff=c_x, c_load_ff=c_load, cc_ff=cc,
+            rz_for_zero_on_p2_ohm=rz,
+            noise_10k_nv=math.sqrt(thermal + flicker(1e4) + divider) * 1e9,
+            noise_transistors_10k_nv=math.sqrt(thermal + flicker(1e4)) * 1e9,
+            noise_divider_nv=math.sqrt(divider) * 1e9,
+            flicker_1hz_uv=math.sqrt(flicker(1.0)) * 1e6,
+            bias_core_ua=bias["currents"][name],
+            gate_ron_ohm=corner.gate_ron_w10 * 10.0 / values["w_gate"],
+        )
+    tt = result["tt"]["devices"]
+    sigma = math.sqrt(2 * PELGROM_P ** 2 / (values["w_pair"] * values["l_pair"])
+                      + 2 * PELGROM_N ** 2 * (tt["sink"]["gm"] / tt["pair"]["gm"]) ** 2
+                      / (values["w_sink"] * values["l_sink"])
+                      + 2 * PELGROM_P ** 2 * (tt["mirror"]["gm"] / tt["pair"]["gm"]) ** 2
+                      / (values["w_mirror"] * values["l_mirror"]))
+    return result, sigma
+
+
+def current_nodes(values, corners):
+    load_rest = VREF / LOAD_RESISTANCE * 1e6
+    nodes = {}
+    for name, corner in corners.items():
+        k = corner.current
+        nodes[f"FA {name}"] = ([k * values["i_sink"]],
+                               [k * values["i_pair"], k * values["i_cas"], k * TRIM_UNITS / 2 * values["i_unit"]])
+        nodes[f"FB {name}"] = nodes[f"FA {name}"]
+        nodes[f"tail {name}"] = ([2 * k * values["i_pair"]], [k * values["i_pair"], k * values["i_pair"]])
+        nodes[f"VOUT {name}"] = ([k * values["i_osink"] + load_rest], [k * values["i_osink"], load_rest])
+    nodes["VOUT driver tt"] = ([values["i_driver"]], [values["i_osink"], load_rest])
+    return nodes
+
+
+def fit_errors_at_optimum(corners, devices, values, tables):
+    """relative error of each fit against the nearest table point at the device's own bias"""
+    rows = []
+    for name in corners:
+        d = devices[name]
+        for role in ("pair", "tail", "sink", "ncas", "pcas", "mirror", "driver", "osink"):
+            device = d[role]
+            region = fitting.REGIONS[device.region]
+            table = tables[(device.kind, name)]
+            length = values[f"l_{role}"]
+            current = evaluate(device.current, values)
+            density = current / values[f"w_{role}"]
+            lengths = np.array(sorted(set(table["l"])))
+            vdss = np.array(sorted(set(table["vds"])))
+            near_l = lengths[np.argmin(np.abs(np.log(lengths / length)))]
+            near_v = vdss[np.argmin(np.abs(vdss - device.vds))]
+            mask = (table["l"] == near_l) & (table["vds"] == near_v) & (np.abs(table["vsb"] - region["vsb"]) < 1e-9)
+            order = np.argsort(table["id_w"][mask])
+            log_j = np.log(table["id_w"][mask][order])
+            for quantity in ("gm_id", "gds_id", "vgs", "vdsat", "cgg_w"):
+                scale = fitting.QUANTITIES[quantity][1]
+                truth = np.interp(math.log(density), log_j, table[quantity][mask][order] * scale)
+                f = corners[name].fit(device.region, quantity)
+                model = float(f(j=density, l=near_l, vds=near_v))
+                rows.append((name, role, quantity, near_l, near_v, density, truth, model, model / truth - 1))
+    return rows
+
+
+def sizes_entry(width, length, current=None):
+    count, finger = fingers(width)
+    entry = dict(w=round(finger * count, 3), l=round(round_grid(length), 3), ng=count, w_finger=finger)
+    if current is not None:
+        entry["current_ua"] = current
+    return entry
+
+
+def search(corners, bias, flicker_goal):
+    best = None
+    solved = 0
+    for fold in FOLD_VOLTAGES:
+        for mirror_drop in MIRROR_VOLTAGES:
+            def solve(share):
+                nonlocal solved
+                problem, devices = build(corners, fold, mirror_drop, share, bias, flicker_goal)
+                solved += 1
+                try:
+                    solution = problem.solve(GUESS, diagnose=False)
+                except GPError:
+                    return None
+                return solution.objective, (solution, devices, problem)
+            try:
+                share, (solution, devices, problem), count = load_share_search(solve)
+            except GPError:
+                print(f"  V(FA) {fold:.2f} V, mirror VSD {mirror_drop:.2f} V: infeasible")
+                continue
+            supply = problem.supply(solution.values)
+            print(f"  V(FA) {fold:.2f} V, mirror VSD {mirror_drop:.2f} V: best load share {share:.4f}, "
+                  f"supply {supply:.1f} uA ({count} programs)")
+            if best is None or solution.objective < best[0]:
+                best = (solution.objective, fold, mirror_drop, share, solution, devices)
+    return best, solved
+
+
+def main():
+    if not (TABLES / "nmos_tt.csv").exists():
+        raise SystemExit("design: no tables, run python3 -m sizing.sweep first")
+    if not fitting.FITS.exists():
+        raise SystemExit("design: no fits, run python3 -m sizing.fit first")
+    fits = fitting.load()
+    passives = load_passives()
+    _PASSIVES.update(passives)
+    tables = {(kind, c): load_table(kind, c) for kind in ("nmos", "pmos") for c in CORNERS}
+    bias = bias_core({c: tables[("nmos", c)] for c in CORNERS})
+    corners = {c: Corner(c, fits, passives[c], passives["tt"], bias["currents"][c] / BIAS_CORE_UA)
+               for c in CORNERS}
+
+    print("corners: " + ", ".join(f"{c} (current factor {corners[c].current:.3f}, rppd {corners[c].rppd:.3f}, "
+                                  f"cmim {corners[c].cmim:.3f})" for c in CORNERS))
+    best, solved = search(corners, bias, flicker_goal=True)
+    flicker_goal_met = best is not None
+    if best is None:
+        print("flicker goal at 1 Hz cannot be met at any grid point, solving without it")
+        best, more = search(corners, bias, flicker_goal=False)
+        solved += more
+    if best is None:
+        raise SystemExit("design: every grid point is infeasible")
+
+    _, fold, mirror_drop, share, solution, devices = best
+    values = solution.values
+    objective = (2 * values["i_pair"] + 2 * values["i_cas"] + TRIM_UNITS * values["i_unit"] + values["i_driver"]
+                 + 2 * BIAS_CORE_UA + CONTRACT_DIODE["current"])
+    print(f"\nbest: V(FA) {fold:.2f} V, mirror VSD {mirror_drop:.2f} V, load share {share:.4f}, "
+          f"{solved} programs solved, supply {objective:.1f} uA at tt")
+
+    nodes = current_nodes(values, corners)
+    try:
+        sums = check_current_sums(nodes)
+    except CurrentSumError as error:
+        print(f"design: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    predicted, sigma = predictions(corners, devices, values, bias)
+    margins = solution.margins()
+    fit_rows = fit_errors_at_optimum(corners, devices, values, tables)
+
+    # sizes
+    tt = predicted["tt"]
+    rz = min(p["rz_for_zero_on_p2_ohm"] / corners[c].rppd for c, p in predicted.items())
+    rz_width = 2.0
+    rz_length = rz / passives["tt"]["rppd_sheet"] * rz_width
+    cc_side = math.sqrt(values["cc"] / (passives["tt"]["cmim_area"] * 1e3))
+    rs_width = 2.0
+    rs_length = bias["resistance_megohm"] * 1e6 / passives["tt"]["rppd_sheet"] * rs_width
+    sizes = {}
+    for role in ("tail", "pair", "sink", "ncas", "pcas", "mirror", "driver", "osink", "dac_unit", "bias_p"):
+        current = tt["devices"][role]["current_ua"] if role != "bias_p" else BIAS_CORE_UA
+        sizes[role] = sizes_entry(values[f"w_{role}"], values[f"l_{role}"], current)
+    sizes["bias_n"] = sizes_entry(bias["width"], bias["length"], BIAS_CORE_UA)
+    sizes["bias_n"]["k_instances"] = BIAS_K
+    sizes["bias_o"] = dict(w=CONTRACT_DIODE["w"], l=CONTRACT_DIODE["l"], ng=1, w_finger=CONTRACT_DIODE["w"],
+                           current_ua=CONTRACT_DIODE["current"])
+    sizes["osink"]["mirror_ratio"] = values["i_osink"] / CONTRACT_DIODE["current"]
+    sizes["cc"] = dict(w=round(round_grid(cc_side), 3), l=round(round_grid(cc_side), 3),
+                       capacitance_ff=values["cc"])
+    sizes["rz"] = dict(w=rz_width, l=round(round_grid(rz_length), 3), resistance_ohm=rz, model="rppd")
+    sizes["bias_rs"] = dict(w=rs_width, l=round(round_grid(rs_length), 3),
+                            resistance_ohm=bias["resistance_megohm"] * 1e6, model="rppd")
+    sizes["tg_n"] = sizes_entry(values["w_gate"], 0.5)
+    sizes["tg_p"] = sizes_entry(values["w_gate"], 0.5)
+
+    currents = dict(tail=2 * values["i_pair"], pair=values["i_pair"], cascode_branch=values["i_cas"],
+                    sink=values["i_sink"], dac_unit=values["i_unit"], dac_total=TRIM_UNITS * values["i_unit"],
+                    driver=values["i_driver"], osink=values["i_osink"],
+                    load_at_rest=VREF / LOAD_RESISTANCE * 1e6, bias=2 * BIAS_CORE_UA + CONTRACT_DIODE["current"],
+                    supply=objective)
+
+    print_report(sizes, currents, predicted, sigma, margins, fit_rows, sums, fits)
+
+    document = dict(
+        generated_by=COMMAND,
+        units=dict(w="um", l="um", current="uA", gm="uS", gds="uS", capacitance="fF", frequency="MHz",
+                   noise="nV/rtHz at 10 kHz, uV/rtHz at 1 Hz", sigma="mV"),
+        corners=list(CORNERS),
+        grid=dict(fold_voltage=fold, mirror_vsd=mirror_drop, load_share=share, programs=solved),
+        flicker_goal_met=flicker_goal_met,
+        sizes=sizes,
+        currents_tt=currents,
+        predicted=predicted,
+        offset_sigma_mv=sigma,
+        bias_core=dict(width=bias["width"], length=bias["length"], k=BIAS_K,
+                       rs_ohm=bias["resistance_megohm"] * 1e6, core_current_ua=bias["currents"]),
+        margins=[dict(name=n, kind=k, value=f, margin=m) for n, k, f, m in margins],
+        current_sums=[dict(node=n, into=a, out=b, error=e) for n, a, b, e in sums],
+        fit_errors_at_optimum=[dict(corner=c, role=r, quantity=q, l=l, vds=v, density=j, table=t, fit=m, error=e)
+                               for c, r, q, l, v, j, t, m, e in fit_rows],
+    )
+    SIZES.write_text(json.dumps(document, indent=1) + "\n")
+    print(f"\nwrote {SIZES.relative_to(ROOT)}")
+
+
+def print_report(sizes, currents, predicted, sigma, margins, fit_rows, sums, fits):
+    print("\nsizes (um)")
+    print(f"  {'role':10s} {'W':>9s} {'L':>6s} {'ng':>4s} {'I (uA)':>9s}")
+    for role, s in sizes.items():
+        if "ng" in s:
+            current = s.get("current_ua")
+            text = f"{current:9.3f}" if current is not None else ""
+            print(f"  {role:10s} {s['w']:9.3f} {s['l']:6.3f} {s['ng']:4d} {text}")
+    print(f"  cc {sizes['cc']['capacitance_ff'] / 1e3:.2f} pF ({sizes['cc']['w']} x {sizes['cc']['l']} um), "
+          f"rz {sizes['rz']['resistance_ohm']:.0f} ohm, bias_rs {sizes['bias_rs']['resistance_ohm']:.0f} ohm")
+    print("\nbranch currents at tt (uA)")
+    for name, value in currents.items():
+        print(f"  {name:15s} {value:9.3f}")
+    print("\npredicted")
+    keys = ["gain_db", "first_stage_db", "f_u_mhz", "p2_mhz", "p2_over_f_u", "fold_pole_mhz", "mirror_pole_mhz",
+            "phase_margin_estimate_deg", "noise_10k_nv", "noise_transistors_10k_nv", "flicker_1hz_uv",
+            "gm1_us", "gm2_us", "c_x_ff", "rz_for_zero_on_p2_ohm", "gate_ron_ohm"]
+    print(f"  {'':28s}" + "".join(f"{c:>12s}" for c in predicted))
+    for key in keys:
+        print(f"  {key:28s}" + "".join(f"{predicted[c][key]:12.3f}" for c in predicted))
+    print(f"  offset sigma before trim {sigma:.3f} mV")
+    print("\nconstraint margins (1/f - 1, equalities as f - 1)")
+    for name, kind, f, margin in margins:
+        print(f"  {name:45s} {kind:2s} {100 * margin:9.3f} %")
+    print("\ncurrent sums")
+    for name, a, b, e in sums:
+        print(f"  {name:18s} in {a:9.3f} out {b:9.3f} uA  {100 * e:+.4f} %")
+    print("\nfit errors at the optimum (fit against table, nearest L and VDS)")
+    for c, r, q, l, v, j, t, m, e in fit_rows:
+        print(f"  {c:8s} {r:8s} {q:7s} L {l:3.1f} VDS {v:4.2f} j {j:7.4f}  table {t:10.4g} fit {m:10.4g} "
+              f"{100 * e:+7.2f} %")
+    print("\nfits used, over their regions (max, mean)")
+    for key, f in fits.items():
+        print(f"  {key:30s} {100 * f.max_error:6.2f} % {100 * f.mean_error:6.2f} %")
+
+
+if __name__ == "__main__":
+    main()
