@@ -7,6 +7,7 @@ xdut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 rinola
 rload vout 0 10k
 cload vout 0 10p
 
-* buffered reference, 10 ohm source
+* buffered reference, 10 ohm source unless a run sets rvref
+.param rvref=10
 vrefsrc refsrc 0 {vref}
-rref refsrc vref 10 noisy=0
+rref refsrc vref {rvref} noisy=0

@@ -1,11 +1,14 @@
 rinola open-loop bench
-.param code=32 unity_on=0
+.param code=32 unity_on=0 tramp=10u
 .include pins.spice
-vsup vdd 0 {vdd}
+vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vrefsrc refsrc 0 {vref}
 rref refsrc vref 10
 vsig sig 0 {vref}
 rsrc sig vip 1k
+
+* gear integration rides through the start-up edge where trapezoidal stalls
+.options method=gear reltol=1e-4
 
 * the blocks of rinola, joined as in its top level, with the loop opened at the
 * inverting input for a voltage and a current injection (middlebrook)
@@ -46,17 +49,26 @@ voff3 off3 0 {rtest_high}
 vfoff3 foff3 0 {rtest_high-1m}
 
 .control
+* liveness from a start on the supply ramp, since the operating point alone can land alive
+* where the bias would not start
+save v(vout) @n.xcore.xfc.xtail.nsg13_hv_pmos[ids]
+tran 20n 40u uic
+meas tran vout_start find v(vout) at=39.9u
+meas tran itail_start find @n.xcore.xfc.xtail.nsg13_hv_pmos[ids] at=39.9u
+let itail_ua = abs(itail_start)*1e6
+set vout_start = "$&vout_start"
+set itail_ua = "$&itail_ua"
+echo "vout_start_v = $vout_start"
+echo "itail_ua = $itail_ua"
+delete all
+
 op
 let vout_op = v(vout)
-let itail_ua = abs(@n.xcore.xfc.xtail.nsg13_hv_pmos[ids])*1e6
 let ron1 = 1m/(i(voff1) - i(von1))
 let ron2 = 1m/(i(voff2) - i(von2))
 let ron3 = 1m/(i(voff3) - i(von3))
-set vout_op = "$&vout_op"
-set itail_ua = "$&itail_ua"
 let ron_ohm = max(max(abs(ron1), abs(ron2)), abs(ron3))
-echo "vout_op_v = $vout_op"
-echo "itail_ua = $itail_ua"
+echo "vout_op_v = $&vout_op"
 echo "ron_tg_ohm = $&ron_ohm"
 
 * voltage injection: the amplifier and the voltage loop gain
@@ -86,7 +98,7 @@ let pm = 180 + amp_phase_u
 let pm_gain4 = 180 + loop_phase_c
 let fc_gain4_mhz = fc_gain4/1e6
 
-if abs($vout_op - 1.5) < 0.01 & $itail_ua > 80 & $itail_ua < 240
+if abs($vout_start - 1.5) < 0.01 & $itail_ua > 80 & $itail_ua < 240
   echo "dc_gain_db = $&dc_gain"
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm"

@@ -1,5 +1,5 @@
 rinola thd bench
-.param code=32 unity_on=0 tramp=2u tsine=20u f0=10k periods=4
+.param code=32 unity_on=0 tramp=2u tsine=20u f0=10k
 .include dut.spice
 .include pins.spice
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
