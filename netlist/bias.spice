@@ -1,14 +1,14 @@
 .subckt bias vdd vss vbp vbpc vbnc vbn vbo
 
 * constant-gm core
-xp1 vbp vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2 $ vbp: pmos diode w=10u l=2u carrying 5 uA (i_ref)
-xp2 nb vbp rs rs sg13_hv_pmos w=40u l=2u ng=8 $ k = 4, own well at rs so gm tracks 1/r_s
-xr1 vdd r1 vss rppd w=2u l=61u $ r_s = 4 x 7.7 kohm sets i_ref = 5 uA at tt
-xr2 r1 r2 vss rppd w=2u l=61u
-xr3 r2 r3 vss rppd w=2u l=61u
-xr4 r3 rs vss rppd w=2u l=61u
-xn1 nb nb vss vss sg13_hv_nmos w=10u l=4u ng=2 $ same density as the vbn diode
-xn2 vbp nb vss vss sg13_hv_nmos w=10u l=4u ng=2
+xp1 vbp vbp vdd vdd sg13_hv_pmos w=18.22u l=2u ng=2 $ vbp diode at gm/id 9, 5 uA (i_ref)
+xp2 nb vbp rs rs sg13_hv_pmos w=72.88u l=2u ng=8 $ k = 4, own well at rs so gm tracks 1/r_s
+xr1 vdd r1 vss rppd w=2u l=48.465u $ r_s = 4 x 6.30 kohm sets i_ref = 5 uA at tt
+xr2 r1 r2 vss rppd w=2u l=48.465u
+xr3 r2 r3 vss rppd w=2u l=48.465u
+xr4 r3 rs vss rppd w=2u l=48.465u
+xn1 nb nb vss vss sg13_hv_nmos w=10.37u l=4u ng=2 $ same density as the vbn diode
+xn2 vbp nb vss vss sg13_hv_nmos w=10.37u l=4u ng=2
 
 * start-up
 xsu1 su1 vss vdd vdd sg13_hv_pmos w=0.5u l=35u $ four in series, 0.33 uA pull-up that stays on
@@ -16,25 +16,25 @@ xsu4 su2 vss su1 vdd sg13_hv_pmos w=0.5u l=35u
 xsu5 su3 vss su2 vdd sg13_hv_pmos w=0.5u l=35u
 xsu6 st vss su3 vdd sg13_hv_pmos w=0.5u l=35u
 xsu2 st nb vss vss sg13_hv_nmos w=4u l=1u $ sinks several times the pull-up once nb is up
-xsu3 vbp st vss vss sg13_hv_nmos w=2u l=1u $ pulls vbp down while the core is dead
+xsu3 vbp st vss vss sg13_hv_nmos w=4u l=1u $ pulls vbp down while the core is dead
 
 * vbn
-xp3 vbn vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=2
-xn3 vbn vbn vss vss sg13_hv_nmos w=10u l=4u ng=2 $ vbn: nmos diode w=10u l=4u carrying 5 uA
+xp3 vbn vbp vdd vdd sg13_hv_pmos w=18.22u l=2u ng=2
+xn3 vbn vbn vss vss sg13_hv_nmos w=10.37u l=4u ng=2 $ vbn diode, the sinks are 21.27 x this
 
 * vbo
-xp4 vbo vbp vdd vdd sg13_hv_pmos w=40u l=2u ng=8
-xn4 vbo vbo vss vss sg13_hv_nmos w=10u l=1u ng=2 $ vbo: nmos diode w=10u l=1u carrying 20 uA
+xp4 vbo vbp vdd vdd sg13_hv_pmos w=72.88u l=2u ng=8 $ 4 x the vbp diode for 20 uA
+xn4 vbo vbo vss vss sg13_hv_nmos w=10u l=1u ng=2 $ vbo diode carrying 20 uA, mirrored by the out_stage sink
 
 * vbnc
-xp5 vbnc vbp vdd vdd sg13_hv_pmos w=5u l=2u $ 2.5 uA
-xn5 vbnc vbnc nm vss sg13_hv_nmos w=2.5u l=1u $ vbnc: replica of the nmos cascode at 1 uA/sq, l=1u
-xn6 nm vbnc vss vss sg13_hv_nmos w=1u l=5u $ triode, holds nm near 0.33 V as the sinks need
+xp5 vbnc vbp vdd vdd sg13_hv_pmos w=9.11u l=2u $ 2.5 uA
+xn5 vbnc vbnc nm vss sg13_hv_nmos w=1.83u l=0.5u $ replica of the nmos cascode at its current density
+xn6 nm vbnc vss vss sg13_hv_nmos w=1u l=12.87u $ triode, holds nm near 0.80 V, the fold voltage
 
 * vbpc
-xn7 vbpc vbn vss vss sg13_hv_nmos w=5u l=4u $ 2.5 uA
-xp6 vbpc vbpc pm vdd sg13_hv_pmos w=5u l=1u $ vbpc: replica of the pmos cascode at 0.5 uA/sq, l=1u
-xp7 pm vbpc vdd vdd sg13_hv_pmos w=3u l=4u $ triode, holds the mirror vsd near 0.3 V
+xn7 vbpc vbn vss vss sg13_hv_nmos w=5.185u l=4u $ 2.5 uA
+xp6 vbpc vbpc pm vdd sg13_hv_pmos w=1.55u l=0.5u $ replica of the pmos cascode at its current density
+xp7 pm vbpc vdd vdd sg13_hv_pmos w=2.09u l=4u $ triode, holds the mirror vsd near 0.30 V
 
 * wire loads
 xc1 vbp vss cparasitic c=5f

@@ -1,18 +1,18 @@
 .subckt fb_divider vdd vss out fb ref unity
 
 * gain of 4 from four matched units
-xr1 out f1 vss rhigh w=2u l=13.9u $ 10 kohm unit, w=2u for matching
-xr2 f1 f2 vss rhigh w=2u l=13.9u $ same unit
-xr3 f2 fb vss rhigh w=2u l=13.9u $ same unit
-xr4 fb ref vss rhigh w=2u l=13.9u $ same unit
+xr1 out f1 vss rhigh w=2u l=13.73u $ 10 kohm unit, w=2u for matching
+xr2 f1 f2 vss rhigh w=2u l=13.73u $ same unit
+xr3 f2 fb vss rhigh w=2u l=13.73u $ same unit
+xr4 fb ref vss rhigh w=2u l=13.73u $ same unit
 
 * unity gate across the upper three
-xmgn out unity fb vss sg13_hv_nmos w=12u l=0.45u ng=2 $ ron 520 ohm worst at ss_cold with the pmos
-xmgp out unity_b fb vdd sg13_hv_pmos w=24u l=0.45u ng=4 $ twice the nmos for the upper half of the range
+xmgn out unity fb vss sg13_hv_nmos w=13.86u l=0.5u ng=3 $ with the pmos, 1 kohm at ss_cold over the input range
+xmgp out unity_b fb vdd sg13_hv_pmos w=13.86u l=0.5u ng=3 $ same width as the nmos, as in the sweep of the gate
 
 * unity complement
-xmin unity_b unity vss vss sg13_hv_nmos w=1u l=0.45u $ drives gate load only
-xmip unity_b unity vdd vdd sg13_hv_pmos w=2u l=0.45u $ drives gate load only
+xmin unity_b unity vss vss sg13_hv_nmos w=1u l=0.5u $ drives gate load only
+xmip unity_b unity vdd vdd sg13_hv_pmos w=2u l=0.5u $ drives gate load only
 
 * wire loads
 xcwo out vss cparasitic c=10f

@@ -7,6 +7,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from sizing import fit as fitting
+from sizing.roles import FIXED, INSTANCES, WIRE_LOADS, wire_sum
 from sizing.gp import GPError, Problem, equal, greater_equal, less_equal, monomial, variable
 from sizing.sweep import CORNERS, TABLES, load_passives, load_table
 
@@ -45,18 +46,48 @@ INPUT_CAPACITANCE_FF = 4000.0
 # mismatch per device, mV um
 PELGROM_P, PELGROM_N = 4.5, 7.0
 
-# bias core: beta multiplier of ratio K with rppd R_S, plus the out_stage contract diode
+# bias core: pmos beta multiplier, the K device in its own well with R_S at its source,
+# equal nmos below, plus the out_stage contract diode
 BIAS_K = 4
-BIAS_CORE_UA = 10.0
+I_REF = 5.0
 BIAS_LENGTH = 2.0
-BIAS_GM_ID = 14.0
-CONTRACT_DIODE = dict(w=10.0, l=1.0, current=20.0)
+BIAS_GM_ID = 9.0
+BIAS_N_LENGTH = 4.0
+BIAS_N_DENSITY = 0.5
+BRANCH_SHARE = 0.5
+RS_UNITS = 4
+RS_WIDTH = 2.0
+CONTRACT_DIODE = dict(w=10.0, l=1.0, ng=2, current=20.0)
+STARTUP_PULLUP_UA = 0.33
+
+# live window of the tail current that every bench checks
+TAIL_WINDOW = (80.0, 240.0)
+TAIL_WINDOW_MARGIN = 1.05
+
+# avalanche at the nmos cascode's drain caps the first stage above this vds, seen at ff_hot
+NCAS_VDS_MAX = 2.3
+FOLD_POLE_RATIO = 5.0
+MIRROR_POLE_RATIO = 8.0
+
+# wire loads on the nodes that set the poles, fF
+WIRE_FOLD = wire_sum("fc_stage", "xw2")
+WIRE_X = wire_sum("fc_stage", "xw4") + wire_sum("out_stage", "xcwx") + wire_sum("rinola", "xcw_x")
+WIRE_MIRROR = wire_sum("fc_stage", "xw5")
+WIRE_OUT = wire_sum("out_stage", "xcwo") + wire_sum("rinola", "xcw_vout")
+
+RZ_WIDTH = 4.0
+DIVIDER_UNIT = 10e3
+DIVIDER_WIDTH = 2.0
+TRIODE_LENGTH = 4.0
+TRIODE_MIN_WIDTH = 1.0
+GATE_LENGTH = 0.5
+GATE_FINGER = 5.0
 
 # flicker exponents of the kit's sg13_hv models (efo)
 FLICKER_EXPONENT = {"nmos": 1.0, "pmos": 1.152}
 
 # grids of the node voltages and the load share of the driver current
-FOLD_VOLTAGES = (0.30, 0.35, 0.40)
+FOLD_VOLTAGES = (0.60, 0.70, 0.80)
 MIRROR_VOLTAGES = (0.30, 0.35, 0.40)
 LOAD_SHARES = (0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50)
 REFINE_ROUNDS = 4
@@ -135,7 +166,8 @@ class Corner:
         self.current = factor
         node = np.array(passives["gate_node"])
         ron = np.array(passives["gate_ron_w10"])
-        keep = (node >= VIP_MIN - 1e-9) & (node <= VIP_MAX + 1e-9)
+        # the gate sees the output over its whole swing, as the openloop bench reads it
+        keep = (node >= VOUT_MIN - 1e-9) & (node <= VOUT_MAX + 1e-9)
         self.gate_ron_w10 = float(ron[keep].max())
 
     def fit(self, region, quantity):
@@ -232,25 +264,44 @@ def gm_id_lookup(table, length, gm_id, vds=0.7):
                                   np.log(table["id_w"][keep][order]))))
 
 
-def bias_core(tables):
-    nmos_tt = tables["tt"]
-    density = gm_id_lookup(nmos_tt, BIAS_LENGTH, BIAS_GM_ID)
-    width = round_grid(BIAS_CORE_UA / density)
-    vgs_tt = _vgs_lookup(nmos_tt, BIAS_LENGTH)
-    resistance = 0.0
-    for _ in range(20):
-        drop = vgs_tt(BIAS_CORE_UA / width, 0.0) - vgs_tt(BIAS_CORE_UA / (BIAS_K * width), resistance * BIAS_CORE_UA)
-        resistance = drop / BIAS_CORE_UA
+def nmos_mirror_gain(table, density=BIAS_N_DENSITY, length=BIAS_N_LENGTH):
+    """drain current of xn2 (drain at vbp) over xn1 (diode) at equal gate voltage"""
+    keep = (table["l"] == length) & (table["vsb"] == 0)
+    low = keep & (table["vds"] == 0.7)
+    high = keep & (table["vds"] == 2.0)
+    order = np.argsort(table["id_w"][low])
+    vgs = np.interp(math.log(density), np.log(table["id_w"][low][order]), table["vgs"][low][order])
+    order_high = np.argsort(table["vgs"][high])
+    return float(np.interp(vgs, table["vgs"][high][order_high], table["id_w"][high][order_high])) / density
+
+
+def bias_core(tables, nmos_tables):
+    """pmos tables by corner; the diode and the K device both sit at VSB = 0, the K device at a high VSD"""
+    pmos_tt = tables["tt"]
+    density = gm_id_lookup(pmos_tt, BIAS_LENGTH, BIAS_GM_ID)
+    width = round_grid(I_REF / density)
+    diode_tt = _vgs_lookup(pmos_tt, BIAS_LENGTH, 0.7)
+    k_device_tt = _vgs_lookup(pmos_tt, BIAS_LENGTH, 2.0)
+    gain_tt = nmos_mirror_gain(nmos_tables["tt"])
+    k_current = I_REF / gain_tt
+    resistance = (diode_tt(I_REF / width, 0.0) - k_device_tt(k_current / (BIAS_K * width), 0.0)) / k_current
     currents = {}
     for corner, table in tables.items():
-        vgs = _vgs_lookup(table, BIAS_LENGTH)
+        diode = _vgs_lookup(table, BIAS_LENGTH, 0.7)
+        k_device = _vgs_lookup(table, BIAS_LENGTH, 2.0)
+        gain = nmos_mirror_gain(nmos_tables[corner])
         r = resistance * table_factor(corner)
 
         def balance(current):
-            return (vgs(current / width, 0.0) - vgs(current / (BIAS_K * width), current * r)) - current * r
-        currents[corner] = brentq(balance, 0.3 * BIAS_CORE_UA, 3.0 * BIAS_CORE_UA, xtol=1e-9)
+            return diode(gain * current / width, 0.0) - k_device(current / (BIAS_K * width), 0.0) - current * r
+        currents[corner] = gain * brentq(balance, 0.3 * I_REF, 3.0 * I_REF, xtol=1e-9)
     return dict(width=width, length=BIAS_LENGTH, resistance_megohm=resistance,
-                vgs=vgs_tt(BIAS_CORE_UA / width, 0.0), currents=currents)
+                vgs=diode_tt(I_REF / width, 0.0), currents=currents)
+
+
+def resistor_length(resistance, width, kind, passives):
+    """drawn length for a resistance at tt, with the head resistance of both contacts"""
+    return (resistance - passives[f"{kind}_end_um"] / width) * width / passives[f"{kind}_square"]
 
 
 _PASSIVES = {}
@@ -265,17 +316,11 @@ def round_grid(value, grid_nm=GRID_NM):
     return round(max(value, step) / step) * step
 
 
-def fingers(width):
-    count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
-    finger = round_grid(width / count)
-    return count, finger
-
-
 # the program
 
 ROLES = {
     "pair": "pmos", "tail": "pmos", "sink": "nmos", "ncas": "nmos", "pcas": "pmos",
-    "mirror": "pmos", "driver": "pmos", "osink": "nmos", "bias_p": "pmos", "dac_unit": "pmos",
+    "mirror": "pmos", "driver": "pmos", "osink": "nmos", "bias_n": "nmos", "dac_unit": "pmos",
 }
 
 
@@ -286,6 +331,8 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
     i_unit, i_driver, i_osink = variable("i_unit"), variable("i_driver"), variable("i_osink")
     cc, w_gate = variable("cc"), variable("w_gate")
     load_rest = VREF / LOAD_RESISTANCE * 1e6
+    w["bias_p"], l["bias_p"] = monomial(bias["width"]), monomial(bias["length"])
+    l["bias_n"] = monomial(BIAS_N_LENGTH)
 
     constraints = [
         # the driver current is the variable, tied to the load and the sink by this share
@@ -296,6 +343,15 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
         equal("osink length", l["osink"], CONTRACT_DIODE["l"]),
         greater_equal("fold sum", i_sink, i_pair + i_cas + (TRIM_UNITS / 2) * i_unit),
         less_equal("trim within branch", TRIM_UNITS * i_unit, i_cas),
+        # tail and sinks are ratioed copies of the vbp and vbn diodes
+        equal("tail mirrors bias_p", w["tail"], w["bias_p"] * (2 / I_REF) * i_pair),
+        equal("tail and bias_p length", l["tail"], l["bias_p"]),
+        equal("sink mirrors bias_n", w["sink"], w["bias_n"] * (1 / I_REF) * i_sink),
+        equal("sink and bias_n length", l["sink"], l["bias_n"]),
+        # the benches call the circuit dead outside this tail window
+        less_equal("tail window high", 2 * corners["ff_hot"].current * i_pair, TAIL_WINDOW[1] / TAIL_WINDOW_MARGIN),
+        greater_equal("tail window low", 2 * corners["ss_cold"].current * i_pair,
+                      TAIL_WINDOW[0] * TAIL_WINDOW_MARGIN),
     ]
 
     devices = {}
@@ -309,7 +365,8 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
             "tail_low": Device(corner, "pmos", 2 * k * i_pair, w["tail"], l["tail"],
                                max(vdd - VIP_MAX - 0.95, 0.25)),
             "sink": Device(corner, "nmos", k * i_sink, w["sink"], l["sink"], fold),
-            "ncas": Device(corner, "nmos", k * i_cas, w["ncas"], l["ncas"], vdd - 0.9 - fold, cascode=True),
+            "ncas": Device(corner, "nmos", k * i_cas, w["ncas"], l["ncas"], min(vdd - 0.9 - fold, NCAS_VDS_MAX),
+                           cascode=True),
             "pcas": Device(corner, "pmos", k * i_cas, w["pcas"], l["pcas"], 0.9 - mirror_drop, cascode=True),
             "mirror": Device(corner, "pmos", k * i_cas, w["mirror"], l["mirror"], mirror_drop),
             # driver and sink currents as monomials of the driver current at this share
@@ -321,7 +378,8 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
                                   w["driver"], l["driver"], vdd - VOUT_MAX),
             "osink": Device(corner, "nmos", k * (1 - share) * i_driver, w["osink"], l["osink"], VREF),
             "osink_low": Device(corner, "nmos", k * (1 - share) * i_driver, w["osink"], l["osink"], VOUT_MIN),
-            "bias_p": Device(corner, "pmos", k * BIAS_CORE_UA * monomial(1.0), w["bias_p"], l["bias_p"], 0.8),
+            "bias_p": Device(corner, "pmos", k * I_REF * monomial(1.0), w["bias_p"], l["bias_p"], 0.8),
+            "bias_n": Device(corner, "nmos", k * I_REF * monomial(1.0), w["bias_n"], l["bias_n"], 0.7),
             "dac_unit": Device(corner, "pmos", k * i_unit, w["dac_unit"], l["dac_unit"], vdd - fold - 0.2),
         }
         devices[name] = d
@@ -329,11 +387,8 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
 
     tt = devices["tt"]
     constraints += [
-        # mirrors: equal gate voltage at tt
-        equal("tail mirrors bias_p", tt["tail"].vgs(), tt["bias_p"].vgs()),
-        equal("tail and bias_p length", l["tail"], l["bias_p"]),
+        # the dac unit is shorter than a ratioed copy would be, so it mirrors by gate voltage at tt
         equal("dac unit mirrors bias_p", tt["dac_unit"].vgs(), tt["bias_p"].vgs()),
-        equal("sink mirrors bias_n", tt["sink"].vgs(), bias["vgs"]),
         equal("trim step", i_unit, tt["pair"].gm() * (TRIM_SPAN / TRIM_UNITS)),
         greater_equal("dac unit L", l["dac_unit"], l["bias_p"]),
         less_equal("input capacitance", tt["pair"].cgg(), INPUT_CAPACITANCE_FF),
@@ -346,8 +401,7 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
         less_equal("gate on-resistance", corners["ss_cold"].gate_ron_w10 * 10.0 / w_gate, GATE_RON),
     ]
 
-    supply = 2 * i_pair + 2 * i_cas + TRIM_UNITS * i_unit + i_driver \
-        + (2 * BIAS_CORE_UA + CONTRACT_DIODE["current"])
+    supply = 2 * i_pair + 2 * i_cas + TRIM_UNITS * i_unit + i_driver + bias_supply()
     # a small area term picks the smallest devices where the current does not care
     area = sum((w[r] * l[r] for r in ROLES), monomial(0.5, w_gate=1))
     bounds = {f"w_{r}": WIDTH_RANGE for r in ROLES}
@@ -362,8 +416,13 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
 GUESS = dict(i_pair=80.0, i_cas=40.0, i_sink=130.0, i_unit=0.25, i_driver=450.0, i_osink=300.0, cc=13000.0,
              w_gate=20.0, w_pair=200.0, l_pair=2.0, w_tail=100.0, l_tail=2.0, w_sink=60.0, l_sink=2.0,
              w_ncas=40.0, l_ncas=1.0, w_pcas=60.0, l_pcas=1.0, w_mirror=60.0, l_mirror=2.0,
-             w_driver=200.0, l_driver=0.5, w_osink=150.0, l_osink=1.0, w_bias_p=10.0, l_bias_p=2.0,
+             w_driver=200.0, l_driver=0.5, w_osink=150.0, l_osink=1.0, w_bias_n=10.0, l_bias_n=2.0,
              w_dac_unit=1.0, l_dac_unit=4.0)
+
+
+def bias_supply():
+    """core, vbn, vbo, vbnc and vbpc branches and the start-up pull-up, uA at tt"""
+    return (3 + 2 * BRANCH_SHARE) * I_REF + CONTRACT_DIODE["current"] + STARTUP_PULLUP_UA
 
 
 def load_low():
@@ -379,10 +438,11 @@ def load_conductance():
 
 
 def node_capacitances(d, cc):
-    c_x = d["driver"].cgg() + d["ncas"].cdb() + d["ncas"].cgd() + d["pcas"].cdb() + d["pcas"].cgd()
-    c_load = LOAD_CAPACITANCE_FF + d["driver"].cdb() + d["osink"].cdb()
-    c_fold = d["sink"].cdb() + d["sink"].cgd() + d["pair"].cdb() + d["pair"].cgd() + d["ncas"].cgg()
-    c_mirror = 2 * d["mirror"].cgg() + d["ncas"].cdb() + d["pcas"].cdb()
+    c_x = d["driver"].cgg() + d["ncas"].cdb() + d["ncas"].cgd() + d["pcas"].cdb() + d["pcas"].cgd() + WIRE_X
+    c_load = LOAD_CAPACITANCE_FF + d["driver"].cdb() + d["osink"].cdb() + WIRE_OUT
+    c_fold = (d["sink"].cdb() + d["sink"].cgd() + d["pair"].cdb() + d["pair"].cgd() + d["ncas"].cgg()
+              + WIRE_FOLD)
+    c_mirror = 2 * d["mirror"].cgg() + d["ncas"].cdb() + d["pcas"].cdb() + WIRE_MIRROR
     return c_x, c_load, c_fold, c_mirror
 
 
@@ -413,6 +473,10 @@ def corner_constraints(name, corner, d, cc, fold, mirror_drop, flicker_goal):
     out.append(less_equal(tag("p2 over f_u at 0.5 V out"),
                           POLE_RATIO_LOW_OUTPUT * omega_u * (c_x * c_load + cc_c * (c_x + c_load)) / (gm2_low * cc_c),
                           1.0))
+    # folding node and mirror poles well above f_u
+    out.append(less_equal(tag("fold pole over f_u"), FOLD_POLE_RATIO * omega_u * c_fold / d["ncas"].gm(), 1.0))
+    out.append(less_equal(tag("mirror pole over f_u"),
+                          MIRROR_POLE_RATIO * omega_u * c_mirror / d["mirror"].gm(), 1.0))
     if name == "ff_hot":
         phase = omega_u * (second_pole + c_fold / d["ncas"].gm() + c_mirror / d["mirror"].gm())
         out.append(less_equal(tag("phase margin"), phase, math.radians(90 - PHASE_MARGIN_DEG)))
@@ -449,6 +513,8 @@ def corner_constraints(name, corner, d, cc, fold, mirror_drop, flicker_goal):
     out.append(less_equal(tag("pcas at mirror input"), d["pcas"].vdsat() + mirror_drop + SATURATION_MARGIN,
                           d["mirror"].vgs()))
     out.append(greater_equal(tag("X low limit"), d["driver"].vgs(), 0.6))
+    if vdd - fold > NCAS_VDS_MAX:
+        out.append(greater_equal(tag("ncas VDS below avalanche"), d["driver"].vgs(), vdd - fold - NCAS_VDS_MAX))
     out.append(less_equal(tag("X high limit"), d["driver"].vgs(), vdd - 0.6))
     out.append(less_equal(tag("driver saturation at 2.5 V"), d["driver_high"].vdsat(),
                           0.35 if name == "ss_cold" else vdd - VOUT_MAX - 0.15))
@@ -463,7 +529,7 @@ def corner_constraints(name, corner, d, cc, fold, mirror_drop, flicker_goal):
                           alpha * COMMON_MODE_SWING * d["tail_low"].model("gds_id"), GM_DRIFT - drain))
 
     # stay inside the fitted region
-    for role in ("pair", "tail", "sink", "ncas", "pcas", "mirror", "driver", "osink", "dac_unit"):
+    for role in ("pair", "tail", "sink", "ncas", "pcas", "mirror", "driver", "osink", "dac_unit", "bias_n"):
         out.append(greater_equal(tag(f"{role} gm/ID min"), d[role].gm_id(), GM_ID_RANGE[0]))
         out.append(less_equal(tag(f"{role} gm/ID max"), d[role].gm_id(), GM_ID_RANGE[1]))
     return out
@@ -574,12 +640,111 @@ def fit_errors_at_optimum(corners, devices, values, tables):
     return rows
 
 
-def sizes_entry(width, length, current=None):
-    count, finger = fingers(width)
+def sizes_entry(width, length, current=None, model=None, finger_max=FINGER_MAX):
+    count = max(1, math.ceil(width / finger_max - 1e-9))
+    finger = round_grid(width / count)
     entry = dict(w=round(finger * count, 3), l=round(round_grid(length), 3), ng=count, w_finger=finger)
+    if model is not None:
+        entry["model"] = model
     if current is not None:
         entry["current_ua"] = current
     return entry
+
+
+def triode_size(table, vgs, vds, current):
+    """W and L of a triode foot carrying current at the given VGS and VDS, from the L = 4 um curves"""
+    keep = (table["l"] == TRIODE_LENGTH) & (table["vsb"] == 0)
+    levels = sorted(set(table["vds"][keep]))
+    density = []
+    for level in levels:
+        mask = keep & (table["vds"] == level)
+        order = np.argsort(table["vgs"][mask])
+        density.append(np.interp(vgs, table["vgs"][mask][order], np.log(table["id_w"][mask][order])))
+    width = current / float(np.exp(np.interp(vds, levels, density)))
+    length = TRIODE_LENGTH
+    # a narrow foot is made longer instead, with the triode current taken as W/L
+    if width < TRIODE_MIN_WIDTH:
+        length = TRIODE_LENGTH * TRIODE_MIN_WIDTH / width
+        width = TRIODE_MIN_WIDTH
+    return width, length
+
+
+def role_sizes(values, bias, predicted, passives, tables, fold, mirror_drop):
+    values = dict(values, l_bias_n=BIAS_N_LENGTH)
+    tt = predicted["tt"]
+    sheet = passives["tt"]
+    sizes = {}
+    for role, kind in ROLES.items():
+        sizes[role] = sizes_entry(values[f"w_{role}"], values[f"l_{role}"],
+                                  I_REF if role == "bias_n" else tt["devices"][role]["current_ua"],
+                                  model=f"sg13_hv_{kind}")
+    osink_finger = CONTRACT_DIODE["w"] / CONTRACT_DIODE["ng"]
+    sizes["osink"] = sizes_entry(values["w_osink"], values["l_osink"], tt["devices"]["osink"]["current_ua"],
+                                 "sg13_hv_nmos", finger_max=osink_finger)
+    sizes["osink"]["mirror_ratio"] = values["i_osink"] / CONTRACT_DIODE["current"]
+
+    # bias core and its output branches
+    width, length = bias["width"], bias["length"]
+    sizes["bias_p"] = sizes_entry(width, length, I_REF, "sg13_hv_pmos")
+    sizes["bias_pk"] = sizes_entry(BIAS_K * width, length, I_REF, "sg13_hv_pmos")
+    sizes["bias_po"] = sizes_entry(width * CONTRACT_DIODE["current"] / I_REF, length, CONTRACT_DIODE["current"],
+                                   "sg13_hv_pmos")
+    sizes["bias_o"] = dict(model="sg13_hv_nmos", w=CONTRACT_DIODE["w"], l=CONTRACT_DIODE["l"],
+                           ng=CONTRACT_DIODE["ng"], w_finger=CONTRACT_DIODE["w"] / CONTRACT_DIODE["ng"],
+                           current_ua=CONTRACT_DIODE["current"])
+    branch = BRANCH_SHARE * I_REF
+    sizes["bias_pb"] = sizes_entry(BRANCH_SHARE * width, length, branch, "sg13_hv_pmos")
+    sizes["bias_nb"] = sizes_entry(BRANCH_SHARE * values["w_bias_n"], values["l_bias_n"], branch, "sg13_hv_nmos")
+    cascode_share = branch / values["i_cas"]
+    sizes["ncas_replica"] = sizes_entry(cascode_share * values["w_ncas"], values["l_ncas"], branch, "sg13_hv_nmos")
+    sizes["pcas_replica"] = sizes_entry(cascode_share * values["w_pcas"], values["l_pcas"], branch, "sg13_hv_pmos")
+    foot_n = triode_size(tables[("nmos", "tt")], fold + tt["devices"]["ncas"]["vgs"], fold, branch)
+    foot_p = triode_size(tables[("pmos", "tt")], mirror_drop + tt["devices"]["pcas"]["vgs"], mirror_drop, branch)
+    sizes["ncas_foot"] = sizes_entry(*foot_n, branch, "sg13_hv_nmos")
+    sizes["pcas_foot"] = sizes_entry(*foot_p, branch, "sg13_hv_pmos")
+    resistance = bias["resistance_megohm"] * 1e6
+    sizes["rs_unit"] = dict(model="rppd", w=RS_WIDTH,
+                            l=round(round_grid(resistor_length(resistance / RS_UNITS, RS_WIDTH, "rppd", sheet)), 3),
+                            resistance_ohm=resistance / RS_UNITS, units=RS_UNITS)
+
+    # compensation, zero placed where gm2 Rz is lowest
+    rz = min(p["rz_for_zero_on_p2_ohm"] / predicted_rppd(c) for c, p in predicted.items())
+    sizes["rz"] = dict(model="rppd", w=RZ_WIDTH, l=round(round_grid(resistor_length(rz, RZ_WIDTH, "rppd", sheet)), 3),
+                       resistance_ohm=rz)
+    side = round(round_grid(math.sqrt(values["cc"] / (sheet["cmim_area"] * 1e3))), 3)
+    sizes["cc"] = dict(model="cap_cmim", w=side, l=side, capacitance_ff=values["cc"])
+
+    # divider and gate
+    sizes["divider_unit"] = dict(model="rhigh", w=DIVIDER_WIDTH,
+                                 l=round(round_grid(resistor_length(DIVIDER_UNIT, DIVIDER_WIDTH, "rhigh", sheet)), 3),
+                                 resistance_ohm=DIVIDER_UNIT)
+    sizes["tg_n"] = sizes_entry(values["w_gate"], GATE_LENGTH, model="sg13_hv_nmos", finger_max=GATE_FINGER)
+    sizes["tg_p"] = sizes_entry(values["w_gate"], GATE_LENGTH, model="sg13_hv_pmos", finger_max=GATE_FINGER)
+
+    for role, fixed in FIXED.items():
+        sizes[role] = dict(fixed, w_finger=fixed["w"] / fixed["ng"])
+    return sizes
+
+
+def predicted_rppd(corner):
+    return table_factor(corner)
+
+
+def netlist_devices(sizes):
+    table = {}
+    for cell, instances in INSTANCES.items():
+        rows = {}
+        for name, role in instances:
+            if role == "wire":
+                rows[name] = dict(role=role, model="cparasitic", c=WIRE_LOADS[cell][name])
+                continue
+            size = sizes[role]
+            row = dict(role=role, model=size["model"], w=size["w"], l=size["l"])
+            if "ng" in size:
+                row["ng"] = size["ng"]
+            rows[name] = row
+        table[cell] = rows
+    return table
 
 
 def search(corners, bias, flicker_goal):
@@ -618,8 +783,8 @@ def main():
     passives = load_passives()
     _PASSIVES.update(passives)
     tables = {(kind, c): load_table(kind, c) for kind in ("nmos", "pmos") for c in CORNERS}
-    bias = bias_core({c: tables[("nmos", c)] for c in CORNERS})
-    corners = {c: Corner(c, fits, passives[c], passives["tt"], bias["currents"][c] / BIAS_CORE_UA)
+    bias = bias_core({c: tables[("pmos", c)] for c in CORNERS}, {c: tables[("nmos", c)] for c in CORNERS})
+    corners = {c: Corner(c, fits, passives[c], passives["tt"], bias["currents"][c] / I_REF)
                for c in CORNERS}
 
     print("corners: " + ", ".join(f"{c} (current factor {corners[c].current:.3f}, rppd {corners[c].rppd:.3f}, "
@@ -636,7 +801,7 @@ def main():
     _, fold, mirror_drop, share, solution, devices = best
     values = solution.values
     objective = (2 * values["i_pair"] + 2 * values["i_cas"] + TRIM_UNITS * values["i_unit"] + values["i_driver"]
-                 + 2 * BIAS_CORE_UA + CONTRACT_DIODE["current"])
+                 + bias_supply())
     print(f"\nbest: V(FA) {fold:.2f} V, mirror VSD {mirror_drop:.2f} V, load share {share:.4f}, "
           f"{solved} programs solved, supply {objective:.1f} uA at tt")
 
@@ -651,35 +816,13 @@ def main():
     margins = solution.margins()
     fit_rows = fit_errors_at_optimum(corners, devices, values, tables)
 
-    # sizes
-    tt = predicted["tt"]
-    rz = min(p["rz_for_zero_on_p2_ohm"] / corners[c].rppd for c, p in predicted.items())
-    rz_width = 2.0
-    rz_length = rz / passives["tt"]["rppd_sheet"] * rz_width
-    cc_side = math.sqrt(values["cc"] / (passives["tt"]["cmim_area"] * 1e3))
-    rs_width = 2.0
-    rs_length = bias["resistance_megohm"] * 1e6 / passives["tt"]["rppd_sheet"] * rs_width
-    sizes = {}
-    for role in ("tail", "pair", "sink", "ncas", "pcas", "mirror", "driver", "osink", "dac_unit", "bias_p"):
-        current = tt["devices"][role]["current_ua"] if role != "bias_p" else BIAS_CORE_UA
-        sizes[role] = sizes_entry(values[f"w_{role}"], values[f"l_{role}"], current)
-    sizes["bias_n"] = sizes_entry(bias["width"], bias["length"], BIAS_CORE_UA)
-    sizes["bias_n"]["k_instances"] = BIAS_K
-    sizes["bias_o"] = dict(w=CONTRACT_DIODE["w"], l=CONTRACT_DIODE["l"], ng=1, w_finger=CONTRACT_DIODE["w"],
-                           current_ua=CONTRACT_DIODE["current"])
-    sizes["osink"]["mirror_ratio"] = values["i_osink"] / CONTRACT_DIODE["current"]
-    sizes["cc"] = dict(w=round(round_grid(cc_side), 3), l=round(round_grid(cc_side), 3),
-                       capacitance_ff=values["cc"])
-    sizes["rz"] = dict(w=rz_width, l=round(round_grid(rz_length), 3), resistance_ohm=rz, model="rppd")
-    sizes["bias_rs"] = dict(w=rs_width, l=round(round_grid(rs_length), 3),
-                            resistance_ohm=bias["resistance_megohm"] * 1e6, model="rppd")
-    sizes["tg_n"] = sizes_entry(values["w_gate"], 0.5)
-    sizes["tg_p"] = sizes_entry(values["w_gate"], 0.5)
+    sizes = role_sizes(values, bias, predicted, passives, tables, fold, mirror_drop)
+    devices_table = netlist_devices(sizes)
 
     currents = dict(tail=2 * values["i_pair"], pair=values["i_pair"], cascode_branch=values["i_cas"],
                     sink=values["i_sink"], dac_unit=values["i_unit"], dac_total=TRIM_UNITS * values["i_unit"],
                     driver=values["i_driver"], osink=values["i_osink"],
-                    load_at_rest=VREF / LOAD_RESISTANCE * 1e6, bias=2 * BIAS_CORE_UA + CONTRACT_DIODE["current"],
+                    load_at_rest=VREF / LOAD_RESISTANCE * 1e6, bias=bias_supply(),
                     supply=objective)
 
     print_report(sizes, currents, predicted, sigma, margins, fit_rows, sums, fits)
@@ -692,10 +835,11 @@ def main():
         grid=dict(fold_voltage=fold, mirror_vsd=mirror_drop, load_share=share, programs=solved),
         flicker_goal_met=flicker_goal_met,
         sizes=sizes,
+        devices=devices_table,
         currents_tt=currents,
         predicted=predicted,
         offset_sigma_mv=sigma,
-        bias_core=dict(width=bias["width"], length=bias["length"], k=BIAS_K,
+        bias_core=dict(width=bias["width"], length=bias["length"], k=BIAS_K, i_ref_ua=I_REF,
                        rs_ohm=bias["resistance_megohm"] * 1e6, core_current_ua=bias["currents"]),
         margins=[dict(name=n, kind=k, value=f, margin=m) for n, k, f, m in margins],
         current_sums=[dict(node=n, into=a, out=b, error=e) for n, a, b, e in sums],
@@ -708,14 +852,14 @@ def main():
 
 def print_report(sizes, currents, predicted, sigma, margins, fit_rows, sums, fits):
     print("\nsizes (um)")
-    print(f"  {'role':10s} {'W':>9s} {'L':>6s} {'ng':>4s} {'I (uA)':>9s}")
+    print(f"  {'role':14s} {'W':>9s} {'L':>6s} {'ng':>4s} {'I (uA)':>9s}")
     for role, s in sizes.items():
         if "ng" in s:
             current = s.get("current_ua")
             text = f"{current:9.3f}" if current is not None else ""
-            print(f"  {role:10s} {s['w']:9.3f} {s['l']:6.3f} {s['ng']:4d} {text}")
+            print(f"  {role:14s} {s['w']:9.3f} {s['l']:6.3f} {s['ng']:4d} {text}")
     print(f"  cc {sizes['cc']['capacitance_ff'] / 1e3:.2f} pF ({sizes['cc']['w']} x {sizes['cc']['l']} um), "
-          f"rz {sizes['rz']['resistance_ohm']:.0f} ohm, bias_rs {sizes['bias_rs']['resistance_ohm']:.0f} ohm")
+          f"rz {sizes['rz']['resistance_ohm']:.0f} ohm, R_S {sizes['rs_unit']['resistance_ohm'] * RS_UNITS:.0f} ohm")
     print("\nbranch currents at tt (uA)")
     for name, value in currents.items():
         print(f"  {name:15s} {value:9.3f}")

@@ -117,6 +117,10 @@ vr1 r1 0 1
 xr1 r1 0 0 rppd w=1u l=10u
 vr2 r2 0 1
 xr2 r2 0 0 rhigh w=1u l=10u
+vr3 r3 0 1
+xr3 r3 0 0 rppd w=2u l=40u
+vr4 r4 0 1
+xr4 r4 0 0 rhigh w=2u l=20u
 vc1 c1 0 dc 0 ac 1
 xc1 c1 0 cap_cmim w=10u l=10u
 vdd vdd 0 {CORNERS[corner]['vdd']}
@@ -129,8 +133,12 @@ vbb bb 0 0
 op
 let rppd = 1/abs(i(vr1))
 let rhigh = 1/abs(i(vr2))
+let rppd_long = 1/abs(i(vr3))
+let rhigh_long = 1/abs(i(vr4))
 echo "rppd $&rppd"
 echo "rhigh $&rhigh"
+echo "rppd_long $&rppd_long"
+echo "rhigh_long $&rhigh_long"
 ac lin 1 1meg 1meg
 let cmim = abs(imag(i(vc1)))/(2*pi*1e6)
 echo "cmim $&cmim"
@@ -190,13 +198,16 @@ def mos_table(corner, kind, length):
     return rows
 
 
+PASSIVE_NAMES = ("rppd", "rhigh", "cmim", "rppd_long", "rhigh_long")
+
+
 def passive_results(corner, stdout):
     values = {}
     for line in stdout.splitlines():
         parts = line.split()
-        if len(parts) == 2 and parts[0] in ("rppd", "rhigh", "cmim"):
+        if len(parts) == 2 and parts[0] in PASSIVE_NAMES:
             values[parts[0]] = float(parts[1])
-    if set(values) != {"rppd", "rhigh", "cmim"}:
+    if set(values) != set(PASSIVE_NAMES):
         raise SystemExit(f"sweep: passive values missing at {corner}")
     names, data = read_wrdata(BUILD / f"gate_{corner}.txt")
     node = data[:, 0]
@@ -205,6 +216,11 @@ def passive_results(corner, stdout):
         "rppd_sheet": values["rppd"] / 10.0,
         "rhigh_sheet": values["rhigh"] / 10.0,
         "cmim_area": values["cmim"] / 100e-12,
+        # w=1u l=10u and w=2u against R = sheet l/w + end/w
+        "rppd_square": (values["rppd_long"] - values["rppd"] / 2) / 15.0,
+        "rppd_end_um": values["rppd"] - 10.0 * (values["rppd_long"] - values["rppd"] / 2) / 15.0,
+        "rhigh_square": (values["rhigh_long"] - values["rhigh"] / 2) / 5.0,
+        "rhigh_end_um": values["rhigh"] - 10.0 * (values["rhigh_long"] - values["rhigh"] / 2) / 5.0,
         "gate_node": node.tolist(),
         "gate_ron_w10": resistance.tolist(),
     }

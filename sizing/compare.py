@@ -1,0 +1,156 @@
+import json
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "netlist"
+SIZES = ROOT / "sizing" / "sizes.json"
+MEASURED = ROOT / "sizing" / "measured.json"
+
+CELLS = ("bias", "fc_stage", "trim_dac", "out_stage", "fb_divider", "rinola_core", "rinola")
+PRIMITIVES = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "cap_cmim", "cparasitic")
+TOLERANCE = 1e-6
+
+FIGURES = [
+    ("gm1_us", "gm1 (uS)"), ("gm2_us", "gm2 (uS)"), ("f_u_mhz", "f_u (MHz)"), ("p2_mhz", "p2 (MHz)"),
+    ("fold_pole_mhz", "fold pole (MHz)"), ("mirror_pole_mhz", "mirror pole (MHz)"),
+    ("phase_margin_estimate_deg", "phase margin (deg)"), ("gain_db", "dc gain (dB)"),
+    ("first_stage_db", "first stage (dB)"), ("noise_10k_nv", "noise 10 kHz (nV/rtHz)"),
+    ("gate_ron_ohm", "gate ron (ohm)"), ("tail_ua", "tail (uA)"), ("supply_ua", "supply (uA)"),
+]
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+
+
+def parse(path):
+    """instances of one subcircuit file: name -> (target, parameters, line number)"""
+    instances = {}
+    for count, raw in enumerate(Path(path).read_text().splitlines(), 1):
+        line = raw.split("$")[0].strip()
+        if not line.lower().startswith("x"):
+            continue
+        tokens = line.split()
+        parameters = {}
+        target = None
+        for token in tokens[1:]:
+            if "=" in token:
+                key, value = token.split("=", 1)
+                parameters[key.lower()] = value
+            else:
+                target = token
+        instances[tokens[0].lower()] = (target, parameters, count)
+    return instances
+
+
+def netlist_values(model, parameters):
+    if model == "cparasitic":
+        return dict(c=number(parameters["c"]) * 1e15)
+    values = dict(w=number(parameters["w"]) * 1e6, l=number(parameters["l"]) * 1e6)
+    if model.startswith("sg13_hv"):
+        values["ng"] = int(parameters.get("ng", "1"))
+    return values
+
+
+def program_values(row):
+    if row["model"] == "cparasitic":
+        return dict(c=row["c"])
+    values = dict(w=row["w"], l=row["l"])
+    if row["model"].startswith("sg13_hv"):
+        values["ng"] = row.get("ng", 1)
+    return values
+
+
+def text_of(values):
+    if "c" in values:
+        return f"c={values['c']:g}f"
+    text = f"w={values['w']:g} l={values['l']:g}"
+    return text + (f" ng={values['ng']}" if "ng" in values else "")
+
+
+def check(netlist=NETLIST, sizes=SIZES):
+    """rows of (cell, instance, role, program, netlist, problem); problem is '' when they agree"""
+    document = json.loads(Path(sizes).read_text())
+    table = document["devices"]
+    rows = []
+    for cell in CELLS:
+        path = Path(netlist) / f"{cell}.spice"
+        if not path.exists():
+            rows.append((cell, "", "", "", "", "netlist file missing"))
+            continue
+        program = table.get(cell, {})
+        seen = set()
+        for name, (target, parameters, line) in parse(path).items():
+            if "m" in parameters:
+                rows.append((cell, name, "", "", "", f"m= on line {line}"))
+            for key in ("as", "ad"):
+                if key in parameters and number(parameters[key]) != 0:
+                    rows.append((cell, name, "", "", "", f"{key} is not 0 on line {line}"))
+            if target not in PRIMITIVES:
+                continue
+            seen.add(name)
+            drawn = netlist_values(target, parameters)
+            if name not in program:
+                rows.append((cell, name, "", "", text_of(drawn), "no role in sizes.json"))
+                continue
+            row = program[name]
+            wanted = program_values(row)
+            problem = ""
+            if row["model"] != target:
+                problem = f"model {target}, program has {row['model']}"
+            elif set(wanted) != set(drawn) or any(abs(drawn[k] - wanted[k]) > TOLERANCE * max(1.0, abs(wanted[k]))
+                                                  for k in wanted):
+                problem = f"differs on line {line}"
+            rows.append((cell, name, row["role"], text_of(wanted), text_of(drawn), problem))
+        for name in sorted(set(program) - seen):
+            rows.append((cell, name, program[name]["role"], text_of(program_values(program[name])), "",
+                         "missing from the netlist"))
+    return rows
+
+
+def figures(document, measured):
+    predicted = document["predicted"]
+    lines = []
+    for corner in document["corners"]:
+        p = dict(predicted[corner])
+        p["tail_ua"] = p["devices"]["tail"]["current_ua"]
+        if corner == "tt":
+            p["supply_ua"] = document["currents_tt"]["supply"]
+        m = measured.get(corner, {})
+        lines.append(f"\n{corner}" + (f" (measured: {m['run']})" if "run" in m else ""))
+        lines.append(f"  {'figure':24s} {'program':>10s} {'measured':>10s}")
+        for key, label in FIGURES:
+            if key not in p:
+                continue
+            seen = m.get(key)
+            lines.append(f"  {label:24s} {p[key]:10.3f} " + (f"{seen:10.3f}" if seen is not None else f"{'':>10s}"))
+    sigma = measured.get("offset_sigma_mv")
+    lines.append(f"\noffset sigma before trim (mV): program {document['offset_sigma_mv']:.3f}"
+                 + (f", measured {sigma}" if sigma is not None else ""))
+    return lines
+
+
+def main():
+    rows = check()
+    bad = [r for r in rows if r[5]]
+    print(f"{'cell':11s} {'instance':9s} {'role':15s} {'program':28s} {'netlist':28s}")
+    for cell, name, role, wanted, drawn, problem in rows:
+        print(f"{cell:11s} {name:9s} {role:15s} {wanted:28s} {drawn:28s} {problem}")
+    document = json.loads(SIZES.read_text())
+    measured = json.loads(MEASURED.read_text()) if MEASURED.exists() else {}
+    print("\n".join(figures(document, measured)))
+    if bad:
+        print(f"\ncompare: {len(bad)} device(s) differ from the program or have no role", file=sys.stderr)
+        sys.exit(1)
+    print(f"\ncompare: {len(rows)} devices agree with {SIZES.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

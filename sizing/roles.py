@@ -1,0 +1,63 @@
+TRIM_BITS = 6
+
+# devices that no posynomial constraint binds, with the reason for each size
+FIXED = {
+    "startup_pullup": dict(model="sg13_hv_pmos", w=0.5, l=35.0, ng=1,
+                           reason="four in series give about 0.33 uA that stays on, small beside the 5 uA core"),
+    "startup_sense": dict(model="sg13_hv_nmos", w=4.0, l=1.0, ng=1,
+                          reason="sinks several times the pull-up once nb is up"),
+    "startup_kick": dict(model="sg13_hv_nmos", w=4.0, l=1.0, ng=1,
+                         reason="pulls vbp down while the core is dead"),
+    "dac_switch": dict(model="sg13_hv_pmos", w=2.0, l=0.5, ng=1,
+                       reason="in series with a current source, so only its leakage and capacitance matter"),
+    "logic_n": dict(model="sg13_hv_nmos", w=1.0, l=0.5, ng=1, reason="drives gate load only"),
+    "logic_p": dict(model="sg13_hv_pmos", w=2.0, l=0.5, ng=1, reason="drives gate load only"),
+}
+
+# estimated wire loads, fF
+WIRE_LOADS = {
+    "bias": {"xc1": 5.0, "xc2": 5.0, "xc3": 5.0, "xc4": 5.0, "xc5": 5.0, "xc6": 3.0},
+    "fc_stage": {"xw1": 10.0, "xw2": 20.0, "xw3": 20.0, "xw4": 20.0, "xw5": 10.0, "xw6": 5.0, "xw7": 5.0},
+    "out_stage": {"xcwx": 20.0, "xcwz": 10.0, "xcwo": 50.0},
+    "fb_divider": {"xcwo": 10.0, "xcwf": 10.0, "xcwu": 3.0},
+    "trim_dac": {f"xw{bit}": (5.0 if bit >= 3 else 2.0) for bit in range(TRIM_BITS)},
+    "rinola": {"xcw_vfb": 20.0, "xcw_x": 15.0, "xcw_vout": 40.0, "xcw_vref": 20.0},
+}
+
+# instance to role, one list a cell
+INSTANCES = {
+    "bias": [
+        ("xp1", "bias_p"), ("xp2", "bias_pk"), ("xr1", "rs_unit"), ("xr2", "rs_unit"), ("xr3", "rs_unit"),
+        ("xr4", "rs_unit"), ("xn1", "bias_n"), ("xn2", "bias_n"),
+        ("xsu1", "startup_pullup"), ("xsu4", "startup_pullup"), ("xsu5", "startup_pullup"),
+        ("xsu6", "startup_pullup"), ("xsu2", "startup_sense"), ("xsu3", "startup_kick"),
+        ("xp3", "bias_p"), ("xn3", "bias_n"),
+        ("xp4", "bias_po"), ("xn4", "bias_o"),
+        ("xp5", "bias_pb"), ("xn5", "ncas_replica"), ("xn6", "ncas_foot"),
+        ("xn7", "bias_nb"), ("xp6", "pcas_replica"), ("xp7", "pcas_foot"),
+    ],
+    "fc_stage": [
+        ("xtail", "tail"), ("xm1", "pair"), ("xm2", "pair"), ("xs1", "sink"), ("xs2", "sink"),
+        ("xc1", "ncas"), ("xc2", "ncas"), ("xp1", "mirror"), ("xp2", "mirror"), ("xp3", "pcas"),
+        ("xp4", "pcas"),
+    ],
+    "out_stage": [("xmp", "driver"), ("xmn", "osink"), ("xrz", "rz"), ("xcc", "cc")],
+    "fb_divider": [
+        ("xr1", "divider_unit"), ("xr2", "divider_unit"), ("xr3", "divider_unit"), ("xr4", "divider_unit"),
+        ("xmgn", "tg_n"), ("xmgp", "tg_p"), ("xmin", "logic_n"), ("xmip", "logic_p"),
+    ],
+    "trim_dac": [
+        item
+        for bit in reversed(range(TRIM_BITS))
+        for item in [(f"xi{bit}n", "logic_n"), (f"xi{bit}p", "logic_p")]
+        + [(f"xu{bit}_{unit}", "dac_unit") for unit in range(2 ** bit)]
+        + [(f"xsa{bit}", "dac_switch"), (f"xsb{bit}", "dac_switch")]
+    ],
+}
+
+for _cell, _loads in WIRE_LOADS.items():
+    INSTANCES[_cell] = INSTANCES.get(_cell, []) + [(name, "wire") for name in _loads]
+
+
+def wire_sum(cell, *names):
+    return sum(WIRE_LOADS[cell][name] for name in names)
