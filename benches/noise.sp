@@ -48,7 +48,7 @@ set en_lf = "$&value"
 noise v(vout) vsig lin 3 9.95k 10.05k 1
 print all > noise_shares.txt
 
-if abs($vout_start - 1.5) < 0.01 & $itail_ua > 80 & $itail_ua < 240
+if abs($vout_start - 1.5) < 0.01 & $itail_ua > 83 & $itail_ua < 249
   echo "en_10k_nv = $en_10k"
   echo "en_lf_uvrms = $en_lf"
   echo "en_1hz_nv = $en_1hz"

@@ -98,7 +98,7 @@ let pm = 180 + amp_phase_u
 let pm_gain4 = 180 + loop_phase_c
 let fc_gain4_mhz = fc_gain4/1e6
 
-if abs($vout_start - 1.5) < 0.01 & $itail_ua > 80 & $itail_ua < 240
+if abs($vout_start - 1.5) < 0.01 & $itail_ua > 83 & $itail_ua < 249
   echo "dc_gain_db = $&dc_gain"
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm"

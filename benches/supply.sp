@@ -19,8 +19,8 @@ let itail_ua = abs(itail_end)*1e6
 echo "itail_ua = $&itail_ua"
 echo "vout_end_v = $&vout_end"
 
-* the figure stands only when the circuit is alive
-if abs(vout_end - 1.5) < 0.01 & itail_ua > 80 & itail_ua < 240
+* the figure stands only when the circuit is alive: vout at the reference, tail within half of its 166 ua design
+if abs(vout_end - 1.5) < 0.01 & itail_ua > 83 & itail_ua < 249
   let idd_ua = -idd*1e6
   echo "idd_ua = $&idd_ua"
 else

@@ -11,7 +11,7 @@ from measure.thd import MeasureError, distortion, gain, load_wrdata
 F0 = 10e3
 PERIODS = 3
 LIVENESS_AT = 19e-6
-TAIL_RANGE = (80e-6, 240e-6)
+TAIL_RANGE = (83e-6, 249e-6)
 
 
 def alive(time, vout, itail):

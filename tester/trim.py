@@ -16,6 +16,9 @@ SETTLE = 30e-6
 AVERAGE = 2e-6
 REPEAT_TOLERANCE = 1e-6
 
+# half and one and a half times the 166 uA design tail
+TAIL_RANGE = (83e-6, 249e-6)
+
 
 class TrimError(RuntimeError):
     pass
@@ -95,7 +98,7 @@ def parse(log):
         vos, vout, itail = (float(value) for value in found[0])
     except ValueError as error:
         raise TrimError(f"garbled reading: {found[0]}") from error
-    if not abs(vout - 1.5) < 0.1 or not 80e-6 < abs(itail) < 240e-6:
+    if not abs(vout - 1.5) < 0.1 or not TAIL_RANGE[0] < abs(itail) < TAIL_RANGE[1]:
         raise TrimError(f"circuit not alive: vout {vout:.4f} V, tail {abs(itail) * 1e6:.1f} uA")
     return vos
 
