@@ -70,6 +70,9 @@ rsrc sig vip 1k
 vsup vdd 0 {vdd}
 vunity unity 0 {vdd}
 {pins}
+
+* gear integration rides through the code edge, where trapezoidal stalls on vbp
+.options method=gear reltol=1e-4
 .control
 save v(vout) v(vip) @n.xdut.xcore.xfc.xtail.nsg13_hv_pmos[ids]
 tran 20n {stop}
