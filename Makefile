@@ -1,36 +1,47 @@
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := thd openloop noise supply startup trim
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := thd openloop noise supply startup trim op
 CORNER ?= tt
+SETUP := build/.setup
 
-.PHONY: all test unit signoff bench sizes sweep fit clean
+.PHONY: all bench test unit sizes compare signoff sweep fit design clean
 
 all: bench
 
-# main job: every bench at one corner, then the table of results
-bench:
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p build && touch $@
+
+# main job: every bench at one corner, each printing its figures and rows
+bench: $(SETUP)
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/rinola.toml $$bench --corner $(CORNER) || exit 1; \
 	done
 
-# sizing method
-sweep:
+# sizing method: sweeps, fits, program, then the netlists against its sizes
+sweep: $(SETUP)
 	$(PYTHON) -m sizing.sweep
 
-fit:
+fit: sweep
 	$(PYTHON) -m sizing.fit
 
-sizes:
+design: fit
 	$(PYTHON) -m sizing.design
 
-# tests: unit tests, then sign-off of every configuration, then the open items
-test: unit signoff
+compare: $(SETUP)
+	$(PYTHON) -m sizing.compare
 
-unit:
+sizes: design
+	$(PYTHON) -m sizing.compare
+
+# tests: unit tests, the sizes rebuilt from source, sign-off of every configuration,
+# then the open items
+test: unit sizes signoff
+
+unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(SETUP)
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
