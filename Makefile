@@ -12,10 +12,17 @@ $(SETUP): requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@mkdir -p build && touch $@
 
-# main job: every bench at one corner, each printing its figures and rows
+# main job: every bench at one corner, then the table of results
 bench: $(SETUP)
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/rinola.toml $$bench --corner $(CORNER) || exit 1; \
+	done
+	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+	@echo "|---|---|---|---|---|---|---|---|"
+	@for bench in $(BENCHES); do \
+	  table=build/signoff/rinola.sim.$$bench/spec/table.md; \
+	  [ -f $$table ] || { echo "no table from $$bench"; exit 1; }; \
+	  tail -n +3 $$table; \
 	done
 
 # sizing method: sweeps, fits, program, then the netlists against its sizes
