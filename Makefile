@@ -4,7 +4,7 @@ BENCHES := thd openloop noise supply startup trim op
 CORNER ?= tt
 SETUP := build/.setup
 
-.PHONY: all bench test unit sizes compare signoff sweep fit design clean
+.PHONY: all bench test unit sizes compare signoff sweep fit design crossings clean
 
 all: bench
 
@@ -40,6 +40,10 @@ compare: $(SETUP)
 
 sizes: design
 	$(PYTHON) -m sizing.compare
+
+# short benches at the crossings of the ranges, outside ci
+crossings: $(SETUP)
+	$(PYTHON) benches/crossings.py
 
 # tests: unit tests, the sizes rebuilt from source, sign-off of every configuration,
 # then the open items

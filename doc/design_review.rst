@@ -75,9 +75,10 @@ areas and estimated wire loads) and name their run. "Full run" is
        with VOUT within 10 mV of 1.5 V and the tail within half of its 166 uA design
        value (83 to 249 uA)
      - fault no_startup (tests/faults/no_startup.patch): startup fails at every corner
-       (full run, faults check). On a copy with the patch, supply and noise printed no
-       figure and openloop none (``signoff sim`` at tt, hand-sized first cut). Before the
-       fix, noise passed on that copy.
+       (full run, faults check). On a copy with the patch, ``signoff sim`` at tt read
+       100 us for startup (the end of its run) and printed no figure for supply, noise or
+       openloop. Before the fix, noise and openloop passed on such a copy of the
+       hand-sized first cut.
    * - DR7
      - the flicker at 1 Hz misses the 0.5 to 150 Hz stretch row, and a larger pair adds a
        feedback pole in gain 4

@@ -1,0 +1,68 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+DOC = Path(__file__).resolve().parent.parent / "doc"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, DOC / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+results = load("results")
+trim_table = load("trim_table")
+
+VALUES = """row,where,value,unit,netlist
+thd,tt,-99.5,dBc,schematic
+thd,ss_cold,-98.2,dBc,schematic
+ugf,tt,13.4,MHz,schematic
+ugf,ss_cold,11.1,MHz,schematic
+gain,tt,3.997,V/V,schematic
+gain,ff_hot,4.035,V/V,schematic
+"""
+
+
+def rows_of(text):
+    return {line.split("|")[1].strip(): line for line in text.splitlines() if line.startswith("| ")}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_nearest_its_limit_in_either_order(tmp_path, order):
+    lines = VALUES.splitlines()
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join([lines[0]] + lines[1:][::order]) + "\n")
+    table = rows_of(results.table(path, "test run"))
+    assert "| -98.2 |" in table["thd"] and "ss_cold" in table["thd"]
+    assert "| 11.1 |" in table["ugf"] and "ss_cold" in table["ugf"]
+    assert "| 4.035 |" in table["gain"] and "ff_hot" in table["gain"] and "yes" in table["gain"]
+    assert "not measured" in table["model_thd"]
+
+
+def test_a_missed_row_reads_no(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES.replace("-98.2", "-65.0"))
+    assert "| no (binding) |" in rows_of(results.table(path, "test run"))["thd"]
+
+
+def test_margin_sign():
+    assert results.margin({"max": -70}, -80) == 10
+    assert results.margin({"min": 10}, 9) == -1
+    assert results.margin({"min": 3.96, "max": 4.04}, 4.03) == pytest.approx(0.01)
+
+
+def test_drift_slope_known_answer():
+    correction = np.array([-3.0, 1.0, 2.0, -0.5])
+    assert trim_table.slope(correction, 0.25 * correction) == pytest.approx(0.25)
+    assert trim_table.slope(correction, -0.1 * correction) == pytest.approx(-0.1)
+
+
+def test_sample_parse_needs_every_figure():
+    log = "vos_untrimmed_mv = 1.2\ncode = 29\nvos_trimmed_mv = 0.1\nvos_cold_mv = 0.2\nvos_hot_mv = -0.1\n"
+    assert trim_table.sample(log)["code"] == 29
+    with pytest.raises(ValueError):
+        trim_table.sample(log.replace("vos_hot_mv = -0.1\n", ""))
