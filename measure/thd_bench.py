@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.liveness import TAIL_RANGE, VOUT_WINDOW
 from measure.thd import MeasureError, distortion, gain, load_wrdata
 
 F0 = 10e3
 PERIODS = 3
 LIVENESS_AT = 19e-6
-TAIL_RANGE = (83e-6, 249e-6)
 
 
 def alive(time, vout, itail):
@@ -20,7 +20,7 @@ def alive(time, vout, itail):
     if index >= time.size:
         raise MeasureError("record ends before the liveness point")
     out, tail = vout[index], abs(itail[index])
-    return abs(out - 1.5) < 0.01 and TAIL_RANGE[0] < tail < TAIL_RANGE[1], out, tail
+    return abs(out - 1.5) < VOUT_WINDOW and TAIL_RANGE[0] < tail < TAIL_RANGE[1], out, tail
 
 
 def figures(path):

@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure.liveness import TAIL_RANGE
+
 BITS = 6
 TRIM_TEMP = 27.0
 READ_TEMPS = {"cold": -20.0, "hot": 85.0}
@@ -15,9 +17,6 @@ EDGE = 10e-9
 SETTLE = 30e-6
 AVERAGE = 2e-6
 REPEAT_TOLERANCE = 1e-6
-
-# half and one and a half times the 166 uA design tail
-TAIL_RANGE = (83e-6, 249e-6)
 
 
 class TrimError(RuntimeError):
@@ -46,9 +45,10 @@ def pin_levels(code, vdd):
     return [vdd * ((code >> bit) & 1) for bit in reversed(range(BITS))]
 
 
-def deck(header, netlist, top, vdd, vref, old_code, new_code, temp):
-    """One trim step: unity gain at the reference, the code pins edging from the previous
-    code to the new one, and the output read once it has settled."""
+def deck(header, netlist, fixture, vdd, vref, old_code, new_code, temp):
+    """One trim step on the benches' fixture (sar load, 10 ohm reference): unity gain at
+    the reference, the code pins edging from the previous code to the new one, and the
+    output read once it has settled."""
     header_text = re.sub(r"(?m)^\.temp\s+\S+", f".temp {temp}", Path(header).read_text())
     old = pin_levels(old_code, vdd)
     new = pin_levels(new_code, vdd)
@@ -59,12 +59,7 @@ def deck(header, netlist, top, vdd, vref, old_code, new_code, temp):
     return f"""rinola trim step
 {header_text}
 .include {netlist}
-.include {top}
-xdut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 rinola
-rload vout 0 10k
-cload vout 0 10p
-vrefsrc refsrc 0 {vref}
-rref refsrc vref 10
+.include {fixture}
 vsig sig 0 {vref}
 rsrc sig vip 1k
 vsup vdd 0 {vdd}
@@ -101,6 +96,7 @@ def parse(log):
         vos, vout, itail = (float(value) for value in found[0])
     except ValueError as error:
         raise TrimError(f"garbled reading: {found[0]}") from error
+    # a wider output window than the benches: a code at either end moves vout by up to 15 mv
     if not abs(vout - 1.5) < 0.1 or not TAIL_RANGE[0] < abs(itail) < TAIL_RANGE[1]:
         raise TrimError(f"circuit not alive: vout {vout:.4f} V, tail {abs(itail) * 1e6:.1f} uA")
     return vos
@@ -113,14 +109,14 @@ class Bench:
         self.folder = Path(environment["SIGNOFF_DIR"])
         self.vdd = float(environment["SIGNOFF_VDD"])
         self.vref = float(environment.get("SIGNOFF_VREF", "1.5"))
-        self.top = Path("netlist/rinola.spice").resolve()
+        self.fixture = Path("benches/dut.spice").resolve()
         self.code = 1 << (BITS - 1)
         self.runs = 0
 
     def read(self, code, temp=TRIM_TEMP):
         self.runs += 1
         path = self.folder / f"step{self.runs:02d}.sp"
-        path.write_text(deck(self.header, self.netlist, self.top, self.vdd, self.vref, self.code, code, temp))
+        path.write_text(deck(self.header, self.netlist, self.fixture, self.vdd, self.vref, self.code, code, temp))
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         path.with_suffix(".log").write_text(log)
