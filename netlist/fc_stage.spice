@@ -1,25 +1,25 @@
 .subckt fc_stage vdd vss inp inn x fa fb vbp vbpc vbnc vbn
 
 * tail
-xtail cs vbp vdd vdd sg13_hv_pmos w=606.34u l=2u ng=61 $ 33.28 x the vbp diode for 166 uA, l as the diode
+xtail cs vbp vdd vdd sg13_hv_pmos w=608.475u l=2u ng=61 $ 33.40 x the vbp diode for 167 uA, l as the diode
 
 * input pair
-xm1 fa inp cs cs sg13_hv_pmos w=804.735u l=1.435u ng=81 $ 83.2 uA at gm/id 14.4, area for offset and flicker
-xm2 fb inn cs cs sg13_hv_pmos w=804.735u l=1.435u ng=81 $ same as xm1
+xm1 fa inp cs cs sg13_hv_pmos w=852.72u l=1.515u ng=88 $ 83.4 uA at gm/id 14.4, area for offset and flicker, ng a multiple of 4 for the array
+xm2 fb inn cs cs sg13_hv_pmos w=852.72u l=1.515u ng=88 $ same as xm1
 
 * folding sinks
-xs1 fa vbn vss vss sg13_hv_nmos w=220.57u l=4u ng=23 $ 21.27 x the vbn diode for 106.3 uA (pair, branch and half the dac)
-xs2 fb vbn vss vss sg13_hv_nmos w=220.57u l=4u ng=23 $ same as xs1
+xs1 fa vbn vss vss sg13_hv_nmos w=241.15u l=4u ng=26 $ 22.06 x the vbn diode for 110.4 uA (pair, branch and half the dac)
+xs2 fb vbn vss vss sg13_hv_nmos w=241.15u l=4u ng=26 $ same as xs1
 
 * nmos cascodes
-xc1 x vbnc fa vss sg13_hv_nmos w=11.73u l=0.5u ng=2 $ 16.0 uA, short to keep the fa pole high
-xc2 md vbnc fb vss sg13_hv_nmos w=11.73u l=0.5u ng=2 $ same as xc1
+xc1 x vbnc fa vss sg13_hv_nmos w=14.47u l=0.5u ng=2 $ 19.7 uA, short to keep the fa pole high
+xc2 md vbnc fb vss sg13_hv_nmos w=14.47u l=0.5u ng=2 $ same as xc1
 
 * wide-swing pmos mirror
-xp1 px md vdd vdd sg13_hv_pmos w=23.775u l=0.76u ng=3 $ small gate area for the md pole
-xp2 pd md vdd vdd sg13_hv_pmos w=23.775u l=0.76u ng=3 $ same as xp1
-xp3 x vbpc px vdd sg13_hv_pmos w=9.935u l=0.5u $ low vsd,sat at the top of the x range
-xp4 md vbpc pd vdd sg13_hv_pmos w=9.935u l=0.5u $ same as xp3
+xp1 px md vdd vdd sg13_hv_pmos w=25.64u l=0.905u ng=4 $ small gate area for the md pole
+xp2 pd md vdd vdd sg13_hv_pmos w=25.64u l=0.905u ng=4 $ same as xp1
+xp3 x vbpc px vdd sg13_hv_pmos w=12.26u l=0.5u ng=2 $ low vsd,sat at the top of the x range
+xp4 md vbpc pd vdd sg13_hv_pmos w=12.26u l=0.5u ng=2 $ same as xp3
 
 * wire loads
 xw1 cs vss cparasitic c=10f

@@ -21,6 +21,9 @@ KIRCHHOFF_TOLERANCE = 0.01
 # targets, at every corner unless a corner is named
 GAIN_DB = 95.0
 UNITY_HZ = 12e6
+# the program read f_u 12.00 MHz where the transistors gave 11.07 at ss_cold and 10.78 at the
+# ss, 3.0 V, 85 C crossing, so the constraint carries that error to land 12 MHz at both
+UNITY_ERROR = 12.00 / 10.78
 POLE_RATIO = 4.0
 POLE_RATIO_LOW_OUTPUT = 2.5
 PHASE_MARGIN_DEG = 62.0
@@ -96,6 +99,9 @@ AREA_WEIGHT = 1e-4
 
 GRID_NM = 5
 FINGER_MAX = 10.0
+# finger counts that the layout's patterns need: the pair's abba over baab array takes a
+# multiple of four, every interdigitated pair an even count
+FINGER_MULTIPLE = {"pair": 4, "sink": 2, "ncas": 2, "pcas": 2, "mirror": 2}
 LENGTH_RANGE = (0.5, 4.0)
 WIDTH_RANGE = (0.5, 2000.0)
 GM_ID_RANGE = (7.0, 18.0)
@@ -466,7 +472,8 @@ def corner_constraints(name, corner, d, cc, fold, mirror_drop, flicker_goal):
     c_x, c_load, c_fold, c_mirror = node_capacitances(d, cc_c)
     omega_u = gm1 / cc_c
     if name == "ss_cold":
-        out.append(less_equal(tag("unity-gain frequency"), 2 * math.pi * UNITY_HZ * 1e-9 * cc_c / gm1, 1.0))
+        out.append(less_equal(tag("unity-gain frequency"), 2 * math.pi * UNITY_HZ * UNITY_ERROR * 1e-9 * cc_c / gm1,
+                              1.0))
     second_pole = (c_x * c_load + cc_c * (c_x + c_load)) / (gm2 * cc_c)
     out.append(less_equal(tag("p2 over f_u"), POLE_RATIO * omega_u * second_pole, 1.0))
     gm2_low = d["driver_low"].gm()
@@ -640,8 +647,9 @@ def fit_errors_at_optimum(corners, devices, values, tables):
     return rows
 
 
-def sizes_entry(width, length, current=None, model=None, finger_max=FINGER_MAX):
+def sizes_entry(width, length, current=None, model=None, finger_max=FINGER_MAX, multiple=1):
     count = max(1, math.ceil(width / finger_max - 1e-9))
+    count = multiple * math.ceil(count / multiple)
     finger = round_grid(width / count)
     entry = dict(w=round(finger * count, 3), l=round(round_grid(length), 3), ng=count, w_finger=finger)
     if model is not None:
@@ -677,7 +685,7 @@ def role_sizes(values, bias, predicted, passives, tables, fold, mirror_drop):
     for role, kind in ROLES.items():
         sizes[role] = sizes_entry(values[f"w_{role}"], values[f"l_{role}"],
                                   I_REF if role == "bias_n" else tt["devices"][role]["current_ua"],
-                                  model=f"sg13_hv_{kind}")
+                                  model=f"sg13_hv_{kind}", multiple=FINGER_MULTIPLE.get(role, 1))
     osink_finger = CONTRACT_DIODE["w"] / CONTRACT_DIODE["ng"]
     sizes["osink"] = sizes_entry(values["w_osink"], values["l_osink"], tt["devices"]["osink"]["current_ua"],
                                  "sg13_hv_nmos", finger_max=osink_finger)

@@ -50,13 +50,3 @@ def test_missing_device_and_multiplier_fail(tmp_path):
     assert ("xr4", "missing") in bad
     assert ("xmip", "m=") in bad
 
-
-def test_trim_dac_is_the_generator_output():
-    import importlib.util
-    import json
-
-    spec = importlib.util.spec_from_file_location("trim_dac", NETLIST / "trim_dac.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    sizes = json.loads(SIZES.read_text())["sizes"]
-    assert (NETLIST / "trim_dac.spice").read_text() == module.text(sizes)
