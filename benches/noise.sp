@@ -2,6 +2,7 @@ rinola noise bench
 .param code=32 unity_on=0 tramp=10u
 .include dut.spice
 .include pins.spice
+.include liveness.spice
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
 * the source resistance is noiseless so that only the amplifier and divider count
@@ -14,21 +15,31 @@ rsrc sig vip 1k noisy=0
 .control
 * liveness from a start on the supply ramp, since the operating point alone can land alive
 * where the bias would not start; values pass between plots as variables
-save v(vout) @n.xdut.xcore.xfc.xtail.nsg13_hv_pmos[ids]
-tran 20n 40u uic
+save v(vout) v(vdd) v(xdut.xa.vbp) i(vsup)
+tran 5n 40u 0 5n uic
+let gap = v(vdd) - v(xdut.xa.vbp)
 meas tran vout_start find v(vout) at=39.9u
-meas tran itail_start find @n.xdut.xcore.xfc.xtail.nsg13_hv_pmos[ids] at=39.9u
-let itail_ua = abs(itail_start)*1e6
-set vout_start = "$&vout_start"
-set itail_ua = "$&itail_ua"
-echo "vout_start_v = $vout_start"
-echo "itail_ua = $itail_ua"
+meas tran gap_start find gap at=39.9u
+meas tran idd_start avg i(vsup) from=35u to=39.9u
+set start_live = 0
+if abs(vout_start - 1.5) < live_vout & gap_start > live_gap_min & gap_start < live_gap_max & -idd_start > live_idd_min & -idd_start < live_idd_max
+  set start_live = 1
+end
+echo "vout_start_v = $&vout_start"
+echo "vbp_gap_start_v = $&gap_start"
 
-* the save list of the start would hide the noise vectors
+* the operating point that .noise linearises about must be the live one too
 delete all
 op
 let vout_op = v(vout)
+let gap_op = v(vdd) - v(xdut.xa.vbp)
+let idd_op = -i(vsup)
+set op_live = 0
+if abs(vout_op - 1.5) < live_vout & gap_op > live_gap_min & gap_op < live_gap_max & idd_op > live_idd_min & idd_op < live_idd_max
+  set op_live = 1
+end
 echo "vout_op_v = $&vout_op"
+echo "vbp_gap_op_v = $&gap_op"
 
 * spot densities
 noise v(vout) vsig lin 1 10k 10k
@@ -44,16 +55,12 @@ noise v(vout) vsig dec 50 0.5 150
 let value = onoise_total/4*1e6
 set en_lf = "$&value"
 
-* device shares at 10 khz, read by the post script
-noise v(vout) vsig lin 3 9.95k 10.05k 1
-print all > noise_shares.txt
-
-if abs($vout_start - 1.5) < 0.01 & $itail_ua > 83 & $itail_ua < 249
+if $start_live = 1 & $op_live = 1
   echo "en_10k_nv = $en_10k"
   echo "en_lf_uvrms = $en_lf"
   echo "en_1hz_nv = $en_1hz"
 else
-  echo "dead: output or tail current out of range, no noise figure"
+  echo "dead: output, vbp or supply current out of its live window at the start or at the operating point, no noise figure"
 end
 .endc
 .end

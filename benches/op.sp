@@ -8,19 +8,19 @@ rsrc sig vip 1k
 
 .control
 op
-let tail_ua = abs(@n.xdut.xcore.xfc.xtail.nsg13_hv_pmos[ids])*1e6
-let pair_ua = abs(@n.xdut.xcore.xfc.xm1.nsg13_hv_pmos[ids])*1e6
-let pair_gm_us = @n.xdut.xcore.xfc.xm1.nsg13_hv_pmos[gm]*1e6
-let sink_ua = abs(@n.xdut.xcore.xfc.xs1.nsg13_hv_nmos[ids])*1e6
-let branch_ua = abs(@n.xdut.xcore.xfc.xc1.nsg13_hv_nmos[ids])*1e6
-let mirror_ua = abs(@n.xdut.xcore.xfc.xp1.nsg13_hv_pmos[ids])*1e6
-let driver_ua = abs(@n.xdut.xout.xmp.nsg13_hv_pmos[ids])*1e6
-let driver_gm_us = @n.xdut.xout.xmp.nsg13_hv_pmos[gm]*1e6
-let driver_cgg_ff = abs(@n.xdut.xout.xmp.nsg13_hv_pmos[cgg])*1e15
-let osink_ua = abs(@n.xdut.xout.xmn.nsg13_hv_nmos[ids])*1e6
+let tail_ua = abs(@n.xdut.xa.xcore.xfc.xtail.nsg13_hv_pmos[ids])*1e6
+let pair_ua = abs(@n.xdut.xa.xcore.xfc.xm1.nsg13_hv_pmos[ids])*1e6
+let pair_gm_us = @n.xdut.xa.xcore.xfc.xm1.nsg13_hv_pmos[gm]*1e6
+let sink_ua = abs(@n.xdut.xa.xcore.xfc.xs1.nsg13_hv_nmos[ids])*1e6
+let branch_ua = abs(@n.xdut.xa.xcore.xfc.xc1.nsg13_hv_nmos[ids])*1e6
+let mirror_ua = abs(@n.xdut.xa.xcore.xfc.xp1.nsg13_hv_pmos[ids])*1e6
+let driver_ua = abs(@n.xdut.xa.xout.xmp.nsg13_hv_pmos[ids])*1e6
+let driver_gm_us = @n.xdut.xa.xout.xmp.nsg13_hv_pmos[gm]*1e6
+let driver_cgg_ff = abs(@n.xdut.xa.xout.xmp.nsg13_hv_pmos[cgg])*1e15
+let osink_ua = abs(@n.xdut.xa.xout.xmn.nsg13_hv_nmos[ids])*1e6
 let supply_ua = -i(vsup)*1e6
-let x_v = v(xdut.x)
-let fa_v = v(xdut.xcore.fa)
+let x_v = v(xdut.xa.x)
+let fa_v = v(xdut.xa.xcore.fa)
 let vout_v = v(vout)
 echo "tail_ua = $&tail_ua"
 echo "pair_ua = $&pair_ua"

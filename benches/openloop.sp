@@ -2,26 +2,18 @@ rinola open-loop bench
 .param code=32 unity_on=0 tramp=10u
 .include pins.spice
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-vrefsrc refsrc 0 {vref}
-rref refsrc vref 10
 vsig sig 0 {vref}
 rsrc sig vip 1k
 
 * gear integration rides through the start-up edge where trapezoidal stalls
 .options method=gear reltol=1e-4
 
-* the blocks of rinola, joined as in its top level, with the loop opened at the
-* inverting input for a voltage and a current injection (middlebrook)
-xbias vdd 0 vbp vbpc vbnc vbn vbo bias
-xcore vdd 0 vip inn x vbp vbpc vbnc vbn trim5 trim4 trim3 trim2 trim1 trim0 rinola_core
-xout vdd 0 x vout vbo out_stage
-xfb vdd 0 vout vfb vref unity fb_divider
-xcw_vfb vfb 0 cparasitic c=20f
-xcw_x x 0 cparasitic c=15f
-xcw_vout vout 0 cparasitic c=40f
-xcw_vref vref 0 cparasitic c=20f
-rload vout 0 10k
-cload vout 0 10p
+* rinola with its loop opened between the divider's tap and the inverting input, for a
+* voltage and a current injection (middlebrook)
+.include ../netlist/rinola.spice
+.include fixture.spice
+.include liveness.spice
+xdut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 vfb inn rinola_open
 
 vreturn vfb inj 0
 vinject inn inj dc 0 ac 1
@@ -51,15 +43,18 @@ vfoff3 foff3 0 {rtest_high-1m}
 .control
 * liveness from a start on the supply ramp, since the operating point alone can land alive
 * where the bias would not start
-save v(vout) @n.xcore.xfc.xtail.nsg13_hv_pmos[ids]
-tran 20n 40u uic
+save v(vout) v(vdd) v(xdut.vbp) i(vsup)
+tran 5n 40u 0 5n uic
+let gap = v(vdd) - v(xdut.vbp)
 meas tran vout_start find v(vout) at=39.9u
-meas tran itail_start find @n.xcore.xfc.xtail.nsg13_hv_pmos[ids] at=39.9u
-let itail_ua = abs(itail_start)*1e6
-set vout_start = "$&vout_start"
-set itail_ua = "$&itail_ua"
-echo "vout_start_v = $vout_start"
-echo "itail_ua = $itail_ua"
+meas tran gap_start find gap at=39.9u
+meas tran idd_start avg i(vsup) from=35u to=39.9u
+set start_live = 0
+if abs(vout_start - 1.5) < live_vout & gap_start > live_gap_min & gap_start < live_gap_max & -idd_start > live_idd_min & -idd_start < live_idd_max
+  set start_live = 1
+end
+echo "vout_start_v = $&vout_start"
+echo "vbp_gap_start_v = $&gap_start"
 delete all
 
 op
@@ -98,14 +93,14 @@ let pm = 180 + amp_phase_u
 let pm_gain4 = 180 + loop_phase_c
 let fc_gain4_mhz = fc_gain4/1e6
 
-if abs($vout_start - 1.5) < 0.01 & $itail_ua > 83 & $itail_ua < 249
+if $start_live = 1
   echo "dc_gain_db = $&dc_gain"
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm"
   echo "pm_gain4_deg = $&pm_gain4"
   echo "fc_gain4_mhz = $&fc_gain4_mhz"
 else
-  echo "dead: output or tail current out of range, no loop figure"
+  echo "dead: output, vbp or supply current out of its live window, no loop figure"
 end
 .endc
 .end

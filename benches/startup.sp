@@ -4,18 +4,26 @@ rinola start-up bench
 .include pins.spice
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vsig sig 0 {vref}
+rsrc sig vip 1k
 
 * gear integration rides through the start-up edge where trapezoidal stalls
 .options method=gear reltol=1e-4
-rsrc sig vip 1k
 
 .control
 save v(vout)
-tran 20n 100u uic
 
-* last time outside the 10 mv window, counted from the start of the ramp
+* gain 4, then unity, each from every node at 0 v; 5 ns steps through the ramp, where
+* 20 ns stalled on vbp in unity mode at ff_hot
+tran 5n 100u 0 5n uic
 let outside = abs(v(vout) - 1.5) gt 0.01
 let settle_us = vecmax(outside * time)*1e6
 echo "settle_us = $&settle_us"
+
+alterparam unity_on=1
+reset
+tran 5n 100u 0 5n uic
+let outside = abs(v(vout) - 1.5) gt 0.01
+let settle_unity_us = vecmax(outside * time)*1e6
+echo "settle_unity_us = $&settle_unity_us"
 .endc
 .end

@@ -2,29 +2,30 @@ rinola supply current bench
 .param code=32 unity_on=0 tramp=10u
 .include dut.spice
 .include pins.spice
+.include liveness.spice
 vsup vdd 0 pwl(0 0 {tramp} {vdd})
 vsig sig 0 {vref}
+rsrc sig vip 1k
 
 * gear integration rides through the start-up edge where trapezoidal stalls
 .options method=gear reltol=1e-4
-rsrc sig vip 1k
 
 .control
-save v(vout) i(vsup) @n.xdut.xcore.xfc.xtail.nsg13_hv_pmos[ids]
-tran 20n 80u uic
+save v(vout) i(vsup) v(vdd) v(xdut.xa.vbp)
+* 5 ns steps through the ramp, where 20 ns stalled on vbp (unity mode, ff_hot)
+tran 5n 80u 0 5n uic
 meas tran idd avg i(vsup) from=70u to=80u
 meas tran vout_end find v(vout) at=80u
-meas tran itail_end find @n.xdut.xcore.xfc.xtail.nsg13_hv_pmos[ids] at=80u
-let itail_ua = abs(itail_end)*1e6
-echo "itail_ua = $&itail_ua"
+let gap = v(vdd) - v(xdut.xa.vbp)
+meas tran gap_end find gap at=80u
+let idd_ua = -idd*1e6
 echo "vout_end_v = $&vout_end"
+echo "vbp_gap_v = $&gap_end"
 
-* the figure stands only when the circuit is alive: vout at the reference, tail within half of its 166 ua design
-if abs(vout_end - 1.5) < 0.01 & itail_ua > 83 & itail_ua < 249
-  let idd_ua = -idd*1e6
+if abs(vout_end - 1.5) < live_vout & gap_end > live_gap_min & gap_end < live_gap_max & -idd > live_idd_min & -idd < live_idd_max
   echo "idd_ua = $&idd_ua"
 else
-  echo "dead: output or tail current out of range, no supply figure"
+  echo "dead: output, vbp or supply current out of its live window, no supply figure ($&idd_ua uA)"
 end
 .endc
 .end

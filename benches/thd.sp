@@ -11,9 +11,10 @@ rsrc sig vip 1k
 .options reltol=1e-6 abstol=1e-13 vntol=1e-9 chgtol=1e-17
 
 .control
-save v(vout) v(sig) @n.xdut.xcore.xfc.xtail.nsg13_hv_pmos[ids]
+save v(vout) v(sig) v(vdd) v(xdut.xa.vbp) i(vsup)
 tran 10n 420u 0 10n uic
-let itail = @n.xdut.xcore.xfc.xtail.nsg13_hv_pmos[ids]
-wrdata thd_wave.txt v(vout) v(sig) itail
+let gap = v(vdd) - v(xdut.xa.vbp)
+let idd = -i(vsup)
+wrdata thd_wave.txt v(vout) v(sig) gap idd
 .endc
 .end

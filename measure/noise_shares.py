@@ -1,11 +1,12 @@
-"""Each device's share of the output noise in a narrow band around 10 kHz, from the
-integrated plot that the noise bench prints to noise_shares.txt."""
+"""Each device's share of the output noise in narrow bands around 1 Hz and 10 kHz, from the
+integrated plots that the noise shares bench prints."""
 
 import os
 import sys
 from pathlib import Path
 
 PREFIX = "onoise_total_"
+GROUPS = {"mirror": ("xp1", "xp2"), "pair": ("xm1", "xm2"), "sinks": ("xs1", "xs2")}
 
 
 class SharesError(ValueError):
@@ -51,16 +52,24 @@ def shares(text):
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "noise_shares.txt"
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    bands = {}
     try:
-        result = shares(path.read_text())
+        for band in ("1hz", "10k"):
+            bands[band] = dict(shares((folder / f"noise_shares_{band}.txt").read_text()))
     except (OSError, SharesError) as error:
         print(f"error: noise shares: {error}", file=sys.stderr)
         return 1
-    print("output noise power near 10 khz by device, largest first")
-    for name, share in result[:12]:
-        print(f"  {name:36s} {100 * share:6.2f} %")
-    print(f"  {'all listed devices':36s} {100 * sum(share for _, share in result):6.2f} %")
+    print("output noise power by device, largest at 1 hz first")
+    print(f"  {'device':36s} {'1 hz':>8s} {'10 khz':>8s}")
+    order = sorted(bands["1hz"], key=lambda name: -bands["1hz"][name])
+    for name in order[:12]:
+        print(f"  {name:36s} {100 * bands['1hz'][name]:7.2f}% {100 * bands['10k'].get(name, 0.0):7.2f}%")
+    for group, members in GROUPS.items():
+        for band, table in bands.items():
+            share = sum(value for name, value in table.items() if name.split(".")[-2:-1] == ["xfc"]
+                        and name.split(".")[-1] in members)
+            print(f"{group}_{band}_pct = {100 * share:.3f}")
     return 0
 
 

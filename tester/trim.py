@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.liveness import TAIL_RANGE
+from measure import liveness
 
 BITS = 6
 TRIM_TEMP = 27.0
@@ -69,19 +69,22 @@ vunity unity 0 {vdd}
 * gear integration rides through the code edge, where trapezoidal stalls on vbp
 .options method=gear reltol=1e-4
 .control
-save v(vout) v(vip) @n.xdut.xcore.xfc.xtail.nsg13_hv_pmos[ids]
+save v(vout) v(vip) v(vdd) v(xdut.xa.vbp) i(vsup)
 tran 20n {stop}
 let offset = v(vout) - v(vip)
+let gap = v(vdd) - v(xdut.xa.vbp)
+let idd = -i(vsup)
 meas tran vos avg offset from={stop - AVERAGE} to={stop - 1e-9}
 meas tran vout_end find v(vout) at={stop - 1e-9}
-meas tran itail find @n.xdut.xcore.xfc.xtail.nsg13_hv_pmos[ids] at={stop - 1e-9}
-echo "reading $&vos $&vout_end $&itail"
+meas tran gap_end find gap at={stop - 1e-9}
+meas tran idd_end avg idd from={stop - AVERAGE} to={stop - 1e-9}
+echo "reading $&vos $&vout_end $&gap_end $&idd_end"
 .endc
 .end
 """
 
 
-READING = re.compile(r"^reading\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
+READING = re.compile(r"^reading\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!")
 
 
@@ -93,12 +96,11 @@ def parse(log):
     if len(found) != 1:
         raise TrimError("no single reading in the log")
     try:
-        vos, vout, itail = (float(value) for value in found[0])
+        vos, vout, gap, idd = (float(value) for value in found[0])
     except ValueError as error:
         raise TrimError(f"garbled reading: {found[0]}") from error
-    # a wider output window than the benches: a code at either end moves vout by up to 15 mv
-    if not abs(vout - 1.5) < 0.1 or not TAIL_RANGE[0] < abs(itail) < TAIL_RANGE[1]:
-        raise TrimError(f"circuit not alive: vout {vout:.4f} V, tail {abs(itail) * 1e6:.1f} uA")
+    if not liveness.alive(vout, gap, idd):
+        raise TrimError(f"circuit not alive: vout {vout:.4f} V, vdd - vbp {gap:.3f} V, supply {idd * 1e6:.1f} uA")
     return vos
 
 

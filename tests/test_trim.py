@@ -47,7 +47,7 @@ def test_pin_levels_are_msb_first():
     assert pin_levels(0b100101, 3.3) == [3.3, 0, 0, 3.3, 0, 3.3]
 
 
-LIVE = "No. of Data Rows : 1616\nreading 1.234e-04 1.50012 0.000160\n"
+LIVE = "No. of Data Rows : 1616\nreading 1.234e-04 1.50012 0.83 0.00083\n"
 
 
 def test_parse_reads_the_offset():
@@ -57,13 +57,14 @@ def test_parse_reads_the_offset():
 @pytest.mark.parametrize("log", [
     "",
     "reading\n",
-    "reading 1.2e-4 1.5\n",
-    "reading abc 1.5 0.00016\n",
+    "reading 1.2e-4 1.5 0.83\n",
+    "reading abc 1.5 0.83 0.00083\n",
     LIVE + LIVE,
     "Error: measure vos avg(TRIG) : bad syntax\n" + LIVE,
     "doAnalyses: TRAN:  Timestep too small\n" + LIVE,
-    "reading 1.2e-4 2.9 0.00016\n",
-    "reading 1.2e-4 1.5 2e-11\n",
+    "reading 1.2e-4 2.9 0.83 0.00083\n",
+    "reading 1.2e-4 1.5 0.002 0.00083\n",
+    "reading 1.2e-4 1.5 0.83 0.000375\n",
 ])
 def test_parse_refuses_bad_or_dead_logs(log):
     with pytest.raises(TrimError):
