@@ -196,7 +196,7 @@ def fold(name="fold"):
         f"{name}_mirror", "pmos", w, l, pattern=mirror_pattern(ng),
         nets={"A": {"d": "px", "g": "md", "s": "vdd"},
               "B": {"d": "pd", "g": "md", "s": "vdd"}},
-        dummy="vdd", rail_order=["vdd", "px", "pd"])
+        dummy="vdd", rail_order=["px", "vdd", "pd"])
     cells.append(mirror_cell)
     w, l, ng = finger("xp3")
     pcascode = {}
