@@ -11,9 +11,10 @@ SIZES = ROOT / "sizing" / "sizes.json"
 SIZE_CELL = "trim_dac"
 BITS = (5, 4, 3, 2, 1, 0)
 
-# unit sources, bottom row first: one character per finger, the bit it belongs to,
-# "." for the spare position. Fingers pair up on a shared drain, bits 5, 4 and 3
-# sit in a common-centroid scatter and bits 2 to 0 near the centre.
+# unit sources, bottom row first, one character per finger giving its bit. Fingers
+# pair up on a shared drain. Bits 5 to 2 have their centroid on the array's centre
+# and bits 1 and 0 sit beside it. The spare position "." is a break in the activ,
+# because a dummy next to the lone bit 0 unit would share its drain and stay in lvs.
 UNITS = (
     "55335544",
     "33554455",
@@ -26,7 +27,7 @@ UNITS = (
 )
 
 TRACK = 210                  # metal2 drain tracks and metal3 lines, 10 nm over a via each side
-STACK_PAD = (290, 500)       # metal2 under a via1/via2 stack, mn.d 0.144 um2 (section 5.17)
+STACK_PAD = (290, 500)       # metal2 pad under a via stack, SG13G2 Layout Rules, section 5.17, Mn.d
 HALF_VIA = dv.VIA // 2
 END = HALF_VIA + dv.VIA_ENDCAP
 
@@ -117,7 +118,8 @@ def unit_rows(top, devices):
 
     # drain tracks above each row, one per bit in falling order
     first_track = strip_top + dv.MN_SPACE_WIDE
-    tracks = [first_track + i * (TRACK + dv.MN_SPACE) for i in range(3)]
+    lanes = max(len(set(row) - {"."}) for row in UNITS)
+    tracks = [first_track + i * (TRACK + dv.MN_SPACE) for i in range(lanes)]
     drain_top = tracks[-1] + TRACK // 2 + END
     row_pitch = max(drain_top + dv.M1_SPACE - vdd_bus[1],
                     poly_top + dv.GAT_SPACE - poly_bottom,
@@ -220,8 +222,8 @@ def dac(name="dac"):
             "tgo": [tgo_box(sw_ports, x, y_switch), tgo_box(ip_ports, x_inv, y_inv)],
         }
 
-    # one thick-oxide box over the pmos group, because tgo.e (0.86 um, section 5.7)
-    # would flag the narrow gaps between the rows' own boxes
+    # one thick-oxide box over the pmos group, because the gaps between the rows'
+    # own boxes are under 0.86 um (SG13G2 Layout Rules, section 5.7, TGO.e)
     pmos_tgo = union_box([b for row in rows for b in row["tgo"]]
                          + [b for sl in slices.values() for b in sl["tgo"]])
     rect(top, "thickgateox", pmos_tgo)
