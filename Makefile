@@ -4,7 +4,7 @@ BENCHES := thd openloop noise supply startup trim op
 CORNER ?= tt
 SETUP := build/.setup
 
-.PHONY: all bench test unit sizes compare signoff sweep fit design crossings clean
+.PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds clean
 
 all: bench
 
@@ -57,6 +57,12 @@ signoff: $(SETUP)
 	  signoff run $$config || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# drawn core, from the layout scripts and the sizes
+gds: build/gds/rinola_core.gds
+
+build/gds/rinola_core.gds: $(wildcard layout/*.py) sizing/sizes.json
+	$(PYTHON) layout/core.py
 
 clean:
 	rm -rf build
