@@ -7,8 +7,8 @@ xr1 vdd r1 vss rppd w=2u l=48.465u $ r_s = 4 x 6.30 kohm sets i_ref = 5 uA at tt
 xr2 r1 r2 vss rppd w=2u l=48.465u
 xr3 r2 r3 vss rppd w=2u l=48.465u
 xr4 r3 rs vss rppd w=2u l=48.465u
-xn1 nb nb vss vss sg13_hv_nmos w=10.93u l=4u ng=2 $ same density as the vbn diode
-xn2 vbp nb vss vss sg13_hv_nmos w=10.93u l=4u ng=2
+xn1 nb nb vss vss sg13_hv_nmos w=10.46u l=4u ng=2 $ same density as the vbn diode
+xn2 vbp nb vss vss sg13_hv_nmos w=10.46u l=4u ng=2
 
 * start-up
 xsu1 su1 vss vdd vdd sg13_hv_pmos w=0.5u l=35u $ four in series, 0.33 uA pull-up that stays on
@@ -20,7 +20,8 @@ xsu3 vbp st vss vss sg13_hv_nmos w=4u l=1u $ pulls vbp down while the core is de
 
 * vbn
 xp3 vbn vbp vdd vdd sg13_hv_pmos w=18.22u l=2u ng=2
-xn3 vbn vbn vss vss sg13_hv_nmos w=10.93u l=4u ng=2 $ vbn diode, the sinks are 22.06 x this
+xn3 vbn vbn sn3 vss sg13_hv_nmos w=10.46u l=4u ng=2 $ vbn diode, the sinks are 25.98 x this
+xrn3 sn3 vss vss rppd w=1u l=154.27u $ 40 kohm, the sinks' 0.2 V drop, so they keep their ratio to this diode
 
 * vbo
 xp4 vbo vbp vdd vdd sg13_hv_pmos w=72.88u l=2u ng=8 $ 4 x the vbp diode for 20 uA
@@ -32,9 +33,10 @@ xn5 vbnc vbnc nm vss sg13_hv_nmos w=1.83u l=0.5u $ replica of the nmos cascode a
 xn6 nm vbnc vss vss sg13_hv_nmos w=1u l=12.87u $ triode, holds nm near 0.80 V, the fold voltage
 
 * vbpc
-xn7 vbpc vbn vss vss sg13_hv_nmos w=5.465u l=4u $ 2.5 uA
-xp6 vbpc vbpc pm vdd sg13_hv_pmos w=1.55u l=0.5u $ replica of the pmos cascode at its current density
-xp7 pm vbpc vdd vdd sg13_hv_pmos w=2.09u l=4u $ triode, holds the mirror vsd near 0.30 V
+xn7 vbpc vbn sn7 vss sg13_hv_nmos w=5.23u l=4u $ 2.5 uA
+xrn7 sn7 vss vss rppd w=1u l=308.735u $ 80 kohm, same drop as xrn3 at 2.5 uA
+xp6 vbpc vbpc pm vdd sg13_hv_pmos w=8.06u l=0.5u $ replica of the pmos cascode at its current density
+xp7 pm vbpc vdd vdd sg13_hv_pmos w=2.2u l=4u $ triode, holds the mirror vsd and its resistor's drop near 0.40 V
 
 * wire loads
 xc1 vbp vss cparasitic c=5f

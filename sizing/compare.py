@@ -1,3 +1,4 @@
+import csv
 import json
 import re
 import sys
@@ -6,19 +7,55 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist"
 SIZES = ROOT / "sizing" / "sizes.json"
-MEASURED = ROOT / "sizing" / "measured.json"
+RUN = ROOT / "build" / "signoff" / "rinola"
 
 CELLS = ("bias", "fc_stage", "trim_dac", "out_stage", "fb_divider", "rinola_core", "rinola")
 PRIMITIVES = ("sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "cap_cmim", "cparasitic")
 TOLERANCE = 1e-6
 
+# program figure, label, and the row of the sign-off run that measures it
 FIGURES = [
-    ("gm1_us", "gm1 (uS)"), ("gm2_us", "gm2 (uS)"), ("f_u_mhz", "f_u (MHz)"), ("p2_mhz", "p2 (MHz)"),
-    ("fold_pole_mhz", "fold pole (MHz)"), ("mirror_pole_mhz", "mirror pole (MHz)"),
-    ("phase_margin_estimate_deg", "phase margin (deg)"), ("gain_db", "dc gain (dB)"),
-    ("first_stage_db", "first stage (dB)"), ("noise_10k_nv", "noise 10 kHz (nV/rtHz)"),
-    ("gate_ron_ohm", "gate ron (ohm)"), ("tail_ua", "tail (uA)"), ("supply_ua", "supply (uA)"),
+    ("gm1_us", "gm1 (uS)", None), ("gm2_us", "gm2 (uS)", None), ("f_u_mhz", "f_u (MHz)", "ugf"),
+    ("p2_mhz", "p2 (MHz)", None), ("fold_pole_mhz", "fold pole (MHz)", None),
+    ("mirror_pole_mhz", "mirror pole (MHz)", None),
+    ("phase_margin_estimate_deg", "phase margin (deg)", "phase_margin"), ("gain_db", "dc gain (dB)", "dc_gain"),
+    ("first_stage_db", "first stage (dB)", None), ("noise_10k_nv", "noise 10 kHz (nV/rtHz)", "noise"),
+    ("gate_ron_ohm", "gate ron (ohm)", None), ("tail_ua", "tail (uA)", None),
+    ("supply_ua", "supply (uA)", "supply_current"),
 ]
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def measured_run(folder=RUN):
+    """Per-corner figures of the last sign-off run, and a line that names it."""
+    report = Path(folder) / "report.json"
+    values = Path(folder) / "spec" / "values.csv"
+    if not report.exists() or not values.exists():
+        raise RunError(f"no sign-off run in {folder}: run 'signoff run signoff/rinola.toml' first")
+    document = json.loads(report.read_text())
+    rows, netlists, sigma = {}, set(), None
+    with values.open() as handle:
+        for entry in csv.DictReader(handle):
+            where = entry["where"].split()[0]
+            try:
+                value = float(entry["value"])
+            except ValueError:
+                raise RunError(f"garbled value in {values}: {entry}") from None
+            netlists.add(entry["netlist"])
+            if entry["row"] == "offset_untrimmed_sigma":
+                sigma = value
+                continue
+            if "sample" in entry["where"]:
+                continue
+            rows.setdefault(where, {})[entry["row"]] = value
+    if not rows:
+        raise RunError(f"{values} holds no figure")
+    shown = Path(folder).relative_to(ROOT) if Path(folder).is_relative_to(ROOT) else Path(folder)
+    name = f"{shown}/report.json ({document.get('name')}, {document.get('verdict')}, {', '.join(sorted(netlists))})"
+    return name, rows, sigma
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
@@ -115,7 +152,7 @@ def check(netlist=NETLIST, sizes=SIZES):
     return rows
 
 
-def figures(document, measured):
+def figures(document, measured, sigma):
     predicted = document["predicted"]
     lines = []
     for corner in document["corners"]:
@@ -124,16 +161,15 @@ def figures(document, measured):
         if corner == "tt":
             p["supply_ua"] = document["currents_tt"]["supply"]
         m = measured.get(corner, {})
-        lines.append(f"\n{corner}" + (f" (measured: {m['run']})" if "run" in m else ""))
+        lines.append(f"\n{corner}")
         lines.append(f"  {'figure':24s} {'program':>10s} {'measured':>10s}")
-        for key, label in FIGURES:
+        for key, label, row in FIGURES:
             if key not in p:
                 continue
-            seen = m.get(key)
+            seen = m.get(row) if row else None
             lines.append(f"  {label:24s} {p[key]:10.3f} " + (f"{seen:10.3f}" if seen is not None else f"{'':>10s}"))
-    sigma = measured.get("offset_sigma_mv")
     lines.append(f"\noffset sigma before trim (mV): program {document['offset_sigma_mv']:.3f}"
-                 + (f", measured {sigma}" if sigma is not None else ""))
+                 + (f", measured {sigma:.3f}" if sigma is not None else ""))
     return lines
 
 
@@ -144,8 +180,13 @@ def main():
     for cell, name, role, wanted, drawn, problem in rows:
         print(f"{cell:11s} {name:9s} {role:15s} {wanted:28s} {drawn:28s} {problem}")
     document = json.loads(SIZES.read_text())
-    measured = json.loads(MEASURED.read_text()) if MEASURED.exists() else {}
-    print("\n".join(figures(document, measured)))
+    try:
+        name, measured, sigma = measured_run()
+    except RunError as error:
+        print(f"\ncompare: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"\nmeasured: {name}")
+    print("\n".join(figures(document, measured, sigma)))
     if bad:
         print(f"\ncompare: {len(bad)} device(s) differ from the program or have no role", file=sys.stderr)
         sys.exit(1)

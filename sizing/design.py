@@ -29,6 +29,9 @@ POLE_RATIO_LOW_OUTPUT = 2.5
 PHASE_MARGIN_DEG = 62.0
 NOISE_10K = 18e-9
 FLICKER_1HZ = 0.75e-6
+# where the 1 Hz goal can't be met, the 1 Hz flicker is minimised within this supply, which
+# keeps the measured current (about 6 % above the program's) clear of the 900 uA limit
+SUPPLY_CAP = 800.0
 OFFSET_SIGMA = 0.7e-3
 GM_DRIFT = 0.01
 COMMON_MODE_SWING = 0.25
@@ -63,19 +66,31 @@ RS_WIDTH = 2.0
 CONTRACT_DIODE = dict(w=10.0, l=1.0, ng=2, current=20.0)
 STARTUP_PULLUP_UA = 0.33
 
-# live window of the tail current that every bench checks
+# source degeneration in rppd of the folding sinks and the mirror, volts across each at tt.
+# it cuts their flicker current by 1 + gm R, which the noise terms bound from above by 1/R
+SINK_DEGENERATION = 0.2
+MIRROR_DEGENERATION = 0.1
+DEGENERATION_WIDTH = {"sink": 4.0, "mirror": 2.0, "bias_n": 1.0}
+
+# tail current window, held within half of its design value at every corner
 TAIL_WINDOW = (80.0, 240.0)
 TAIL_WINDOW_MARGIN = 1.05
 
 # avalanche at the nmos cascode's drain caps the first stage above this vds, seen at ff_hot
 NCAS_VDS_MAX = 2.3
 FOLD_POLE_RATIO = 5.0
-MIRROR_POLE_RATIO = 8.0
+# the mirror carries half the signal, so its pole comes with a zero at twice its frequency and
+# costs at 4 f_u about the phase that a real pole costs at 8 f_u
+MIRROR_POLE_RATIO = 4.0
 
-# wire loads on the nodes that set the poles, fF
-WIRE_FOLD = wire_sum("fc_stage", "xw2")
-WIRE_X = wire_sum("fc_stage", "xw4") + wire_sum("out_stage", "xcwx") + wire_sum("rinola", "xcw_x")
-WIRE_MIRROR = wire_sum("fc_stage", "xw5")
+# wiring of the drawn core on fa, x and md, fF, from its extraction (signoff extract, first
+# drawn core); the schematic carries no wire loads for it
+CORE_WIRE_FOLD = 280.0
+CORE_WIRE_X = 16.0
+CORE_WIRE_MIRROR = 20.0
+WIRE_FOLD = CORE_WIRE_FOLD
+WIRE_X = CORE_WIRE_X + wire_sum("out_stage", "xcwx") + wire_sum("rinola", "xcw_x")
+WIRE_MIRROR = CORE_WIRE_MIRROR
 WIRE_OUT = wire_sum("out_stage", "xcwo") + wire_sum("rinola", "xcw_vout")
 
 RZ_WIDTH = 4.0
@@ -354,7 +369,7 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
         equal("tail and bias_p length", l["tail"], l["bias_p"]),
         equal("sink mirrors bias_n", w["sink"], w["bias_n"] * (1 / I_REF) * i_sink),
         equal("sink and bias_n length", l["sink"], l["bias_n"]),
-        # the benches call the circuit dead outside this tail window
+        # the tail stays within half of its design value over the corners
         less_equal("tail window high", 2 * corners["ff_hot"].current * i_pair, TAIL_WINDOW[1] / TAIL_WINDOW_MARGIN),
         greater_equal("tail window low", 2 * corners["ss_cold"].current * i_pair,
                       TAIL_WINDOW[0] * TAIL_WINDOW_MARGIN),
@@ -370,7 +385,8 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
             "tail": Device(corner, "pmos", 2 * k * i_pair, w["tail"], l["tail"], vdd - VREF - vsg_pair_guess),
             "tail_low": Device(corner, "pmos", 2 * k * i_pair, w["tail"], l["tail"],
                                max(vdd - VIP_MAX - 0.95, 0.25)),
-            "sink": Device(corner, "nmos", k * i_sink, w["sink"], l["sink"], fold),
+            "sink": Device(corner, "nmos", k * i_sink, w["sink"], l["sink"],
+                           fold - SINK_DEGENERATION * k * corner.rppd),
             "ncas": Device(corner, "nmos", k * i_cas, w["ncas"], l["ncas"], min(vdd - 0.9 - fold, NCAS_VDS_MAX),
                            cascode=True),
             "pcas": Device(corner, "pmos", k * i_cas, w["pcas"], l["pcas"], 0.9 - mirror_drop, cascode=True),
@@ -408,13 +424,18 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
     ]
 
     supply = 2 * i_pair + 2 * i_cas + TRIM_UNITS * i_unit + i_driver + bias_supply()
-    # a small area term picks the smallest devices where the current does not care
+    # a small area term picks the smallest devices where the objective does not care
     area = sum((w[r] * l[r] for r in ROLES), monomial(0.5, w_gate=1))
     bounds = {f"w_{r}": WIDTH_RANGE for r in ROLES}
     bounds.update({f"l_{r}": LENGTH_RANGE for r in ROLES})
     bounds.update(i_pair=(1.0, 1000.0), i_cas=(1.0, 1000.0), i_sink=(1.0, 2000.0), i_unit=(0.01, 10.0),
                   i_driver=(10.0, 5000.0), i_osink=(1.0, 5000.0), cc=(100.0, 1e5), w_gate=WIDTH_RANGE)
-    problem = Problem(supply + AREA_WEIGHT * area, constraints, bounds)
+    if flicker_goal == "budget":
+        constraints.append(less_equal("supply cap", supply, SUPPLY_CAP))
+        _, flicker = noise_terms(corners["tt"], tt["pair"], tt["sink"], tt["mirror"])
+        problem = Problem(1e12 * flicker(1.0) + 0.1 * AREA_WEIGHT * area, constraints, bounds)
+    else:
+        problem = Problem(supply + AREA_WEIGHT * area, constraints, bounds)
     problem.supply = supply
     return problem, devices
 
@@ -452,6 +473,25 @@ def node_capacitances(d, cc):
     return c_x, c_load, c_fold, c_mirror
 
 
+def noise_terms(corner, pair, sink, mirror):
+    """Input-referred thermal density and flicker(f) of the first stage, V^2/Hz. A degenerated
+    device passes gm / (1 + gm R) of its gate noise, bounded by 1/R for flicker and its drain
+    thermal noise by 1/(4 R); the resistor adds 4kT/R."""
+    gm1 = pair.gm()
+    g_sink = sink.current / (SINK_DEGENERATION * corner.current * corner.rppd)
+    g_mirror = mirror.current / (MIRROR_DEGENERATION * corner.current * corner.rppd)
+    resistor = 4 * BOLTZMANN * corner.kelvin * 1e6
+    thermal = 2 * (pair.thermal() / gm1
+                   + (sink.thermal() * g_sink / 4 + resistor * g_sink) / gm1 ** 2
+                   + (mirror.thermal() * g_mirror / 4 + resistor * g_mirror) / gm1 ** 2)
+
+    def flicker(frequency):
+        return 2 * (pair.flicker(frequency) + (g_sink / gm1) ** 2 * sink.flicker(frequency)
+                    + (g_mirror / gm1) ** 2 * mirror.flicker(frequency))
+
+    return thermal, flicker
+
+
 def corner_constraints(name, corner, d, cc, fold, mirror_drop, flicker_goal):
     out = []
     vdd = corner.vdd
@@ -482,28 +522,27 @@ def corner_constraints(name, corner, d, cc, fold, mirror_drop, flicker_goal):
                           1.0))
     # folding node and mirror poles well above f_u
     out.append(less_equal(tag("fold pole over f_u"), FOLD_POLE_RATIO * omega_u * c_fold / d["ncas"].gm(), 1.0))
-    out.append(less_equal(tag("mirror pole over f_u"),
-                          MIRROR_POLE_RATIO * omega_u * c_mirror / d["mirror"].gm(), 1.0))
+    # the degenerated diode's conductance is gm / (1 + gm R), so the pole time constant gains c R
+    r_mirror = MIRROR_DEGENERATION * corner.rppd * corner.current / d["mirror"].current
+    mirror_time = c_mirror / d["mirror"].gm() + c_mirror * r_mirror
+    out.append(less_equal(tag("mirror pole over f_u"), MIRROR_POLE_RATIO * omega_u * mirror_time, 1.0))
     if name == "ff_hot":
-        phase = omega_u * (second_pole + c_fold / d["ncas"].gm() + c_mirror / d["mirror"].gm())
+        phase = omega_u * (second_pole + c_fold / d["ncas"].gm() + mirror_time / 2)
         out.append(less_equal(tag("phase margin"), phase, math.radians(90 - PHASE_MARGIN_DEG)))
 
     # noise, V^2/Hz, scaled to nV^2/Hz
     scale = 1e18
     pair, sink, mirror = d["pair"], d["sink"], d["mirror"]
-    thermal = 2 * (pair.thermal() / gm1 + sink.thermal() * sink.gm() / gm1 ** 2
-                   + mirror.thermal() * mirror.gm() / gm1 ** 2)
-    flicker_10k = 2 * (pair.flicker(1e4) + (sink.gm() / gm1) ** 2 * sink.flicker(1e4)
-                       + (mirror.gm() / gm1) ** 2 * mirror.flicker(1e4))
+    thermal, flicker = noise_terms(corner, pair, sink, mirror)
+    flicker_10k = flicker(1e4)
     divider = divider_noise(corner)
     if name == "ff_hot":
         budget = NOISE_10K ** 2 - divider
         if budget <= 0:
             raise GPError("the divider alone exceeds the noise target")
         out.append(less_equal(tag("noise at 10 kHz"), scale * (thermal + flicker_10k), scale * budget))
-    flicker_1 = 2 * (pair.flicker(1.0) + (sink.gm() / gm1) ** 2 * sink.flicker(1.0)
-                     + (mirror.gm() / gm1) ** 2 * mirror.flicker(1.0))
-    if name == "tt" and flicker_goal:
+    flicker_1 = flicker(1.0)
+    if name == "tt" and flicker_goal is True:
         out.append(less_equal(tag("flicker at 1 Hz"), 1e12 * flicker_1, 1e12 * FLICKER_1HZ ** 2))
 
     # headroom
@@ -511,11 +550,13 @@ def corner_constraints(name, corner, d, cc, fold, mirror_drop, flicker_goal):
                           d["pair"].vgs() + d["tail_low"].vdsat(), vdd - VIP_MAX - SATURATION_MARGIN))
     if name == "ss_cold":
         out.append(less_equal(tag("input pair VSG"), d["pair"].vgs(), vdd - VIP_MAX - 0.30))
-    out.append(less_equal(tag("sink saturation"), d["sink"].vdsat(), fold - SATURATION_MARGIN))
+    sink_drop = SINK_DEGENERATION * corner.current * corner.rppd
+    mirror_drop_r = MIRROR_DEGENERATION * corner.current * corner.rppd
+    out.append(less_equal(tag("sink saturation"), d["sink"].vdsat(), fold - sink_drop - SATURATION_MARGIN))
     out.append(less_equal(tag("mirror saturation"), d["mirror"].vdsat(), mirror_drop - SATURATION_MARGIN))
     out.append(less_equal(tag("ncas at X"), d["driver"].vgs() + d["ncas"].vdsat(),
                           vdd - fold - SATURATION_MARGIN))
-    out.append(less_equal(tag("pcas at X"), d["pcas"].vdsat() + mirror_drop + SATURATION_MARGIN,
+    out.append(less_equal(tag("pcas at X"), d["pcas"].vdsat() + mirror_drop + mirror_drop_r + SATURATION_MARGIN,
                           d["driver"].vgs()))
     out.append(less_equal(tag("pcas at mirror input"), d["pcas"].vdsat() + mirror_drop + SATURATION_MARGIN,
                           d["mirror"].vgs()))
@@ -571,22 +612,36 @@ def predictions(corners, devices, values, bias):
         f_u = gm1 * 1e-6 / (2 * math.pi * cc * 1e-15)
         p2 = gm2 * 1e-6 * cc / (c_x * c_load + cc * (c_x + c_load)) / 1e-15 / (2 * math.pi)
         p_fold = e["ncas"]["gm"] * 1e-6 / (c_fold * 1e-15) / (2 * math.pi)
-        p_mirror = e["mirror"]["gm"] * 1e-6 / (c_mirror * 1e-15) / (2 * math.pi)
-        phase = 90 - math.degrees(math.atan(f_u / p2) + math.atan(f_u / p_fold) + math.atan(f_u / p_mirror))
+        r_mirror = MIRROR_DEGENERATION * corner.rppd / values["i_cas"] * 1e6
+        r_sink = SINK_DEGENERATION * corner.rppd / values["i_sink"] * 1e6
+        g_mirror = e["mirror"]["gm"] * 1e-6 / (1 + e["mirror"]["gm"] * 1e-6 * r_mirror)
+        g_sink = e["sink"]["gm"] * 1e-6 / (1 + e["sink"]["gm"] * 1e-6 * r_sink)
+        p_mirror = g_mirror / (c_mirror * 1e-15) / (2 * math.pi)
+        phase = 90 - math.degrees(math.atan(f_u / p2) + math.atan(f_u / p_fold)
+                                  + math.atan(f_u / p_mirror) - math.atan(f_u / (2 * p_mirror)))
+        # exact degeneration here, where the program only bounds it
         pair, sink, mirror = d["pair"], d["sink"], d["mirror"]
-        gm1_expr = pair.gm()
-        thermal = 2 * evaluate(pair.thermal() / gm1_expr + sink.thermal() * sink.gm() / gm1_expr ** 2
-                               + mirror.thermal() * mirror.gm() / gm1_expr ** 2, values)
+        kt = 4 * BOLTZMANN * corner.kelvin
+        gamma = {r: evaluate(d[r].thermal(), values) / (kt * 1e6) for r in ("pair", "sink", "mirror")}
+        g1 = gm1 * 1e-6
+
+        def degenerated(role, g, r):
+            gm = e[role]["gm"] * 1e-6
+            return gamma[role] * gm * (g / gm) ** 2 + (1 - g * r) ** 2 / r
+
+        thermal = 2 * kt * (gamma["pair"] / g1 + (degenerated("sink", g_sink, r_sink)
+                                                  + degenerated("mirror", g_mirror, r_mirror)) / g1 ** 2)
 
         def flicker(f):
-            return 2 * evaluate(pair.flicker(f) + (sink.gm() / gm1_expr) ** 2 * sink.flicker(f)
-                                + (mirror.gm() / gm1_expr) ** 2 * mirror.flicker(f), values)
+            return 2 * (evaluate(pair.flicker(f), values) + (g_sink / g1) ** 2 * evaluate(sink.flicker(f), values)
+                        + (g_mirror / g1) ** 2 * evaluate(mirror.flicker(f), values))
         divider = divider_noise(corner)
         rz = (1 + (c_x + c_load) / cc + c_x * c_load / cc ** 2) / (gm2 * 1e-6)
         result[name] = dict(
             devices=e, gm1_us=gm1, gm2_us=gm2, rout1_mohm=rout1, gain_db=20 * math.log10(gain),
             first_stage_db=20 * math.log10(gm1 * rout1), f_u_mhz=f_u / 1e6, p2_mhz=p2 / 1e6,
             p2_over_f_u=p2 / f_u, fold_pole_mhz=p_fold / 1e6, mirror_pole_mhz=p_mirror / 1e6,
+            sink_gm_r=e["sink"]["gm"] * 1e-6 * r_sink, mirror_gm_r=e["mirror"]["gm"] * 1e-6 * r_mirror,
             phase_margin_estimate_deg=phase, c_x_ff=c_x, c_load_ff=c_load, cc_ff=cc,
             rz_for_zero_on_p2_ohm=rz,
             noise_10k_nv=math.sqrt(thermal + flicker(1e4) + divider) * 1e9,
@@ -707,13 +762,27 @@ def role_sizes(values, bias, predicted, passives, tables, fold, mirror_drop):
     sizes["ncas_replica"] = sizes_entry(cascode_share * values["w_ncas"], values["l_ncas"], branch, "sg13_hv_nmos")
     sizes["pcas_replica"] = sizes_entry(cascode_share * values["w_pcas"], values["l_pcas"], branch, "sg13_hv_pmos")
     foot_n = triode_size(tables[("nmos", "tt")], fold + tt["devices"]["ncas"]["vgs"], fold, branch)
-    foot_p = triode_size(tables[("pmos", "tt")], mirror_drop + tt["devices"]["pcas"]["vgs"], mirror_drop, branch)
+    # the replica holds the mirror's source resistor and its vsd together
+    held = mirror_drop + MIRROR_DEGENERATION
+    foot_p = triode_size(tables[("pmos", "tt")], held + tt["devices"]["pcas"]["vgs"], held, branch)
     sizes["ncas_foot"] = sizes_entry(*foot_n, branch, "sg13_hv_nmos")
     sizes["pcas_foot"] = sizes_entry(*foot_p, branch, "sg13_hv_pmos")
     resistance = bias["resistance_megohm"] * 1e6
     sizes["rs_unit"] = dict(model="rppd", w=RS_WIDTH,
                             l=round(round_grid(resistor_length(resistance / RS_UNITS, RS_WIDTH, "rppd", sheet)), 3),
                             resistance_ohm=resistance / RS_UNITS, units=RS_UNITS)
+
+    # source degeneration, the same drop on the vbn diodes keeps the sink ratios
+    def degeneration(drop, current, width):
+        resistance = drop / (current * 1e-6)
+        return dict(model="rppd", w=width,
+                    l=round(round_grid(resistor_length(resistance, width, "rppd", sheet)), 3),
+                    resistance_ohm=resistance, drop_v=drop)
+
+    sizes["sink_degeneration"] = degeneration(SINK_DEGENERATION, values["i_sink"], DEGENERATION_WIDTH["sink"])
+    sizes["mirror_degeneration"] = degeneration(MIRROR_DEGENERATION, values["i_cas"], DEGENERATION_WIDTH["mirror"])
+    sizes["bias_n_degeneration"] = degeneration(SINK_DEGENERATION, I_REF, DEGENERATION_WIDTH["bias_n"])
+    sizes["bias_nb_degeneration"] = degeneration(SINK_DEGENERATION, branch, DEGENERATION_WIDTH["bias_n"])
 
     # compensation, zero placed where gm2 Rz is lowest
     rz = min(p["rz_for_zero_on_p2_ohm"] / predicted_rppd(c) for c, p in predicted.items())
@@ -800,8 +869,8 @@ def main():
     best, solved = search(corners, bias, flicker_goal=True)
     flicker_goal_met = best is not None
     if best is None:
-        print("flicker goal at 1 Hz cannot be met at any grid point, solving without it")
-        best, more = search(corners, bias, flicker_goal=False)
+        print(f"flicker goal at 1 Hz cannot be met at any grid point, minimising it within {SUPPLY_CAP:g} uA")
+        best, more = search(corners, bias, flicker_goal="budget")
         solved += more
     if best is None:
         raise SystemExit("design: every grid point is infeasible")
@@ -866,6 +935,8 @@ def print_report(sizes, currents, predicted, sigma, margins, fit_rows, sums, fit
             current = s.get("current_ua")
             text = f"{current:9.3f}" if current is not None else ""
             print(f"  {role:14s} {s['w']:9.3f} {s['l']:6.3f} {s['ng']:4d} {text}")
+    for role in ("sink_degeneration", "mirror_degeneration", "bias_n_degeneration", "bias_nb_degeneration"):
+        print(f"  {role} {sizes[role]['resistance_ohm'] / 1e3:.2f} kohm (w {sizes[role]['w']} l {sizes[role]['l']} um)")
     print(f"  cc {sizes['cc']['capacitance_ff'] / 1e3:.2f} pF ({sizes['cc']['w']} x {sizes['cc']['l']} um), "
           f"rz {sizes['rz']['resistance_ohm']:.0f} ohm, R_S {sizes['rs_unit']['resistance_ohm'] * RS_UNITS:.0f} ohm")
     print("\nbranch currents at tt (uA)")
@@ -874,7 +945,7 @@ def print_report(sizes, currents, predicted, sigma, margins, fit_rows, sums, fit
     print("\npredicted")
     keys = ["gain_db", "first_stage_db", "f_u_mhz", "p2_mhz", "p2_over_f_u", "fold_pole_mhz", "mirror_pole_mhz",
             "phase_margin_estimate_deg", "noise_10k_nv", "noise_transistors_10k_nv", "flicker_1hz_uv",
-            "gm1_us", "gm2_us", "c_x_ff", "rz_for_zero_on_p2_ohm", "gate_ron_ohm"]
+            "gm1_us", "gm2_us", "c_x_ff", "rz_for_zero_on_p2_ohm", "gate_ron_ohm", "sink_gm_r", "mirror_gm_r"]
     print(f"  {'':28s}" + "".join(f"{c:>12s}" for c in predicted))
     for key in keys:
         print(f"  {key:28s}" + "".join(f"{predicted[c][key]:12.3f}" for c in predicted))

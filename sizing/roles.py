@@ -14,13 +14,11 @@ FIXED = {
     "logic_p": dict(model="sg13_hv_pmos", w=2.0, l=0.5, ng=1, reason="drives gate load only"),
 }
 
-# estimated wire loads, fF
+# estimated wire loads of the blocks still simulated as schematics, fF
 WIRE_LOADS = {
     "bias": {"xc1": 5.0, "xc2": 5.0, "xc3": 5.0, "xc4": 5.0, "xc5": 5.0, "xc6": 3.0},
-    "fc_stage": {"xw1": 10.0, "xw2": 20.0, "xw3": 20.0, "xw4": 20.0, "xw5": 10.0, "xw6": 5.0, "xw7": 5.0},
     "out_stage": {"xcwx": 20.0, "xcwz": 10.0, "xcwo": 50.0},
     "fb_divider": {"xcwo": 10.0, "xcwf": 10.0, "xcwu": 3.0},
-    "trim_dac": {f"xw{bit}": (5.0 if bit >= 3 else 2.0) for bit in range(TRIM_BITS)},
     "rinola": {"xcw_vfb": 20.0, "xcw_x": 15.0, "xcw_vout": 40.0, "xcw_vref": 20.0},
 }
 
@@ -31,14 +29,16 @@ INSTANCES = {
         ("xr4", "rs_unit"), ("xn1", "bias_n"), ("xn2", "bias_n"),
         ("xsu1", "startup_pullup"), ("xsu4", "startup_pullup"), ("xsu5", "startup_pullup"),
         ("xsu6", "startup_pullup"), ("xsu2", "startup_sense"), ("xsu3", "startup_kick"),
-        ("xp3", "bias_p"), ("xn3", "bias_n"),
+        ("xp3", "bias_p"), ("xn3", "bias_n"), ("xrn3", "bias_n_degeneration"),
         ("xp4", "bias_po"), ("xn4", "bias_o"),
         ("xp5", "bias_pb"), ("xn5", "ncas_replica"), ("xn6", "ncas_foot"),
-        ("xn7", "bias_nb"), ("xp6", "pcas_replica"), ("xp7", "pcas_foot"),
+        ("xn7", "bias_nb"), ("xrn7", "bias_nb_degeneration"), ("xp6", "pcas_replica"), ("xp7", "pcas_foot"),
     ],
     "fc_stage": [
         ("xtail", "tail"), ("xm1", "pair"), ("xm2", "pair"), ("xs1", "sink"), ("xs2", "sink"),
-        ("xc1", "ncas"), ("xc2", "ncas"), ("xp1", "mirror"), ("xp2", "mirror"), ("xp3", "pcas"),
+        ("xrs1", "sink_degeneration"), ("xrs2", "sink_degeneration"),
+        ("xc1", "ncas"), ("xc2", "ncas"), ("xp1", "mirror"), ("xp2", "mirror"),
+        ("xrm1", "mirror_degeneration"), ("xrm2", "mirror_degeneration"), ("xp3", "pcas"),
         ("xp4", "pcas"),
     ],
     "out_stage": [("xmp", "driver"), ("xmn", "osink"), ("xrz", "rz"), ("xcc", "cc")],
