@@ -4,8 +4,8 @@
 xtail cs vbp vdd vdd sg13_hv_pmos w=607.865u l=2u ng=61 $ 33.36 x the vbp diode for 166.8 uA, l as the diode
 
 * input pair
-xm1 fa inp cs cs sg13_hv_pmos w=901.14u l=1.6u ng=92 $ 83.4 uA at gm/id 14.4, area for offset and flicker, ng a multiple of 4 for the array
-xm2 fb inn cs cs sg13_hv_pmos w=901.14u l=1.6u ng=92 $ same as xm1
+xm1 fa inp cs cs sg13_hv_pmos w=900.96u l=1.6u ng=96 $ 83.4 uA at gm/id 14.4, area for offset and flicker, ng a multiple of 8 for the array
+xm2 fb inn cs cs sg13_hv_pmos w=900.96u l=1.6u ng=96 $ same as xm1
 
 * folding sinks
 xs1 fa vbn sa vss sg13_hv_nmos w=271.74u l=4u ng=28 $ 25.98 x the vbn diode for 129.8 uA (pair, branch and half the dac)

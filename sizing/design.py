@@ -114,9 +114,9 @@ AREA_WEIGHT = 1e-4
 
 GRID_NM = 5
 FINGER_MAX = 10.0
-# finger counts that the layout's patterns need: the pair's abba over baab array takes a
-# multiple of four, every interdigitated pair an even count
-FINGER_MULTIPLE = {"pair": 4, "sink": 2, "ncas": 2, "pcas": 2, "mirror": 2}
+# finger counts that the layout's patterns need: the pair's four rows of abba over baab in
+# 2-finger groups take a multiple of eight, every interdigitated pair an even count
+FINGER_MULTIPLE = {"pair": 8, "sink": 2, "ncas": 2, "pcas": 2, "mirror": 2}
 LENGTH_RANGE = (0.5, 4.0)
 WIDTH_RANGE = (0.5, 2000.0)
 GM_ID_RANGE = (7.0, 18.0)
