@@ -1,10 +1,15 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := thd openloop noise supply startup trim op
+BENCHES := thd openloop noise supply startup trim
 CORNER ?= tt
 SETUP := build/.setup
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+EXTRACTED := build/extracted/rinola_core_merged.spice
 
-.PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds clean
+.PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds extract layout-png \
+	lvs-klayout shares op clean
 
 all: bench
 
@@ -12,8 +17,8 @@ $(SETUP): requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@mkdir -p build && touch $@
 
-# main job: every bench at one corner, then the table of results
-bench: $(SETUP)
+# main job: every bench at one corner on the extracted core, then the table of results
+bench: $(SETUP) extract
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/rinola.toml $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -35,19 +40,21 @@ fit: sweep
 design: fit
 	$(PYTHON) -m sizing.design
 
+# program against the netlists and the last sign-off run's figures
 compare: $(SETUP)
 	$(PYTHON) -m sizing.compare
 
 sizes: design
-	$(PYTHON) -m sizing.compare
 
 # short benches at the crossings of the ranges, outside ci
 crossings: $(SETUP)
 	$(PYTHON) benches/crossings.py
 
-# tests: unit tests, the sizes rebuilt from source, sign-off of every configuration,
-# then the open items
-test: unit sizes signoff
+# tests: unit tests, the sizes and the drawn core rebuilt from source, sign-off of every
+# configuration, the program against that run, then the open items
+test: unit sizes extract
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory compare || status=1; exit $$status
 
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests
@@ -61,8 +68,34 @@ signoff: $(SETUP)
 # drawn core, from the layout scripts and the sizes
 gds: build/gds/rinola_core.gds
 
-build/gds/rinola_core.gds: $(wildcard layout/*.py) sizing/sizes.json
+build/gds/rinola_core.gds: $(SETUP) $(wildcard layout/*.py) sizing/sizes.json
 	$(PYTHON) layout/core.py
+
+# magic's extraction with its fingers merged back into the schematic's devices
+extract: $(EXTRACTED)
+
+$(EXTRACTED): build/gds/rinola_core.gds netlist/rinola_core.spice netlist/fc_stage.spice netlist/trim_dac.spice
+	signoff extract signoff/rinola_core.toml rinola_core
+	$(PYTHON) layout/merged.py
+
+# picture of the drawn core for the documents
+layout-png: build/gds/rinola_core.gds
+	$(PYTHON_EXE) doc/layout_png.py
+
+# the kit's klayout lvs deck on the core, outside ci
+lvs-klayout: build/gds/rinola_core.gds
+	@mkdir -p build/lvs_klayout
+	cat netlist/fc_stage.spice netlist/trim_dac.spice netlist/rinola_core.spice \
+	  | grep -v '^\.include' > build/lvs_klayout/rinola_core.cdl
+	$(PYTHON_EXE) $(KIT_LVS) --layout=build/gds/rinola_core.gds --netlist=build/lvs_klayout/rinola_core.cdl \
+	  --topcell=rinola_core --run_dir=build/lvs_klayout --combine_devices
+
+# device internals, schematic only
+shares: $(SETUP)
+	signoff sim signoff/rinola.toml noise_shares --corner $(CORNER) --schematic
+
+op: $(SETUP)
+	signoff sim signoff/rinola.toml op --corner $(CORNER) --schematic
 
 clean:
 	rm -rf build
