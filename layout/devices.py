@@ -457,3 +457,60 @@ def label(cell, metal, net, box):
     cell.add(gdstk.rectangle(box[:2], box[2:], layer=pin[0], datatype=pin[1]))
     cell.add(gdstk.Label(net, (x, y), layer=pin[0], texttype=pin[1]))
     cell.add(gdstk.Label(net, (x, y), layer=text[0], texttype=text[1]))
+
+
+# rppd resistor
+
+RES_LAYER = {
+    "salblock": (28, 0),
+    "extblock": (111, 0),
+    "polyres": (128, 0),
+}
+RPPD_W_MIN = 500             # rppd.a, section 6.3
+RPPD_L_MIN = 500             # rppd.e
+RPPD_SAL_TO_CONT = 200       # rppd.c, exact
+RPPD_IMPLANT = 200           # psd and extblock over the poly, rppd.b and rppd.d (0.18)
+SAL_OVER_POLY = 200          # sal.c, section 5.13
+CONTBAR_M1_ENC = 50          # cntb.h1, section 5.15
+RPPD_HEAD = RPPD_SAL_TO_CONT + CONT + POLY_ENC_CONT
+
+
+def rppd(cell, w, l, a_net, b_net, origin, vertical=False, ports=None):
+    """A straight rppd bar with a contact bar in each head.
+
+    origin (um) is the lower left corner of the body, the poly under the salicide
+    block, which is l long and w wide; l is measured between the two salicide
+    block edges, as the kit defines it. The bar runs along x with head a on the
+    left, or along y with head a at the bottom. Its bulk is the well under it,
+    so a bar meant for vss is placed outside every nwell. Returns ports
+    {a_net: [(metal1, box)], b_net: [...], "@body": box, "@outer": box}, in um.
+    """
+    ports = {} if ports is None else ports
+    width, length = nm(w), nm(l)
+    if width < RPPD_W_MIN or length < RPPD_L_MIN:
+        raise ValueError(f"rppd {w} x {l} under the minimum")
+    x0, y0 = nm(origin[0]), nm(origin[1])
+
+    def place_box(box):
+        if vertical:
+            box = (box[1], box[0], box[3], box[2])
+        return (box[0] + x0, box[1] + y0, box[2] + x0, box[3] + y0)
+
+    body = (0, 0, length, width)
+    poly = (-RPPD_HEAD, 0, length + RPPD_HEAD, width)
+    implant = grow(poly, RPPD_IMPLANT)
+    rect(cell, "gatpoly", place_box(poly))
+    rect(cell, RES_LAYER["polyres"], place_box(body))
+    rect(cell, RES_LAYER["salblock"], place_box((0, -SAL_OVER_POLY, length, width + SAL_OVER_POLY)))
+    rect(cell, "psd", place_box(implant))
+    rect(cell, RES_LAYER["extblock"], place_box(implant))
+
+    # heads: one contact bar across the width, metal1 over it
+    bar_y0, bar_y1 = POLY_ENC_CONT, width - POLY_ENC_CONT
+    for net, x in ((a_net, -RPPD_SAL_TO_CONT - CONT), (b_net, length + RPPD_SAL_TO_CONT)):
+        rect(cell, "cont", place_box((x, bar_y0, x + CONT, bar_y1)))
+        metal = grow((x, bar_y0, x + CONT, bar_y1), CONTBAR_M1_ENC)
+        add_port(ports, net, LAYER["metal1"], rect(cell, "metal1", place_box(metal)))
+    ports["@body"] = um_box(place_box(body))
+    ports["@outer"] = um_box(place_box(implant))
+    return ports

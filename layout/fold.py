@@ -1,4 +1,5 @@
 import json
+import math
 import pathlib
 
 import gdstk
@@ -14,11 +15,17 @@ BIAS_LINE = 0.3     # metal2 bias runs
 PAD = (dev.VIA + 2 * dev.VIA_ENDCAP) / 1000
 LINE_SPACE = 0.6
 DRAIN_RAIL = 0.5
-SOURCE_RAIL = 2.0
+SOURCE_RAIL = 1.5
+MIRROR_SOURCE_RAIL = 1.0
 RISER_SPACE = 2.0   # fa and fb to their neighbouring risers (x, vbpc)
 WELL_GAP = 1.0      # p+ ring to the mirror's nwell, over nw.f
 VBN_OFFSET = 0.9    # vbn riser beside each sink row end
 SINK_MARGIN = 1.5   # ring clearance at the sink row ends, room for the vbn riser
+RES_CLEAR = 0.6     # resistor implant or head to the metal1 run beside it
+RES_GAP = 1.0       # poly to poly of two resistors side by side
+RES_TO_RISER = 0.8  # resistor to the metal3 risers beside it
+RES_TO_RING = 0.6   # resistor implant to the p+ ring's activ, over extb.c (0.31)
+SAL_SPACE = 0.42    # sal.b, section 5.13
 
 
 def r(value):
@@ -89,30 +96,89 @@ def extend(cell, rail_box, x):
     return dev.strap(cell, "metal2", (x0, rail_box[1], x1, rail_box[3]))
 
 
-def row_rails(cell, ports, order):
-    """Metal2 rails across a placed sink row, top to bottom in order.
-
-    The rails of mos() fill the finger width and put some 30 fF of metal2 over the
-    4 um gates on each of fa and fb, so the drain rails here are narrow.
-    """
-    span = strips(ports, "vss")[0]
+def row_rails(cell, ports, order, size):
+    """Metal2 rails across a placed row, top to bottom in order, spread evenly
+    over the strips, with a via1 on every strip of the rail's net."""
+    span = strips(ports, order[0])[0]
     y0, y1 = span[1], span[3]
-    middle = r((y0 + y1) / 2)
-    size = {net: SOURCE_RAIL if net == "vss" else DRAIN_RAIL for net in order}
-    heights = {order[0]: (y1 - size[order[0]], y1), order[2]: (y0, y0 + size[order[2]]),
-               order[1]: (middle - size[order[1]] / 2, middle + size[order[1]] / 2)}
+    gap = (y1 - y0 - sum(size[net] for net in order)) / (len(order) - 1)
     half = dev.VIA / 2000
     out = {}
-    for net, (bottom, top) in heights.items():
+    top = y1
+    for net in order:
+        bottom, top_edge = r(top - size[net]), r(top)
+        top = top - size[net] - gap
         ends = strips(ports, net)
-        centre = r((bottom + top) / 2)
+        centre = r((bottom + top_edge) / 2)
         for strip in ends:
             x = r((strip[0] + strip[2]) / 2)
             box(cell, "via1", (x - half, centre - half, x + half, centre + half))
         x0 = r((ends[0][0] + ends[0][2]) / 2) - PAD / 2
         x1 = r((ends[-1][0] + ends[-1][2]) / 2) + PAD / 2
-        out[net] = dev.strap(cell, "metal2", (x0, bottom, x1, top))
+        out[net] = dev.strap(cell, "metal2", (x0, bottom, x1, top_edge))
     return out
+
+
+def island_cells(name, kind, w, l, islands, nets, supply, gate_side="bottom"):
+    """One mos cell for each kind of island in a row: a 2-finger group "s d s" or a
+    single finger of one device, or a dummy with every terminal on the supply."""
+    cells = {}
+    for letter, fingers in sorted({key[:2] for key in islands}):
+        device = {"d": supply, "g": supply, "s": supply} if letter == "D" else nets[letter]
+        cells[(letter, fingers)] = dev.mos(f"{name}_{letter.lower()}{fingers}", kind, w, l,
+                                           pattern="A" * fingers, nets={"A": device},
+                                           gate_side=gate_side, rails=False)
+    return cells
+
+
+def row_width(cells, islands):
+    return sum(cells[key[:2]][1]["@activ"][2] for key in islands) + \
+        (len(islands) - 1) * dev.ACT_SPACE / 1000
+
+
+def place_mirrored(top, cell, ports, x, y):
+    """Place a cell mirrored left to right, its activ starting at x."""
+    x, y = r(x), r(y)
+    right = r(x + ports["@activ"][2] + ports["@activ"][0])
+    top.add(gdstk.Reference(cell, (right, y), rotation=math.pi, x_reflection=True))
+
+    def flip(b):
+        return (r(right - b[2]), r(y + b[1]), r(right - b[0]), r(y + b[3]))
+
+    return {net: flip(items) if net.startswith("@") else [(layer, flip(b)) for layer, b in items]
+            for net, items in ports.items()}
+
+
+def place_row(top, cells, islands, x, y):
+    """Islands side by side with a diffusion break between them; an island given as
+    (letter, fingers, "mirrored") is placed mirrored. Returns the row's ports
+    (strips and buses of every island, "@activ" and "@tgo" over the row) and the
+    placed islands as (letter, ports)."""
+    row, placed = {}, []
+    for key in islands:
+        cell, ports = cells[key[:2]]
+        put = place_mirrored if key[2:] == ("mirrored",) else place
+        island = put(top, cell, ports, x, y)
+        placed.append((key[0], island))
+        for net, items in island.items():
+            if not net.startswith("@"):
+                row.setdefault(net, []).extend(items)
+        x = island["@activ"][2] + dev.ACT_SPACE / 1000
+    for key in ("@activ", "@tgo"):
+        row[key] = dev.union_box(island[key] for _, island in placed)
+    return row, placed
+
+
+def join_bus(top, placed, net):
+    """One metal1 strap over the gate buses of the active islands."""
+    buses = [bus(island, net) for letter, island in placed if letter != "D"]
+    return dev.strap(top, "metal1", dev.union_box(buses))
+
+
+def dummy_plates(top, placed, supply):
+    """Metal1 over each dummy island, joining its strips and gate bus."""
+    return [dev.strap(top, "metal1", dev.union_box(shapes(island, supply, "metal1")))
+            for letter, island in placed if letter == "D"]
 
 
 def load_sizes():
@@ -121,60 +187,73 @@ def load_sizes():
     def finger(name):
         d = devices[name]
         if d["ng"] % 2:
-            raise ValueError(f"{name}: ng {d['ng']} is odd, the rows end on sources")
+            raise ValueError(f"{name}: ng {d['ng']} is odd, the islands are 2-finger groups")
         return d["w"] / d["ng"], d["l"], d["ng"]
 
-    return finger
+    def resistor(name):
+        return devices[name]["w"], devices[name]["l"]
+
+    return finger, resistor
 
 
-def sink_patterns(fingers):
-    # 2-finger groups alternate along each row and swap between the rows, so both
-    # devices have the same x centroid and every row ends on a vss source
+def sink_islands(fingers):
+    # 2-finger islands alternate along each row and swap between the rows, so both
+    # devices have the same centroid
     groups = fingers // 2
-    lower = "".join("AB"[i % 2] * 2 for i in range(groups))
-    upper = lower.translate(str.maketrans("AB", "BA"))
-    return "D" + upper + "D", "D" + lower + "D"
+    if groups % 2:
+        raise ValueError(f"{fingers} sink fingers do not split into two rows of pairs")
+    lower = [("AB"[i % 2], 2) for i in range(groups)]
+    upper = [("BA"[i % 2], 2) for i in range(groups)]
+    return [("D", 1)] + upper + [("D", 1)], [("D", 1)] + lower + [("D", 1)]
 
 
-def mirror_pattern(fingers):
+def mirror_islands(fingers):
+    # a single row, mirror symmetric in A and B; with an odd number of groups B takes
+    # a single finger at each end, the right one mirrored, and A the middle group
     groups = fingers // 2
-    seq = "ABBA" * (groups // 2) + "AB" * (groups % 2)
-    return "D" + "".join(c * 2 for c in seq) + "D"
+    if groups % 2 == 0:
+        middle = [(c, 2) for c in "ABBA" * (groups // 2)]
+    else:
+        half = [(c, 2) for c in "AB" * (groups // 2)]
+        middle = [("B", 1)] + half + [("A", 2)] + half[::-1] + [("B", 1, "mirrored")]
+    return [("D", 1)] + middle + [("D", 1)]
 
 
 def fold(name="fold"):
-    """The folding sinks, nmos cascodes and pmos cascode mirror of fc_stage.
+    """The folding sinks, nmos cascodes and pmos cascode mirror of fc_stage, with
+    the rppd source resistors of the sinks and of the mirror.
 
     Returns (cell, bbox, ports): bbox in um with the origin at the lower sink
     row's activ corner, ports {net: (metal name, box um)} on the piece's edges.
     fa, fb, x, vbpc and vdd are on the top edge, vss and vbnc on the bottom and
-    vbn on the left (repeated on the right edge, unlabelled).
+    vbn on the left (repeated on the right edge, unlabelled). sa, sb, ma and mb
+    stay inside the piece.
     """
-    finger = load_sizes()
+    finger, resistor = load_sizes()
     top = gdstk.Cell(name)
-    cells = []
 
     # sink rows
     w, l, ng = finger("xs1")
     if finger("xs2") != (w, l, ng):
         raise ValueError("xs1 and xs2 differ")
-    sink_nets = {"A": {"d": "fa", "g": "vbn", "s": "vss"},
-                 "B": {"d": "fb", "g": "vbn", "s": "vss"}}
-    upper_pattern, lower_pattern = sink_patterns(ng)
-    rows = []
-    for tag, pattern, side in (("lower", lower_pattern, "bottom"), ("upper", upper_pattern, "top")):
-        cell, ports = dev.mos(f"{name}_sinks_{tag}", "nmos", w, l, pattern=pattern,
-                              nets=sink_nets, dummy="vss", gate_side=side, rails=False)
-        cells.append(cell)
-        rows.append((cell, ports))
-    pitch = r(rows[0][1]["@tgo"][3] - rows[1][1]["@tgo"][1])
-    lower = place(top, rows[0][0], rows[0][1], 0, 0)
-    upper = place(top, rows[1][0], rows[1][1], 0, pitch)
+    sink_nets = {"A": {"d": "fa", "g": "vbn", "s": "sa"},
+                 "B": {"d": "fb", "g": "vbn", "s": "sb"}}
+    upper_islands, lower_islands = sink_islands(ng)
+    lower_cells = island_cells(f"{name}_sinks_lower", "nmos", w, l, lower_islands,
+                               sink_nets, "vss")
+    upper_cells = island_cells(f"{name}_sinks_upper", "nmos", w, l, upper_islands,
+                               sink_nets, "vss", gate_side="top")
+    pitch = r(lower_cells[("D", 1)][1]["@tgo"][3] - upper_cells[("D", 1)][1]["@tgo"][1])
+    lower, lower_placed = place_row(top, lower_cells, lower_islands, 0, 0)
+    upper, upper_placed = place_row(top, upper_cells, upper_islands, 0, pitch)
+    lower_bus = join_bus(top, lower_placed, "vbn")
+    upper_bus = join_bus(top, upper_placed, "vbn")
 
-    # the upper row is flipped, so the vss rails face each other and each drain net
-    # has one rail beside a vbn bus and one in the middle of a row
-    sink_rail = [row_rails(top, lower, ["vss", "fa", "fb"]),
-                 row_rails(top, upper, ["fa", "fb", "vss"])]
+    # the upper row is flipped, so the source rails face each other and each drain
+    # net has one rail beside a vbn bus and one inside a row
+    rail_size = {"sa": SOURCE_RAIL, "sb": SOURCE_RAIL, "fa": DRAIN_RAIL, "fb": DRAIN_RAIL}
+    sink_rail = [row_rails(top, lower, ["sa", "sb", "fa", "fb"], rail_size),
+                 row_rails(top, upper, ["fa", "fb", "sb", "sa"], rail_size)]
     width = lower["@activ"][2]
     centre = r(width / 2)
 
@@ -182,36 +261,33 @@ def fold(name="fold"):
     w, l, ng = finger("xc1")
     cascode = {}
     for inst, drain, source in (("xc1", "x", "fa"), ("xc2", "md", "fb")):
-        cell, ports = dev.mos(f"{name}_{inst}", "nmos", w, l, fingers=ng,
-                              nets={"A": {"d": drain, "g": "vbnc", "s": source}},
-                              rail_order=[drain, source])
-        cells.append(cell)
-        cascode[inst] = (cell, ports)
+        cascode[inst] = dev.mos(f"{name}_{inst}", "nmos", w, l, fingers=ng,
+                                nets={"A": {"d": drain, "g": "vbnc", "s": source}},
+                                rail_order=[drain, source])
     ncas_width = cascode["xc1"][1]["@activ"][2]
     ncas_y = r(upper["@tgo"][3] - cascode["xc1"][1]["@tgo"][1])
 
     # pmos mirror and cascodes
     w, l, ng = finger("xp1")
-    mirror_cell, mirror_ports = dev.mos(
-        f"{name}_mirror", "pmos", w, l, pattern=mirror_pattern(ng),
-        nets={"A": {"d": "px", "g": "md", "s": "vdd"},
-              "B": {"d": "pd", "g": "md", "s": "vdd"}},
-        dummy="vdd", rail_order=["px", "vdd", "pd"])
-    cells.append(mirror_cell)
+    if finger("xp2") != (w, l, ng):
+        raise ValueError("xp1 and xp2 differ")
+    mirror_nets = {"A": {"d": "px", "g": "md", "s": "ma"},
+                   "B": {"d": "pd", "g": "md", "s": "mb"}}
+    mirror_list = mirror_islands(ng)
+    mirror_cells = island_cells(f"{name}_mirror", "pmos", w, l, mirror_list, mirror_nets, "vdd")
+    mirror_width = row_width(mirror_cells, mirror_list)
     w, l, ng = finger("xp3")
     pcascode = {}
     for inst, drain, source in (("xp3", "x", "px"), ("xp4", "md", "pd")):
-        cell, ports = dev.mos(f"{name}_{inst}", "pmos", w, l, fingers=ng,
-                              nets={"A": {"d": drain, "g": "vbpc", "s": source}},
-                              rail_order=[source, drain])
-        cells.append(cell)
-        pcascode[inst] = (cell, ports)
+        pcascode[inst] = dev.mos(f"{name}_{inst}", "pmos", w, l, fingers=ng,
+                                 nets={"A": {"d": drain, "g": "vbpc", "s": source}},
+                                 rail_order=[source, drain])
     pcas_width = pcascode["xp3"][1]["@activ"][2]
 
     # riser columns: x and vbpc just outside the mirror's well, fa and fb outside them
     offset = r(pcas_width / 2 + 1.4)
-    tgo = mirror_ports["@tgo"]
-    well_half = max((tgo[2] - tgo[0]) / 2, offset + pcas_width / 2 + dev.TGO_OVER_GATE / 1000) \
+    over = dev.TGO_OVER_GATE / 1000
+    well_half = max(mirror_width / 2 + over, offset + pcas_width / 2 + over) \
         + (dev.TGO_TO_ACT + dev.TIE_WIDTH + dev.NW_ENC_NTIE) / 1000
     inner_column = r(well_half + LINE_SPACE + LINE / 2)
     outer_column = r(inner_column + LINE + RISER_SPACE)
@@ -224,13 +300,25 @@ def fold(name="fold"):
         cell, ports = cascode[inst]
         ncas[inst] = place(top, cell, ports, centre + side * inner_column - ncas_width / 2, ncas_y)
 
-    # p+ ring around the nmos devices
-    nmos_tgo = dev.union_box([lower["@tgo"], upper["@tgo"], ncas["xc1"]["@tgo"],
-                              ncas["xc2"]["@tgo"]])
-    box(top, "thickgateox", nmos_tgo)
+    # sink resistors stacked between the cascodes, over the vbnc bus
+    rw, rl = resistor("xrs1")
+    if resistor("xrs2") != (rw, rl):
+        raise ValueError("xrs1 and xrs2 differ")
+    left_bus, right_bus = bus(ncas["xc1"], "vbnc"), bus(ncas["xc2"], "vbnc")
+    x0, y0 = r(centre - rl / 2), r(left_bus[3] + RES_CLEAR)
+    sink_res = {net: dev.rppd(top, rw, rl, net, "vss", (x0, y))
+                for net, y in (("sb", y0), ("sa", r(y0 + rw + RES_GAP)))}
+    reach = sink_res["sa"]["@outer"][0] - (ncas["xc1"]["@tgo"][2] + RES_TO_RISER)
+    if reach < 2 * LINE + 2 * LINE_SPACE:
+        raise ValueError("the sink resistors leave no room for the sa and sb risers")
+
+    # p+ ring around the nmos devices and the sink resistors
+    rows_tgo = dev.union_box([lower["@tgo"], upper["@tgo"]])
+    box(top, "thickgateox", rows_tgo)
+    nmos_tgo = dev.union_box([rows_tgo, ncas["xc1"]["@tgo"], ncas["xc2"]["@tgo"]])
     gap = dev.TGO_TO_ACT / 1000
-    inner = (r(-SINK_MARGIN), r(nmos_tgo[1] - gap),
-             r(width + SINK_MARGIN), r(nmos_tgo[3] + gap))
+    ceiling = max(nmos_tgo[3] + gap, sink_res["sa"]["@outer"][3] + RES_TO_RING)
+    inner = (r(-SINK_MARGIN), r(nmos_tgo[1] - gap), r(width + SINK_MARGIN), r(ceiling))
     pring = dev.ring(top, "ptap", inner, "vss")
     pring_outer = pring["@outer"]
     pside = {name_: b for name_, b in zip(("bottom", "top", "left", "right"),
@@ -245,9 +333,13 @@ def fold(name="fold"):
     for inst, side in (("xp3", -1), ("xp4", 1)):
         cell, ports = pcascode[inst]
         pcas[inst] = place(top, cell, ports, centre + side * offset - pcas_width / 2, pcas_y)
-    mirror_y = r(pcas["xp3"]["@tgo"][3] - mirror_ports["@tgo"][1])
-    mirror = place(top, mirror_cell, mirror_ports,
-                   centre - mirror_ports["@activ"][2] / 2, mirror_y)
+    mirror_y = r(pcas["xp3"]["@tgo"][3] - mirror_cells[("D", 1)][1]["@tgo"][1])
+    mirror, mirror_placed = place_row(top, mirror_cells, mirror_list,
+                                      r(centre - mirror_width / 2), mirror_y)
+    mirror_bus = join_bus(top, mirror_placed, "md")
+    mirror_rail = row_rails(top, mirror, ["px", "ma", "mb", "pd"],
+                            {"px": DRAIN_RAIL, "ma": MIRROR_SOURCE_RAIL,
+                             "mb": MIRROR_SOURCE_RAIL, "pd": DRAIN_RAIL})
     pmos_tgo = dev.union_box([mirror["@tgo"], pcas["xp3"]["@tgo"], pcas["xp4"]["@tgo"]])
     box(top, "thickgateox", pmos_tgo)
     nring = dev.ring_around(top, "ntap", [pmos_tgo], "vdd")
@@ -259,23 +351,24 @@ def fold(name="fold"):
     if nwell[2] > column["vbpc"] - LINE / 2 - LINE_SPACE:
         raise ValueError("the vbpc riser runs over the well")
 
-    # sink rows to the ring: vss strips, dummy gate buses
-    for row in (lower, upper):
-        ends = strips(row, "vss")
-        dev.strap(top, "metal1", (pside["left"][0], ends[0][1], ends[0][2], ends[0][3]))
-        dev.strap(top, "metal1", (ends[-1][0], ends[-1][1], pside["right"][2], ends[-1][3]))
-        dummy_bus = bus(row, "vss")
-        dev.strap(top, "metal1", (pside["left"][0], dummy_bus[1], pside["right"][2], dummy_bus[3]))
+    # sink dummies to the ring sides
+    for placed in (lower_placed, upper_placed):
+        plates = dummy_plates(top, placed, "vss")
+        dev.strap(top, "metal1", (pside["left"][0], plates[0][1], plates[0][2], plates[0][3]))
+        dev.strap(top, "metal1", (plates[-1][0], plates[-1][1], pside["right"][2], plates[-1][3]))
 
-    # vbn: each row's bus runs out to a metal2 riser at both row ends
+    # vbn: metal2 from both ends of each row's bus, over the dummies, to a riser at
+    # each row end
+    side_half = (dev.VIA + dev.VIA_ENC_SIDE) / 2000
     vbn_ports = []
     for side, x in ((-1, -VBN_OFFSET), (1, width + VBN_OFFSET)):
         ys = []
-        for row in (lower, upper):
-            gate_bus = bus(row, "vbn")
-            x0, x1 = (x - PAD / 2, gate_bus[2]) if side < 0 else (gate_bus[0], x + PAD / 2)
-            dev.strap(top, "metal1", (x0, gate_bus[1], x1, gate_bus[3]))
-            ys.append(bus_via(top, x, gate_bus))
+        for gate_bus in (lower_bus, upper_bus):
+            end = gate_bus[0] + PAD / 2 if side < 0 else gate_bus[2] - PAD / 2
+            y = bus_via(top, r(end), gate_bus)
+            dev.strap(top, "metal2", (min(x - PAD / 2, end), y - side_half,
+                                      max(x + PAD / 2, end), y + side_half))
+            ys.append(y)
         dev.strap(top, "metal2", (x - PAD / 2, ys[0] - 0.1, x + PAD / 2, ys[1] + 0.1))
         edge = pring_outer[0] - dev.PSD_ENC_PACT_PWELL / 1000 if side < 0 else \
             pring_outer[2] + dev.PSD_ENC_PACT_PWELL / 1000
@@ -284,11 +377,26 @@ def fold(name="fold"):
 
     # vbnc: cascode buses joined across the centre, then down the centre line to the
     # bottom edge; a metal2 run along the upper row would load fa more than fb
-    left_bus, right_bus = bus(ncas["xc1"], "vbnc"), bus(ncas["xc2"], "vbnc")
     dev.strap(top, "metal1", (left_bus[0], left_bus[1], right_bus[2], right_bus[3]))
     y = bus_via(top, centre, left_bus, up=3)
     bottom_edge = pring_outer[1] - dev.PSD_ENC_PACT_PWELL / 1000
     vbnc_line = riser(top, centre, bottom_edge, y + 0.1, [])
+
+    # sa and sb: a matched pair of risers from both rows to the resistors' left heads
+    for net, step in (("sb", 1), ("sa", 2)):
+        head = shapes(sink_res[net], net, "metal1")[0]
+        hx, hy = r((head[0] + head[2]) / 2), r((head[1] + head[3]) / 2)
+        x = r(head[0] - RES_TO_RISER - LINE / 2 - (step - 1) * (LINE + LINE_SPACE))
+        landing = (x - LINE / 2, hy - LINE, hx + 0.2, hy + LINE)
+        dev.via_array(top, 1, (hx - 0.2, landing[1], hx + 0.2, landing[3]))
+        dev.strap(top, "metal2", landing)
+        riser(top, x, sink_rail[0][net][1], landing[3],
+              [sink_rail[0][net], sink_rail[1][net], landing])
+
+    # vss ends of the sink resistors up to the ring
+    heads = [shapes(sink_res[net], "vss", "metal1")[0] for net in ("sa", "sb")]
+    strap = dev.union_box(heads)
+    dev.strap(top, "metal1", (strap[0], strap[1], strap[2], pside["top"][3]))
 
     # fa and fb: equal risers from the lower row to the top edge
     ports = {}
@@ -309,14 +417,14 @@ def fold(name="fold"):
     for net, inst in (("px", "xp3"), ("pd", "xp4")):
         x = r((pcas[inst]["@activ"][0] + pcas[inst]["@activ"][2]) / 2)
         source = rail(pcas[inst], net)
-        riser(top, x, source[1], rail(mirror, net)[3], [source, rail(mirror, net)])
+        riser(top, x, source[1], mirror_rail[net][3], [source, mirror_rail[net]])
 
     # md: xc2 drain over to the xp4 column, then to the mirror gates at the centre
     x = r((pcas["xp4"]["@activ"][0] + pcas["xp4"]["@activ"][2]) / 2)
     md_low, md_high = extend(top, rail(ncas["xc2"], "md"), x), rail(pcas["xp4"], "md")
     riser(top, x, md_low[1], md_high[3], [md_low, md_high])
     md_run = extend(top, md_high, centre)
-    y = bus_via(top, centre, bus(mirror, "md"), up=3)
+    y = bus_via(top, centre, mirror_bus, up=3)
     riser(top, centre, md_run[1], y + 0.1, [md_run])
 
     # vbpc: cascode buses joined, metal2 to its riser beside the well
@@ -328,12 +436,37 @@ def fold(name="fold"):
     line = riser(top, x, run[1], top_edge, [run])
     ports["vbpc"] = ("metal3", (line[0], top_edge - 1.0, line[2], top_edge))
 
-    # mirror to the n-well ring: vdd strips, dummy gate bus
-    ends = strips(mirror, "vdd")
-    dev.strap(top, "metal1", (nside["left"][0], ends[0][1], ends[0][2], ends[0][3]))
-    dev.strap(top, "metal1", (ends[-1][0], ends[-1][1], nside["right"][2], ends[-1][3]))
-    dummy_bus = bus(mirror, "vdd")
-    dev.strap(top, "metal1", (nside["left"][0], dummy_bus[1], nside["right"][2], dummy_bus[3]))
+    # mirror dummies to the n-well ring sides
+    plates = dummy_plates(top, mirror_placed, "vdd")
+    dev.strap(top, "metal1", (nside["left"][0], plates[0][1], plates[0][2], plates[0][3]))
+    dev.strap(top, "metal1", (plates[-1][0], plates[-1][1], nside["right"][2], plates[-1][3]))
+
+    # mirror resistors left of the fa riser, outside the well, each level with its
+    # source rail; head a is vdd so that the ma and mb heads face the mirror
+    rw, rl = resistor("xrm1")
+    if resistor("xrm2") != (rw, rl):
+        raise ValueError("xrm1 and xrm2 differ")
+    spacing = (mirror_rail["ma"][1] + mirror_rail["ma"][3] - mirror_rail["mb"][1]
+               - mirror_rail["mb"][3]) / 2
+    if spacing < rw + 2 * dev.SAL_OVER_POLY / 1000 + SAL_SPACE:
+        raise ValueError("the ma and mb rails are too close for the resistors beside them")
+    head = (dev.RPPD_HEAD + dev.RPPD_IMPLANT) / 1000
+    x0 = r(column["fa"] - LINE / 2 - RES_TO_RISER - head - rl)
+    mirror_res = {}
+    for net in ("ma", "mb"):
+        y = r((mirror_rail[net][1] + mirror_rail[net][3]) / 2 - rw / 2)
+        mirror_res[net] = dev.rppd(top, rw, rl, "vdd", net, (x0, y))
+        end = shapes(mirror_res[net], net, "metal1")[0]
+        hx = r((end[0] + end[2]) / 2)
+        dev.via_array(top, 1, (hx - 0.2, mirror_rail[net][1], hx + 0.2, mirror_rail[net][3]))
+        dev.strap(top, "metal2", (hx - 0.2, mirror_rail[net][1],
+                                  mirror_rail[net][0], mirror_rail[net][3]))
+
+    # vdd ends of the mirror resistors, under the lower one to the ring's left side
+    heads = dev.union_box(shapes(mirror_res[net], "vdd", "metal1")[0] for net in ("ma", "mb"))
+    run_top = r(mirror_res["mb"]["@outer"][1] - RES_CLEAR)
+    dev.strap(top, "metal1", (heads[0], run_top - LINE, heads[2], heads[3]))
+    dev.strap(top, "metal1", (heads[0], run_top - LINE, nside["left"][2], run_top))
 
     # supply straps on the ring sides
     ports["vdd"] = ("metal2", dev.via_array(top, 1, nside["top"]))
