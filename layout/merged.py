@@ -3,7 +3,8 @@
 Magic writes one MOS a finger. Fingers with the same model, length, gate, bulk and pair of
 source and drain nets become one device of their summed width with ng fingers, their junction
 areas and perimeters summed. A finger whose every terminal is on one net is a shorted dummy and
-is dropped. Every capacitor is kept as written.
+is dropped. Resistors, capacitors and the ties that hold floating resistor bodies are kept as
+written.
 """
 
 import re
@@ -15,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "build" / "extracted" / "rinola_core.spice"
 TARGET = ROOT / "build" / "extracted" / "rinola_core_merged.spice"
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+PASSED = ("rppd", "rhigh", "cap_cmim")
 SUMMED = ("w", "l", "ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -72,7 +74,9 @@ def merge(text):
             ends = tuple(sorted((drain, source)))
             flipped = (drain, source) != ends
             groups[(model, parameters["l"], gate, bulk, ends)].append((flipped, parameters))
-        elif word.startswith("c") and len(tokens) >= 4:
+        elif word.startswith("x") and len(tokens) > 4 and tokens[4] in PASSED:
+            capacitors.append(line)
+        elif word[0] in "cr" and len(tokens) >= 4:
             capacitors.append(line)
         else:
             raise MergeError(f"unread line: {line}")

@@ -66,3 +66,37 @@ def test_sample_parse_needs_every_figure():
     assert trim_table.sample(log)["code"] == 29
     with pytest.raises(ValueError):
         trim_table.sample(log.replace("vos_hot_mv = -0.1\n", ""))
+
+
+extraction_table = load("extraction_table")
+
+SCHEMATIC = """row,where,value,unit,netlist
+ugf,tt,14.9,MHz,schematic
+ugf,ss_cold,12.3,MHz,schematic
+startup,tt temp=-20,10.0,us,schematic
+startup,tt temp=85,12.0,us,schematic
+offset_trimmed_hot,tt sample 1,-0.3,mV,schematic
+offset_trimmed_hot,tt sample 2,0.2,mV,schematic
+"""
+EXTRACTED = SCHEMATIC.replace("schematic", "extracted").replace("14.9", "14.1").replace("-0.3", "0.1")
+
+
+def test_extraction_table_pairs_figures_and_folds_variants(tmp_path):
+    (tmp_path / "s.csv").write_text(SCHEMATIC)
+    (tmp_path / "e.csv").write_text(EXTRACTED)
+    (tmp_path / "core.json").write_text('{"figures": {"rinola_core.area_um2": 25073}}')
+    text = extraction_table.table(tmp_path / "s.csv", "run s", tmp_path / "e.csv", "run e",
+                                  tmp_path / "core.json", "run c")
+    body = text.split("   * - row")[1]
+    assert "* - ugf\n     - tt\n     - 14.9\n     - 14.1" in body
+    assert "* - startup\n     - tt\n     - 12\n     - 12" in body
+    assert "* - offset_trimmed_hot\n     - tt, worst sample\n     - -0.3\n     - 0.2" in body
+    assert "25073 um²" in text
+
+
+def test_extraction_table_refuses_garbled_input(tmp_path):
+    (tmp_path / "s.csv").write_text(SCHEMATIC.replace("12.3", "slow"))
+    (tmp_path / "e.csv").write_text(EXTRACTED)
+    (tmp_path / "core.json").write_text('{"figures": {}}')
+    with pytest.raises(extraction_table.TableError):
+        extraction_table.table(tmp_path / "s.csv", "", tmp_path / "e.csv", "", tmp_path / "core.json", "")

@@ -11,7 +11,7 @@ CASE = Path(__file__).parent / "cases" / "extracted_fingers.spice"
 def devices(text):
     rows = {}
     for line in text.splitlines():
-        if line.startswith("X"):
+        if line.startswith("X") and "_mos" in line:
             tokens = line.split()
             values = dict(token.split("=") for token in tokens[6:])
             rows[(tokens[1], tokens[2], tokens[3], values["l"])] = values
@@ -34,6 +34,7 @@ def test_fingers_merge_with_summed_width_and_junctions():
 def test_capacitors_and_ports_are_kept():
     text, *_ = merge(CASE.read_text())
     assert "C0 d s 1.5e-15" in text and "Cw1 g vdd 2e-15" in text
+    assert "X9 d s vdd rppd l=2u w=1u" in text and "Rfloat0 n1 0 1e15" in text
     assert text.splitlines()[1].startswith(".subckt cell vdd d g s")
     assert text.rstrip().endswith(".ends cell")
 
@@ -41,7 +42,8 @@ def test_capacitors_and_ports_are_kept():
 @pytest.mark.parametrize("change", [
     lambda t: t.replace("w=3u", "w=three"),
     lambda t: t.replace(".ends cell\n", ""),
-    lambda t: t.replace("Cw1 g vdd 2e-15", "R1 g vdd 1k"),
+    lambda t: t.replace("Cw1 g vdd 2e-15", "L1 g vdd 1n"),
+    lambda t: t.replace("rppd l=2u", "nokit_res l=2u"),
     lambda t: t.replace("X2 d g s vdd sg13_hv_pmos ad=1p pd=2u as=3p ps=4u w=3u l=1u pre_layout=0",
                         "X2 d g s vdd sg13_hv_pmos ad=1p pd=2u as=3p ps=4u w=3u l=1u pre_layout=1"),
     lambda t: re.sub(r"(?m)^X.*\n", "", t),
