@@ -86,7 +86,7 @@ layout-png: build/gds/rinola_core.gds
 lvs-klayout: build/gds/rinola_core.gds
 	@mkdir -p build/lvs_klayout
 	cat netlist/fc_stage.spice netlist/trim_dac.spice netlist/rinola_core.spice \
-	  | grep -v '^\.include' > build/lvs_klayout/rinola_core.cdl
+	  | grep -v '^\.include' | sed 's/ *\$$.*//' > build/lvs_klayout/rinola_core.cdl
 	$(PYTHON_EXE) $(KIT_LVS) --layout=build/gds/rinola_core.gds --netlist=build/lvs_klayout/rinola_core.cdl \
 	  --topcell=rinola_core --run_dir=build/lvs_klayout --combine_devices
 

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "rinola_core.gds"
 PNG = ROOT / "doc" / "layout.png"
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-SIZE = 900
+SIZE = 640
 
 
 def main():

@@ -1,6 +1,6 @@
 # Rinola
 
-Rinola is a single-ended, gain-of-4 ADC driver for a wearable biopotential chip on IHP SG13G2. It takes the programmable front end's output around the 1.5 V reference and drives a 12-bit SAR input (10 kΩ in parallel with 10 pF) with −70 dBc THD at 2 Vpp. It runs from 3.0 to 3.6 V on sg13_hv devices over −20 to 85 °C. A two-stage Miller amplifier closes a non-inverting gain-of-4 loop through an rhigh divider. A 6-bit current DAC trims the offset at production, and a transmission gate sets unity gain for that trim. Every device is sized by a geometric program fitted to sg13_hv simulations.
+Rinola is a single-ended, gain-of-4 ADC driver for a wearable biopotential chip on IHP SG13G2. It takes the programmable front end's output around the 1.5 V reference and drives a 12-bit SAR input (10 kΩ in parallel with 10 pF) with −70 dBc THD at 2 Vpp. It runs from 3.0 to 3.6 V on sg13_hv devices over −20 to 85 °C. A two-stage Miller amplifier closes a non-inverting gain-of-4 loop through an rhigh divider. The folding sinks and the mirror of the first stage are degenerated in rppd to cut their flicker noise. A 6-bit current DAC trims the offset at production, and a transmission gate sets unity gain for that trim. Every device is sized by a geometric program fitted to sg13_hv simulations. The first stage with the trim DAC (rinola_core) is drawn by a gdstk script and simulated from its extraction.
 
 ```
                  VDD (3.0 to 3.6 V)
@@ -43,25 +43,38 @@ Rinola is a single-ended, gain-of-4 ADC driver for a wearable biopotential chip 
 Figures from `signoff run signoff/rinola.toml, on the tree of commit da156d2, 2026-12-25`; "worst at" names the corner or sample nearest its limit.
 <!-- end of results -->
 
-Every figure above comes from transistor netlists in ngspice. "schematic" means the hand-written netlists with junction areas and estimated wire loads. The core is not drawn yet, so no row is judged on an extracted layout, and the rows that the specification holds on the extracted core stand open for that reason in signoff/pending.
+Every figure above comes from transistor netlists in ngspice. "extracted" means that rinola_core, the first stage with the trim DAC, is simulated from Magic's extraction of build/gds/rinola_core.gds with its fingers merged back into the schematic's devices (layout/merged.py), while bias, out_stage and fb_divider stay hand-written schematics with junction areas and estimated wire loads. doc/extraction.rst sets every row's figure on the extracted core beside its figure on the schematic. The last row is the core's own, judged by signoff/rinola_core.toml.
+
+![The drawn core](doc/layout.png)
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make bench` | the main job: every bench at the typical corner (`CORNER=ss_cold` or `ff_hot` for the others), printing each figure and whether its row is met |
-| `make test` | the unit tests, then `signoff run` on every configuration in signoff/, then the open items of signoff/pending |
+| `make bench` | the main job: draws and extracts the core, then runs every bench at the typical corner (`CORNER=ss_cold` or `ff_hot` for the others), printing each figure and whether its row is met |
+| `make test` | the unit tests, the sizes and the drawn core rebuilt from source, `signoff run` on every configuration in signoff/, the program against that run, then the open items of signoff/pending |
 
-Both commands install the Python packages of requirements.txt first. `make test` also rebuilds the sizes from source (`make sizes`: sweeps, fits and the geometric program, about 3 minutes) and checks every netlist device against them. `python3 -m sizing.compare` prints the program's sizes and predictions beside the netlists' and the measured figures. `.ci/run` installs make and runs `make test`.
+Both commands install the Python packages of requirements.txt first. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes), the layout (`make gds`) and the merged extraction (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. `.ci/run` installs make and runs `make test`. CI_TIME
+
+Outside CI:
+
+| command | what it does |
+|---|---|
+| `make crossings` | the short benches at the crossings of the ranges (doc/crossings.rst) |
+| `make shares` | each device's share of the output noise at 1 Hz and 10 kHz, schematic only |
+| `make op` | the operating point against the program, schematic only |
+| `make layout-png` | doc/layout.png from the built GDS, with KLayout and the kit's layer colours |
+| `make lvs-klayout` | the kit's KLayout LVS deck on the drawn core (doc/layout.rst) |
 
 ## Tools
 
 | tool | use |
 |---|---|
-| signoff | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in signoff/pending. |
+| signoff | the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in signoff/pending. It runs the kit's KLayout DRC deck, Magic and netgen for LVS and extraction, and every bench. |
 | ngspice 45 | every simulation, with the kit's PSP and r3_cmc models through OSDI |
-| IHP SG13G2 kit | models under $PDK_ROOT/ihp-sg13g2 |
-| Python 3.11 | numpy, scipy and pytest (requirements.txt) for the sizing method, the measurements and the trim tester |
+| IHP SG13G2 kit | models under $PDK_ROOT/ihp-sg13g2, and the layout rules that layout/ draws to |
+| Python 3.11 | numpy, scipy and pytest for the sizing method, the measurements and the trim tester, gdstk for the layout (requirements.txt) |
+| KLayout | the layout picture and the kit's LVS deck, outside CI, through $PYTHON_EXE |
 
 ## Pins
 
@@ -81,7 +94,10 @@ VOUT = VREF + 4 (VIP − VREF) in normal mode and VOUT = VIP in unity mode. The 
 
 | document | contents |
 |---|---|
-| doc/design_review.rst | the findings of the plan's review, each with its fix and the run that covers it |
+| doc/design_review.rst | the findings of the plan's two reviews, each with its fix and the run that covers it |
+| doc/layout.rst | the drawn core: placement, matching, checks and area |
+| doc/extraction.rst | every row on the extracted core beside the schematic (generated by doc/extraction_table.py) |
+| doc/low_frequency_noise.rst | the attempts at the 0.5 to 150 Hz stretch row |
 | doc/trim_samples.rst | the trim bench per mismatch sample (generated by doc/trim_table.py) |
 | doc/crossings.rst | the short benches at the crossings of the ranges (`make crossings`, outside CI) |
 | doc/failures/ | one note for each design failure met so far, with its cause and fix |
@@ -92,10 +108,11 @@ VOUT = VREF + 4 (VIP − VREF) in normal mode and VOUT = VIP in unity mode. The 
 | folder | contents |
 |---|---|
 | netlist/ | one hand-written subcircuit a block, and the top level rinola.spice |
+| layout/ | the gdstk script of the core (core.py), its pieces (pair, fold, dac), the device primitives, and the merge of the extraction |
 | sizing/ | sweeps, fits, the GP solver and Rinola's program; sizes.json is its output |
-| benches/ | ngspice decks, one a bench |
-| measure/ | THD and noise-share measurements used by the benches |
+| benches/ | ngspice decks, one a bench, and their shared fixture and live window |
+| measure/ | THD, noise-share and live-window measurements used by the benches |
 | tester/ | the production trim procedure (trim bench) |
-| signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review table, design notes and failure notes |
-| tests/ | unit tests; tests/cases holds inputs written here, tests/faults the planted faults |
+| signoff/ | sign-off configurations, the locked limits and the open items |
+| doc/ | design review, layout, extraction and noise notes, failure notes, the layout picture |
+| tests/ | unit tests; tests/cases holds the inputs written here, tests/faults the planted faults |
