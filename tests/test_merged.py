@@ -11,7 +11,7 @@ CASE = Path(__file__).parent / "cases" / "extracted_fingers.spice"
 def devices(text):
     rows = {}
     for line in text.splitlines():
-        if line.startswith("X") and "_mos" in line:
+        if line.startswith("X") and " sg13_hv_" in line:
             tokens = line.split()
             values = dict(token.split("=") for token in tokens[6:])
             rows[(tokens[1], tokens[2], tokens[3], values["l"])] = values
