@@ -100,3 +100,25 @@ def test_extraction_table_refuses_garbled_input(tmp_path):
     (tmp_path / "core.json").write_text('{"figures": {}}')
     with pytest.raises(extraction_table.TableError):
         extraction_table.table(tmp_path / "s.csv", "", tmp_path / "e.csv", "", tmp_path / "core.json", "")
+
+
+crossings_table = load("crossings_table")
+
+
+def test_crossings_table_places_each_figure_and_marks_the_missing(tmp_path):
+    for bench in crossings_table.BENCHES:
+        folder = tmp_path / f"crossings.sim.{bench}" / "spec"
+        folder.mkdir(parents=True)
+        rows = {"openloop": "ugf,ss_hot_low,12.07,MHz,extracted\nugf,tt,15.02,MHz,extracted\n",
+                "startup": "startup,tt temp=-20,10.01,us,extracted\nstartup,tt temp=85,10.03,us,extracted\n"}
+        (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + rows.get(bench, ""))
+    text = crossings_table.table(crossings_table.read(tmp_path), "test run")
+    blocks = {block.split("\n")[0].strip(): block for block in text.split("   * - ")[1:]}
+    assert "     - 12.07" in blocks["ss_hot_low"] and "     - 15.02" in blocks["tt"]
+    assert "     - 10.01, 10.03" in blocks["tt"]
+    assert "not run" in blocks["ff_hot"]
+
+
+def test_crossings_table_fails_without_a_bench(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        crossings_table.read(tmp_path)
