@@ -7,6 +7,7 @@ the locked rows, then the project's own rows of each configuration.
 """
 
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -31,14 +32,29 @@ def margin(row, value):
     return min(value - row.get("min", -float("inf")), row.get("max", float("inf")) - value)
 
 
+def netlist_of(values_path):
+    """'extracted core' when the run beside these values read a layout or an extraction. The
+    values themselves say 'schematic' whenever any block of the run still is one."""
+    report = Path(values_path).parent.parent / "report.json"
+    if not report.exists():
+        return None
+    inputs = json.loads(report.read_text()).get("inputs", {})
+    if any(name.endswith(".gds") or name.startswith("build/extracted/") for name in inputs):
+        return "extracted core"
+    return None
+
+
 def table(values_paths, run):
     rows = list(tomllib.loads(LIMITS.read_text())["spec"])
     for path in CONFIGURATIONS:
         rows += tomllib.loads(path.read_text()).get("spec", [])
     measured = {}
     for values_path in ([values_paths] if isinstance(values_paths, (str, Path)) else values_paths):
+        source = netlist_of(values_path)
         with open(values_path, newline="") as handle:
             for line in csv.DictReader(handle):
+                if source:
+                    line["netlist"] = source
                 measured.setdefault(line["row"], []).append(line)
     lines = ["| row | limit | worst | range | unit | worst at | from | met |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:

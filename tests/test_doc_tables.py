@@ -122,3 +122,13 @@ def test_crossings_table_places_each_figure_and_marks_the_missing(tmp_path):
 def test_crossings_table_fails_without_a_bench(tmp_path):
     with pytest.raises(FileNotFoundError):
         crossings_table.read(tmp_path)
+
+
+def test_results_name_the_extracted_core_from_the_run_inputs(tmp_path):
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text(VALUES)
+    (tmp_path / "run" / "report.json").write_text('{"inputs": {"build/extracted/rinola_core_merged.spice": "0"}}')
+    assert "| extracted core |" in rows_of(results.table(spec / "values.csv", "test run"))["thd"]
+    (tmp_path / "run" / "report.json").write_text('{"inputs": {"netlist/bias.spice": "0"}}')
+    assert "| schematic |" in rows_of(results.table(spec / "values.csv", "test run"))["thd"]
