@@ -47,7 +47,7 @@ def netlist_of(values_path):
 def table(values_paths, run):
     rows = list(tomllib.loads(LIMITS.read_text())["spec"])
     for path in CONFIGURATIONS:
-        rows += tomllib.loads(path.read_text()).get("spec", [])
+        rows += [dict(row, own=True) for row in tomllib.loads(path.read_text()).get("spec", [])]
     measured = {}
     for values_path in ([values_paths] if isinstance(values_paths, (str, Path)) else values_paths):
         source = netlist_of(values_path)
@@ -59,7 +59,7 @@ def table(values_paths, run):
     lines = ["| row | limit | worst | range | unit | worst at | from | met |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         found = measured.get(row["name"])
-        kind = "stretch" if row.get("stretch") else "binding"
+        kind = "stretch" if row.get("stretch") else "project's own" if row.get("own") else "binding"
         if not found:
             lines.append(f"| {row['name']} | {limit(row)} | not measured | | {row.get('unit', '')} | | | {kind}, open |")
             continue
