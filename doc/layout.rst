@@ -66,12 +66,22 @@ and in doc/extraction.rst.
 The benches of signoff/rinola.toml simulate Magic's extraction with its fingers merged
 back into one device each (layout/merged.py, ``make extract``). Magic writes one device a
 finger, 614 in all, of which 154 are shorted dummies. The merge gives 45 devices and keeps
-every capacitance, which brought one thd run from 304 s on Magic's own netlist to 45 s.
+every capacitance. Timed with ``signoff sim`` at tt: one thd run took 304 s on Magic's own
+netlist of the first drawn core (538 fingers) and 45 s on the merged netlist of the final
+one; one trim sample took 334 s on Magic's netlist and 34 s merged.
 
 ``make lvs-klayout`` runs the kit's KLayout LVS deck on the same GDS against the three
-hand-written netlists. LVS_KLAYOUT
+hand-written netlists, outside CI. On the final core it extracted 45 devices after
+combining fingers, 41 MOS and the four rppd bars, and reported "Netlists don't match"
+(6.9 s). Its report names no differing device or net, and its database holds no circuit
+read from the schematic, so the deck read none from the concatenated netlist. The cause
+was not traced further. LVS is signed off by signoff's Magic and netgen match, which
+passes.
 
 Area
 ----
 
-AREA
+The core measures 174.4 by 165.7 um, 28,900 um² (rinola_core.area_um2 of ``signoff run
+signoff/rinola_core.toml`` in the CI run of commit 3dd6a7b). The area is reported and not
+bound. The region above the DAC and left of the pair is empty, so a later placement could
+save about a fifth of it.

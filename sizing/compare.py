@@ -53,6 +53,9 @@ def measured_run(folder=RUN):
             rows.setdefault(where, {})[entry["row"]] = value
     if not rows:
         raise RunError(f"{values} holds no figure")
+    # the values say schematic whenever any block is, the inputs tell the extracted core
+    if any(name.endswith(".gds") or name.startswith("build/extracted/") for name in document.get("inputs", {})):
+        netlists = {"extracted core"}
     shown = Path(folder).relative_to(ROOT) if Path(folder).is_relative_to(ROOT) else Path(folder)
     name = f"{shown}/report.json ({document.get('name')}, {document.get('verdict')}, {', '.join(sorted(netlists))})"
     return name, rows, sigma
