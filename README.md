@@ -45,7 +45,7 @@ Rinola is a single-ended, gain-of-4 ADC driver for a wearable biopotential chip 
 Figures from `signoff run signoff/rinola.toml and signoff run signoff/rinola_core.toml in .ci/run on a clean clone of commit 3dd6a7b, 2026-12-25`; "worst at" names the corner or sample nearest its limit.
 <!-- end of results -->
 
-Every figure above comes from transistor netlists in ngspice. "extracted" means that rinola_core, the first stage with the trim DAC, is simulated from Magic's extraction of build/gds/rinola_core.gds with its fingers merged back into the schematic's devices (layout/merged.py), while bias, out_stage and fb_divider stay hand-written schematics with junction areas and estimated wire loads. doc/extraction.rst sets every row's figure on the extracted core beside its figure on the schematic. The last row is the core's own, judged by signoff/rinola_core.toml.
+Every figure above comes from transistor netlists in ngspice. "extracted core" means that rinola_core, the first stage with the trim DAC, is simulated from Magic's extraction of build/gds/rinola_core.gds with its fingers merged back into the schematic's devices (layout/merged.py), while bias, out_stage and fb_divider stay hand-written schematics with junction areas and estimated wire loads. doc/extraction.rst sets every row's figure on the extracted core beside its figure on the schematic. The last row is the core's own, judged by signoff/rinola_core.toml. In that run signoff/rinola_core.toml ends SIGNOFF PASS (DRC, LVS, extraction, its row and its planted fault), and signoff/rinola.toml ends SIGNOFF OPEN, because model_thd waits for the model and stands in signoff/pending.
 
 ![The drawn core](doc/layout.png)
 
