@@ -627,7 +627,7 @@ def predictions(corners, devices, values, bias):
 
         def degenerated(role, g, r):
             gm = e[role]["gm"] * 1e-6
-            return gamma[role] * gm * (g / gm) ** 2 + (1 - g * r) ** 2 / r
+            return gamma[role] * gm * (g / gm) ** 2 + (g * r) ** 2 / r
 
         thermal = 2 * kt * (gamma["pair"] / g1 + (degenerated("sink", g_sink, r_sink)
                                                   + degenerated("mirror", g_mirror, r_mirror)) / g1 ** 2)
