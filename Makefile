@@ -82,11 +82,14 @@ $(EXTRACTED): build/gds/rinola_core.gds netlist/rinola_core.spice netlist/fc_sta
 layout-png: build/gds/rinola_core.gds
 	$(PYTHON_EXE) doc/layout_png.py
 
-# the kit's klayout lvs deck on the core, outside ci
+# the kit's klayout lvs deck on the core, outside ci. its reader wants cdl, so the
+# hand-written netlists become one file with m and r elements and no comments
 lvs-klayout: build/gds/rinola_core.gds
 	@mkdir -p build/lvs_klayout
-	cat netlist/fc_stage.spice netlist/trim_dac.spice netlist/rinola_core.spice \
-	  | grep -v '^\.include' | sed 's/ *\$$.*//' > build/lvs_klayout/rinola_core.cdl
+	{ echo "* rinola_core for the kit's klayout lvs"; \
+	  cat netlist/fc_stage.spice netlist/trim_dac.spice netlist/rinola_core.spice | grep -v '^\.include' \
+	  | sed -E 's/ *\$$.*//; s/^x(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_hv_[np]mos)/M\1 \2 \3 \4 \5 \6/' \
+	  | sed -E 's/^x(\S+) (\S+) (\S+) (\S+) rppd /R\1 \2 \3 \4 rppd /'; } > build/lvs_klayout/rinola_core.cdl
 	$(PYTHON_EXE) $(KIT_LVS) --layout=build/gds/rinola_core.gds --netlist=build/lvs_klayout/rinola_core.cdl \
 	  --topcell=rinola_core --run_dir=build/lvs_klayout --combine_devices
 

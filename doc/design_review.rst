@@ -155,9 +155,8 @@ drawn.
      - the plan's LVS fallback does not exist
      - LVS is signed off by signoff. The kit's KLayout deck runs as ``make lvs-klayout``
        outside CI.
-     - ``make lvs-klayout``: the deck extracted 45 devices and reported "Netlists don't
-       match" without naming a difference, and its database holds no schematic circuit
-       (doc/layout.rst). Not traced further.
+     - ``make lvs-klayout`` on the final core: "Comparison mode: PASS (netlists match)",
+       45 devices after combining fingers (doc/layout.rst).
    * - DR15
      - the stretch noise row was aimed at the input capacitance while the mirror gave
        half of the 1 Hz noise

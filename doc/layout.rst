@@ -70,13 +70,13 @@ every capacitance. Timed with ``signoff sim`` at tt: one thd run took 304 s on M
 netlist of the first drawn core (538 fingers) and 45 s on the merged netlist of the final
 one; one trim sample took 334 s on Magic's netlist and 34 s merged.
 
-``make lvs-klayout`` runs the kit's KLayout LVS deck on the same GDS against the three
-hand-written netlists, outside CI. On the final core it extracted 45 devices after
-combining fingers, 41 MOS and the four rppd bars, and reported "Netlists don't match"
-(6.9 s). Its report names no differing device or net, and its database holds no circuit
-read from the schematic, so the deck read none from the concatenated netlist. The cause
-was not traced further. LVS is signed off by signoff's Magic and netgen match, which
-passes.
+``make lvs-klayout`` runs the kit's KLayout LVS deck on the same GDS, outside CI, against
+the three hand-written netlists joined into one CDL file, where the MOS devices are M
+elements and the resistors R elements with their substrate node. On the final core it
+reports "Comparison mode: PASS (netlists match)", with 45 devices after combining fingers
+(41 MOS and the four rppd bars), in 6.5 s. The first form of the target passed the
+ngspice netlists unchanged, and the deck read no schematic from them
+(doc/failures/klayout-lvs-subcircuits.rst).
 
 Area
 ----

@@ -66,7 +66,7 @@ Outside CI:
 | `make shares` | each device's share of the output noise at 1 Hz and 10 kHz, schematic only |
 | `make op` | the operating point against the program, schematic only |
 | `make layout-png` | doc/layout.png from the built GDS, with KLayout and the kit's layer colours |
-| `make lvs-klayout` | the kit's KLayout LVS deck on the drawn core (doc/layout.rst) |
+| `make lvs-klayout` | the kit's KLayout LVS deck on the drawn core, which reports a match (doc/layout.rst) |
 
 ## Tools
 
