@@ -3,8 +3,9 @@ import warnings
 
 import gdstk
 
-# Geometry is computed in integer nanometres and written in micrometres, so every
-# edge lands on the 5 nm grid. Rule values cite "SG13G2 Layout Rules" (libs.doc).
+# geometry is computed in integer nanometres and written in micrometres, so every edge
+# lands on the 5 nm grid. rule values cite the kit's layout rules document, "SG13G2
+# Layout Rules"
 
 GRID = 5
 

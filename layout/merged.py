@@ -1,11 +1,4 @@
-"""Merges the fingers of Magic's flat extraction of rinola_core back into the schematic's devices.
-
-Magic writes one MOS a finger. Fingers with the same model, length, gate, bulk and pair of
-source and drain nets become one device of their summed width with ng fingers, their junction
-areas and perimeters summed. A finger whose every terminal is on one net is a shorted dummy and
-is dropped. Resistors, capacitors and the ties that hold floating resistor bodies are kept as
-written.
-"""
+"""Magic's flat extraction of rinola_core with its fingers merged back into the schematic's devices."""
 
 import re
 import sys
@@ -47,7 +40,10 @@ def parse_mos(tokens):
 
 
 def merge(text):
-    """The merged netlist as text, and the counts of fingers, devices and dropped dummies."""
+    """The merged netlist as text, and the counts of fingers, devices and dropped dummies.
+    Fingers with the same model, length, gate, bulk and pair of source and drain nets become
+    one device of their summed width with ng fingers and summed junction terms. A finger with
+    every terminal on one net is a shorted dummy and is dropped."""
     header, footer, capacitors = [], [], []
     groups = defaultdict(list)
     fingers = dropped = 0
