@@ -9,7 +9,7 @@ KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 EXTRACTED := build/extracted/rinola_core_merged.spice
 
 .PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds extract layout-png \
-	lvs-klayout shares op clean
+	lvs-klayout shares op model clean
 
 all: bench
 
@@ -92,6 +92,13 @@ lvs-klayout: build/gds/rinola_core.gds
 	  | sed -E 's/^x(\S+) (\S+) (\S+) (\S+) rppd /R\1 \2 \3 \4 rppd /'; } > build/lvs_klayout/rinola_core.cdl
 	$(PYTHON_EXE) $(KIT_LVS) --layout=build/gds/rinola_core.gds --netlist=build/lvs_klayout/rinola_core.cdl \
 	  --topcell=rinola_core --run_dir=build/lvs_klayout --combine_devices
+
+# behavioural model for the long records
+model: build/model/rinola.osdi
+
+build/model/rinola.osdi: model/rinola.va
+	@mkdir -p build/model
+	openvaf model/rinola.va -o $@
 
 # device internals, schematic only
 shares: $(SETUP)

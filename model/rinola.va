@@ -1,0 +1,106 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0);
+    inout vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0;
+    electrical vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0;
+    electrical x, zc;
+
+    // first stage
+    parameter real gm1 = 1.2e-3 from (0:inf);
+    parameter real vcm0 = 1.5;
+    parameter real gm1_a1 = 0;
+    parameter real gm1_a2 = 0;
+    parameter real imax = 80e-6 from (0:inf);
+    parameter real r1 = 50e6 from (0:inf);
+    parameter real vx0 = 2.0;
+    parameter real c1 = 1.0e-12 from [0:inf);
+
+    // compensation
+    parameter real rz = 320 from [0:inf);
+    parameter real cc = 12.3e-12 from [0:inf);
+
+    // output stage
+    parameter real vg0 = 2.0;
+    parameter real p0 = 150e-6;
+    parameter real p1 = -6e-3;
+    parameter real p2 = 0;
+    parameter real p3 = 0;
+    parameter real go = 20e-6 from [0:inf);
+    parameter real vo0 = 1.5;
+    parameter real co = 0.1e-12 from [0:inf);
+
+    // feedback divider
+    parameter real rdiv = 40e3 from (0:inf);
+    parameter real k1 = 0.25;
+    parameter real k2 = 0;
+    parameter real k3 = 0;
+    parameter real vlogic = 0.05 from (0:inf);
+
+    // input
+    parameter real cin = 3e-12 from [0:inf);
+
+    // offset and trim
+    parameter real vos0 = 0;
+    parameter real vos_tc = 0;
+    parameter real lsb = 0.38e-3;
+    parameter real lsb_tc = 0;
+    parameter real code0 = 31.5;
+    parameter real tnom = 27;
+
+    // supply
+    parameter real iq = 0.7e-3;
+
+    (* desc = "trim code", units = "" *) real code;
+    (* desc = "input-referred offset", units = "V" *) real vos;
+
+    real threshold, delta, s, w, fb_div, fb, d, gm, ve, u;
+
+    // a logic level as a smooth 0 to 1, because a hard threshold stalls newton at the edge
+    analog function real level;
+        input v, middle, width;
+        real v, middle, width;
+        level = 0.5 * (1 + tanh((v - middle) / width));
+    endfunction
+
+    analog begin
+        threshold = V(vdd, vss) / 2;
+
+        // trim code and offset
+        code = 32 * level(V(trim5, vss), threshold, vlogic) + 16 * level(V(trim4, vss), threshold, vlogic)
+             + 8 * level(V(trim3, vss), threshold, vlogic) + 4 * level(V(trim2, vss), threshold, vlogic)
+             + 2 * level(V(trim1, vss), threshold, vlogic) + level(V(trim0, vss), threshold, vlogic);
+        delta = $temperature - `P_CELSIUS0 - tnom;
+        vos = vos0 + vos_tc * delta + lsb * (1 + lsb_tc * delta) * (code - code0);
+
+        // feedback divider and tap
+        w = V(vout) - V(vref);
+        I(vout, vref) <+ w / rdiv;
+        fb_div = V(vref) + k1 * w + k2 * w * w + k3 * w * w * w;
+        s = level(V(unity, vss), threshold, vlogic);
+        fb = s * V(vout) + (1 - s) * fb_div;
+
+        // first stage into x
+        d = V(vip) - vcm0;
+        gm = gm1 * (1 + gm1_a1 * d + gm1_a2 * d * d);
+        ve = V(vip) + vos - fb;
+        I(x, vss) <+ imax * tanh(gm * ve / imax) - (vx0 - V(x)) / r1;
+        I(x, vss) <+ ddt(c1 * V(x, vss));
+
+        // compensation, zc folds into x when rz is zero
+        if (rz > 0)
+            I(x, zc) <+ V(x, zc) / rz;
+        else
+            V(x, zc) <+ 0;
+        I(zc, vout) <+ ddt(cc * V(zc, vout));
+
+        // output stage
+        u = V(x) - vg0;
+        I(vdd, vout) <+ p0 + p1 * u + p2 * u * u + p3 * u * u * u - go * (V(vout) - vo0);
+        I(vout, vss) <+ ddt(co * V(vout, vss));
+
+        // input and supply
+        I(vip, vss) <+ ddt(cin * V(vip, vss));
+        I(vdd, vss) <+ iq;
+    end
+endmodule
