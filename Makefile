@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := thd openloop noise supply startup trim
+BENCHES := thd openloop noise supply startup trim model
 CORNER ?= tt
 SETUP := build/.setup
 PDK_ROOT ?= /opt/pdk
@@ -9,7 +9,7 @@ KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 EXTRACTED := build/extracted/rinola_core_merged.spice
 
 .PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds extract layout-png \
-	lvs-klayout shares op model clean
+	lvs-klayout shares op model distortion clean
 
 all: bench
 
@@ -18,7 +18,7 @@ $(SETUP): requirements.txt
 	@mkdir -p build && touch $@
 
 # main job: every bench at one corner on the extracted core, then the table of results
-bench: $(SETUP) extract
+bench: $(SETUP) extract model
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/rinola.toml $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -50,9 +50,13 @@ sizes: design
 crossings: $(SETUP)
 	$(PYTHON) benches/crossings.py
 
+# where the transistors' distortion comes from, outside ci
+distortion: $(SETUP) extract model
+	signoff sim signoff/rinola.toml distortion --corner $(CORNER)
+
 # tests: unit tests, the sizes and the drawn core rebuilt from source, sign-off of every
 # configuration, the program against that run, then the open items
-test: unit sizes extract
+test: unit sizes extract model
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory compare || status=1; exit $$status
 

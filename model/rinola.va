@@ -4,7 +4,7 @@
 module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0);
     inout vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0;
     electrical vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0;
-    electrical x, zc;
+    electrical x, zc, y;
 
     // first stage
     parameter real gm1 = 1.2e-3 from (0:inf);
@@ -12,6 +12,7 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
     parameter real gm1_a1 = 0;
     parameter real gm1_a2 = 0;
     parameter real imax = 80e-6 from (0:inf);
+    parameter real fp1 = 1e9 from (0:inf);
     parameter real r1 = 50e6 from (0:inf);
     parameter real vx0 = 2.0;
     parameter real c1 = 1.0e-12 from [0:inf);
@@ -26,7 +27,11 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
     parameter real p1 = -6e-3;
     parameter real p2 = 0;
     parameter real p3 = 0;
+    parameter real uspan = 0.04 from (0:inf);
     parameter real go = 20e-6 from [0:inf);
+    parameter real go2 = 0;
+    parameter real go3 = 0;
+    parameter real gou = 0;
     parameter real vo0 = 1.5;
     parameter real co = 0.1e-12 from [0:inf);
 
@@ -54,7 +59,7 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
     (* desc = "trim code", units = "" *) real code;
     (* desc = "input-referred offset", units = "V" *) real vos;
 
-    real threshold, delta, s, w, fb_div, fb, d, gm, ve, u;
+    real threshold, delta, s, w, fb_div, fb, d, gm, ve, u, ul, wo;
 
     // a logic level as a smooth 0 to 1, because a hard threshold stalls newton at the edge
     analog function real level;
@@ -84,7 +89,11 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
         d = V(vip) - vcm0;
         gm = gm1 * (1 + gm1_a1 * d + gm1_a2 * d * d);
         ve = V(vip) + vos - fb;
-        I(x, vss) <+ imax * tanh(gm * ve / imax) - (vx0 - V(x)) / r1;
+
+        // the stage's own poles lumped into one at fp1, on the error voltage
+        I(y, vss) <+ V(y, vss) - ve;
+        I(y, vss) <+ ddt(V(y, vss)) / (2 * `M_PI * fp1);
+        I(x, vss) <+ imax * tanh(gm * V(y, vss) / imax) - (vx0 - V(x)) / r1;
         I(x, vss) <+ ddt(c1 * V(x, vss));
 
         // compensation, zc folds into x when rz is zero
@@ -94,9 +103,15 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
             V(x, zc) <+ 0;
         I(zc, vout) <+ ddt(cc * V(zc, vout));
 
-        // output stage
+        // output stage, whose output conductance bends with the swing and with the drive
+        // the polynomial holds within uspan of vg0 and goes on along its tangent beyond,
+        // because a cubic has a second, false resting point far off
         u = V(x) - vg0;
-        I(vdd, vout) <+ p0 + p1 * u + p2 * u * u + p3 * u * u * u - go * (V(vout) - vo0);
+        ul = min(max(u, -uspan), uspan);
+        wo = V(vout) - vo0;
+        I(vdd, vout) <+ p0 + p1 * ul + p2 * ul * ul + p3 * ul * ul * ul
+                       + (p1 + 2 * p2 * ul + 3 * p3 * ul * ul) * (u - ul)
+                       - go * wo - go2 * wo * wo - go3 * wo * wo * wo - gou * u * wo;
         I(vout, vss) <+ ddt(co * V(vout, vss));
 
         // input and supply

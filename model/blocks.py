@@ -1,0 +1,195 @@
+"""Block simulations for the model's parameters, each one deck on the netlists of the run."""
+
+import numpy as np
+
+from measure import liveness
+from model import decks
+
+SWEEP_CM = np.round(np.arange(1.125, 1.876, 0.0625), 4)
+SWEEP_VD = 0.04
+STEP_VD = 0.0005
+SWEEP_U = 0.08
+STEP_U = 0.002
+SWEEP_W = 1.1
+STEP_W = 0.05
+CODES = (0, 16, 31, 32, 33, 48, 63)
+LARGE_VD = 0.4
+
+
+def trim_sources(code, vdd):
+    return "\n".join(f"vt{bit} t{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6))
+
+
+def bias_live(gap):
+    window = liveness.window()
+    if not window["live_gap_min"] < gap < window["live_gap_max"]:
+        raise decks.SimulationError(f"bias dead: vdd - v(vbp) = {gap:.3f} V")
+
+
+def closed_loop(env, folder):
+    """The amplifier's resting point in gain 4 after a supply ramp: x, vout and the bias."""
+    text = f"""rinola resting point
+{decks.header(env['SIGNOFF_HEADER'])}
+.include {env['SIGNOFF_NETLIST']}
+{decks.top_level()}
+{decks.fixture()}
+.param code=32 unity_on=0
+.include {decks.PINS}
+vsup vdd 0 pwl(0 0 10u {{vdd}})
+vsig vip 0 {{vref}}
+.options method=gear reltol=1e-4
+.control
+save v(vout) v(xdut.xa.x) v(vdd) v(xdut.xa.vbp) i(vsup)
+tran 5n 40u 0 5n uic
+meas tran vx find v(xdut.xa.x) at=39.9u
+meas tran vout find v(vout) at=39.9u
+let gapv = v(vdd) - v(xdut.xa.vbp)
+meas tran gap find gapv at=39.9u
+meas tran idd avg i(vsup) from=35u to=39.9u
+echo "rest_vx = $&vx"
+echo "rest_vout = $&vout"
+echo "rest_gap = $&gap"
+echo "rest_idd = $&idd"
+.endc
+.end
+"""
+    log = decks.run(folder, "rest", text)
+    rest = decks.figures(log, ["rest_vx", "rest_vout", "rest_gap", "rest_idd"])
+    if not liveness.alive(rest["rest_vout"], rest["rest_gap"], -rest["rest_idd"],
+                          vref=float(env.get("SIGNOFF_VREF", 1.5))):
+        raise decks.SimulationError(f"amplifier not alive at rest: {rest}")
+    return rest
+
+
+def first_stage_deck(env, vx):
+    """rinola_core with its output held at the resting x: the output current against the
+    differential input at each common mode, against x, against code, and its admittances."""
+    vdd = float(env["SIGNOFF_VDD"])
+    sweeps = []
+    for index, cm in enumerate(SWEEP_CM):
+        sweeps.append(f"alter vcm dc={cm}\ndc vd {-SWEEP_VD} {SWEEP_VD} {STEP_VD}\n"
+                      f"wrdata cm{index}.txt i(vx)\ndestroy all")
+    codes = []
+    for code in CODES:
+        alters = "\n".join(f"alter vt{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(6))
+        codes.append(f"{alters}\ndc vd {-SWEEP_VD} {SWEEP_VD} {STEP_VD}\nwrdata code{code}.txt i(vx)\n"
+                     "destroy all")
+    restore = "\n".join(f"alter vt{bit} dc={vdd * ((32 >> bit) & 1)}" for bit in range(6))
+    sweep_lines = "\n".join(sweeps)
+    code_lines = "\n".join(codes)
+    return f"""rinola_core characterisation
+{decks.header(env['SIGNOFF_HEADER'])}
+.include {env['SIGNOFF_NETLIST']}
+vsup vdd 0 {vdd}
+xbias vdd 0 vbp vbpc vbnc vbn vbo bias
+xcore vdd 0 inp inn x vbp vbpc vbnc vbn t5 t4 t3 t2 t1 t0 rinola_core
+{trim_sources(32, vdd)}
+vcm cm 0 1.5 ac 0
+vd d 0 0 ac 0
+einp inpd cm d 0 0.5
+einn innd cm d 0 -0.5
+vminp inpd inp 0
+vminn innd inn 0
+vx x 0 {vx} ac 0
+.options reltol=1e-7 abstol=1e-15 vntol=1e-10
+.control
+op
+let gap = v(vdd) - v(vbp)
+echo "core_gap = $&gap"
+destroy all
+{sweep_lines}
+alter vcm dc=1.5
+{code_lines}
+{restore}
+dc vx {vx - 0.2} {vx + 0.2} 0.01
+wrdata xsweep.txt i(vx)
+destroy all
+dc vd {-LARGE_VD} {LARGE_VD} 0.005
+wrdata large.txt i(vx)
+destroy all
+alter vx acmag=1
+ac dec 10 100k 10meg
+let yx = -i(vx)
+let cx = imag(yx)/(2*pi*frequency)
+meas ac core_cx find cx at=1meg
+destroy all
+alter vx acmag=0
+alter vcm acmag=1
+ac dec 10 100k 10meg
+let cin = imag(i(vminp))/(2*pi*frequency)
+meas ac core_cin find cin at=1meg
+destroy all
+alter vcm acmag=0
+alter vd acmag=1
+ac dec 10 10k 10meg
+let phase = 180/pi*cph(i(vx))
+meas ac phase_low find phase at=10k
+meas ac phase_high find phase at=10meg
+let lag = phase_low - phase_high
+echo "core_lag_10meg_deg = $&lag"
+.endc
+.end
+"""
+
+
+def output_stage_deck(env, vx):
+    """out_stage with its bias, x and vout forced: the current into vout on a grid of both,
+    and the capacitance at x."""
+    vdd = float(env["SIGNOFF_VDD"])
+    vref = float(env.get("SIGNOFF_VREF", 1.5))
+    return f"""out_stage characterisation
+{decks.header(env['SIGNOFF_HEADER'])}
+.include {env['SIGNOFF_NETLIST']}
+vsup vdd 0 {vdd}
+xbias vdd 0 vbp vbpc vbnc vbn vbo bias
+xout vdd 0 x out vbo out_stage
+vx x 0 {vx} ac 0
+vo out 0 {vref} ac 0
+.options reltol=1e-7 abstol=1e-15 vntol=1e-10
+.control
+op
+let gap = v(vdd) - v(vbp)
+echo "out_gap = $&gap"
+destroy all
+dc vx {vx - SWEEP_U} {vx + SWEEP_U + STEP_U / 2} {STEP_U} vo {vref - SWEEP_W} {vref + SWEEP_W + STEP_W / 2} {STEP_W}
+wrdata grid.txt i(vo)
+destroy all
+alter vx acmag=1
+ac dec 10 100k 10meg
+let cx = imag(-i(vx))/(2*pi*frequency)
+meas ac out_cx find cx at=1meg
+destroy all
+alter vx acmag=0
+alter vo acmag=1
+ac dec 10 100k 10meg
+let zxo = 1/i(vx)
+let cxo = -1/(2*pi*frequency*imag(zxo))
+let rxo = real(zxo)
+let cout = imag(-i(vo))/(2*pi*frequency)
+meas ac out_cxo find cxo at=1meg
+meas ac out_rz find rxo at=1meg
+meas ac out_cout find cout at=1meg
+.endc
+.end
+"""
+
+
+def divider_deck(env):
+    """fb_divider in gain 4 with its output forced and its reference held: the tap and the
+    current against the output."""
+    vdd = float(env["SIGNOFF_VDD"])
+    vref = float(env.get("SIGNOFF_VREF", 1.5))
+    return f"""fb_divider characterisation
+{decks.header(env['SIGNOFF_HEADER'])}
+.include {env['SIGNOFF_NETLIST']}
+vsup vdd 0 {vdd}
+xfb vdd 0 out fb ref 0 fb_divider
+vo out 0 {vref}
+vr ref 0 {vref}
+.options reltol=1e-9 abstol=1e-16 vntol=1e-12
+.control
+dc vo {vref - SWEEP_W} {vref + SWEEP_W + STEP_W / 20} {STEP_W / 10}
+wrdata divider.txt v(fb) i(vr)
+.endc
+.end
+"""

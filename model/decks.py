@@ -1,0 +1,101 @@
+"""ngspice decks of the model bench and the distortion split, on the cells that signoff supplies."""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RINOLA = ROOT / "netlist" / "rinola.spice"
+FIXTURE = ROOT / "benches" / "fixture.spice"
+PINS = ROOT / "benches" / "pins.spice"
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|"
+                    r"no such vector|doanalyses|unrecognized parameter|errors occurred|can't find model")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eEinfa]+)\s*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header(path, temp=None):
+    text = Path(path).read_text()
+    if temp is not None:
+        text = re.sub(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+    return text
+
+
+def top_level(core=None, divider=None, output=None):
+    """rinola.spice with the core, the divider or the output stage instance swapped for a
+    stand-in, for the distortion split. The wiring stays the netlist's own."""
+    text = RINOLA.read_text()
+    for name, line in (("xcore", core), ("xfb", divider), ("xout", output)):
+        if line is None:
+            continue
+        text, count = re.subn(rf"(?m)^{name}\s.*$", line, text)
+        if count != 1:
+            raise SimulationError(f"{RINOLA.name} has {count} instances named {name}")
+    return text
+
+
+def fixture():
+    """The sar load, the reference and the dut line of benches/dut.spice."""
+    return (f".include {FIXTURE}\n"
+            "xdut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 rinola\n")
+
+
+def run(folder, name, text, timeout=3600):
+    """Run one deck in folder, return its log; any ngspice error raises."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    log = result.stdout + result.stderr
+    path.with_suffix(".log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {result.returncode}")
+    if FAILED.search(log):
+        raise SimulationError(f"{name}: ngspice reported an error, see {path.with_suffix('.log')}")
+    return log
+
+
+def start(folder, name, text):
+    """Start one deck in the background; finish() collects it."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    return name, path, process
+
+
+def finish(job, timeout=3600):
+    name, path, process = job
+    try:
+        log, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    path.with_suffix(".log").write_text(log)
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited {process.returncode}")
+    if FAILED.search(log):
+        raise SimulationError(f"{name}: ngspice reported an error, see {path.with_suffix('.log')}")
+    return log
+
+
+def figures(log, names):
+    """The named 'name = number' lines of a log; a missing or garbled one raises."""
+    found = {}
+    for name, number in FIGURE.findall(log):
+        found[name] = number
+    values = {}
+    for name in names:
+        if name not in found:
+            raise SimulationError(f"log lacks {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise SimulationError(f"garbled figure {name} = {found[name]}") from None
+    return values

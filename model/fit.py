@@ -1,0 +1,187 @@
+"""Fits of the model's parameters to the block simulations, each with its error."""
+
+import re
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+from model import blocks, decks
+
+CM_SPAN = 0.25
+OUTPUT_TERMS = ((0, 0), (1, 0), (2, 0), (3, 0), (0, 1), (0, 2), (0, 3), (1, 1))
+OUTPUT_NAMES = ("p0", "p1", "p2", "p3", "go", "go2", "go3", "gou")
+OUTPUT_SIGNS = (1, 1, 1, 1, -1, -1, -1, -1)
+U_SPAN = 0.04
+DIVIDER_ORDER = 3
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def table(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != columns or data.shape[0] < 5 or not np.all(np.isfinite(data)):
+        raise FitError(f"{path} is not a {columns}-column table of numbers")
+    return data
+
+
+def relative(error, value):
+    return abs(error / value) if value else float("inf")
+
+
+def zero_crossing(vd, current, half_width=0.004):
+    """Input offset and transconductance where the stage's output current crosses zero."""
+    if np.sign(current[0]) == np.sign(current[-1]):
+        raise FitError("the output current does not cross zero in the sweep")
+    order = np.argsort(current)
+    offset = float(np.interp(0.0, current[order], vd[order]))
+    near = np.abs(vd - offset) <= half_width
+    if near.sum() < 8:
+        raise FitError("too few points about the zero crossing")
+    slope = np.polynomial.polynomial.polyfit(vd[near] - offset, current[near], 3)[1]
+    return offset, float(slope)
+
+
+def first_stage(folder, rest_vx):
+    """gm1 and its common-mode polynomial, the offset against common mode and code,
+    the current limit and the output resistance."""
+    offsets, slopes = [], []
+    for index, cm in enumerate(blocks.SWEEP_CM):
+        data = table(folder / f"cm{index}.txt", 2)
+        offset, slope = zero_crossing(data[:, 0], data[:, 1])
+        offsets.append(offset)
+        slopes.append(slope)
+    cm = np.asarray(blocks.SWEEP_CM) - 1.5
+    gm = -np.asarray(slopes)
+    if np.any(gm <= 0):
+        raise FitError("the first stage's transconductance has the wrong sign")
+    inside = np.abs(cm) <= CM_SPAN + 1e-9
+    coefficients, covariance = np.polyfit(cm[inside], gm[inside], 2, cov=True)
+    a2, a1, gm1 = coefficients
+    errors = np.sqrt(np.diag(covariance))
+    vos_cm = np.polynomial.polynomial.polyfit(cm[inside], -np.asarray(offsets)[inside], 2)
+
+    params = {"gm1": gm1, "gm1_a1": a1 / gm1, "gm1_a2": a2 / gm1, "vcm0": 1.5}
+    errs = {"gm1": relative(errors[2], gm1), "gm1_a1": relative(errors[1], a1),
+            "gm1_a2": relative(errors[0], a2)}
+    diagnostics = {"vos_cm1_uv_per_v": vos_cm[1] * 1e6, "vos_cm2_uv_per_v2": vos_cm[2] * 1e6}
+
+    # offset against code
+    codes, code_offsets = [], []
+    for code in blocks.CODES:
+        data = table(folder / f"code{code}.txt", 2)
+        codes.append(code)
+        code_offsets.append(-zero_crossing(data[:, 0], data[:, 1])[0])
+    codes = np.asarray(codes, dtype=float)
+    code_offsets = np.asarray(code_offsets)
+    (lsb, intercept), covariance = np.polyfit(codes, code_offsets, 1, cov=True)
+    if lsb <= 0:
+        raise FitError("a higher code does not raise the offset")
+    params["lsb"] = lsb
+    params["code0"] = -intercept / lsb
+    params["vos0"] = 0.0
+    errs["lsb"] = relative(np.sqrt(covariance[0, 0]), lsb)
+    residual = code_offsets - np.polyval([lsb, intercept], codes)
+    errs["code0"] = float(np.max(np.abs(residual)) / lsb / max(abs(params["code0"]), 1))
+    diagnostics["offset_code32_uv"] = float(code_offsets[list(blocks.CODES).index(32)] * 1e6)
+    diagnostics["code_residual_lsb"] = float(np.max(np.abs(residual)) / lsb)
+
+    # current limit from the large sweep, about the offset
+    data = table(folder / "large.txt", 2)
+    vd, current = data[:, 0], data[:, 1]
+    centre = offsets[list(np.round(blocks.SWEEP_CM, 4)).index(1.5)]
+
+    def limited(v, imax, shift):
+        return -imax * np.tanh(gm1 * (v - centre) / imax) + shift
+
+    try:
+        (imax, shift), covariance = curve_fit(limited, vd, current, p0=(np.max(np.abs(current)), 0.0))
+    except RuntimeError as error:
+        raise FitError(f"current limit: {error}") from None
+    params["imax"] = abs(imax)
+    errs["imax"] = float(np.sqrt(np.mean((limited(vd, imax, shift) - current) ** 2)) / abs(imax))
+
+    # output resistance
+    data = table(folder / "xsweep.txt", 2)
+    near = np.abs(data[:, 0] - rest_vx) <= 0.05
+    slope = np.polyfit(data[near, 0] - rest_vx, data[near, 1], 2)[1]
+    params["r1"] = 1 / abs(slope)
+    params["vx0"] = rest_vx
+    errs["r1"] = float(np.std(np.gradient(data[near, 1], data[near, 0])) / abs(slope))
+    return params, errs, diagnostics
+
+
+def output_stage(folder, rest_vx, vref):
+    """The current into vout on the grid of x and vout, as a polynomial in both."""
+    data = table(folder / "grid.txt", 2)
+    count_u = int(round(2 * blocks.SWEEP_U / blocks.STEP_U)) + 1
+    count_w = int(round(2 * blocks.SWEEP_W / blocks.STEP_W)) + 1
+    if data.shape[0] != count_u * count_w:
+        raise FitError(f"grid has {data.shape[0]} points, expected {count_u} x {count_w}")
+    u = np.tile(rest_vx - blocks.SWEEP_U + blocks.STEP_U * np.arange(count_u), count_w) - rest_vx
+    w = np.repeat(vref - blocks.SWEEP_W + blocks.STEP_W * np.arange(count_w), count_u) - vref
+    if np.max(np.abs(u + rest_vx - data[:, 0])) > 1e-6:
+        raise FitError("grid's x column is not the expected sweep")
+    inside = np.abs(u) <= U_SPAN + 1e-9
+    matrix = np.stack([u[inside] ** i * w[inside] ** j for i, j in OUTPUT_TERMS], axis=1)
+    current = data[inside, 1]
+    coefficients, _, _, _ = np.linalg.lstsq(matrix, current, rcond=None)
+    residual = current - matrix @ coefficients
+    sigma2 = residual @ residual / (len(current) - len(OUTPUT_TERMS))
+    covariance = sigma2 * np.linalg.inv(matrix.T @ matrix)
+    params, errs = {"vg0": rest_vx, "vo0": vref}, {}
+    for name, sign, value, variance in zip(OUTPUT_NAMES, OUTPUT_SIGNS, coefficients, np.diag(covariance)):
+        params[name] = sign * value
+        errs[name] = relative(np.sqrt(variance), value)
+    if params["p1"] >= 0:
+        raise FitError("the output stage does not invert")
+    diagnostics = {"output_fit_rms_na": float(np.sqrt(np.mean(residual ** 2)) * 1e9)}
+    return params, errs, diagnostics
+
+
+def divider(folder, vref):
+    data = table(folder / "divider.txt", 4)
+    w = data[:, 0] - vref
+    tap = np.polynomial.polynomial.polyfit(w, data[:, 1] - vref, DIVIDER_ORDER, full=True)
+    coefficients = tap[0]
+    residual = data[:, 1] - vref - np.polynomial.polynomial.polyval(w, coefficients)
+    slope = np.polyfit(w, data[:, 3], 1)[0]
+    params = {"k1": coefficients[1], "k2": coefficients[2], "k3": coefficients[3], "rdiv": 1 / abs(slope)}
+    errs = {"k1": float(np.max(np.abs(residual)) / (abs(coefficients[1]) * np.max(np.abs(w)))),
+            "rdiv": 0.0}
+    return params, errs
+
+
+def stage_pole(core):
+    """The first stage's poles past the dominant one, lumped into one from its phase lag at 10 MHz."""
+    lag = core["core_lag_10meg_deg"]
+    if not 0 < lag < 80:
+        raise FitError(f"first stage lags {lag:.2f} deg at 10 MHz")
+    return {"fp1": 10e6 / np.tan(np.radians(lag))}
+
+
+def capacitances(core, out, wires):
+    """x, vout and input capacitances from the block admittances, with the top level's wires."""
+    cc = out["out_cxo"]
+    params = {"cc": cc, "rz": out["out_rz"], "c1": core["core_cx"] + out["out_cx"] - cc + wires["x"],
+              "co": out["out_cout"] - cc + wires["vout"], "cin": core["core_cin"]}
+    for name in ("cc", "c1", "co", "cin"):
+        if params[name] <= 0:
+            raise FitError(f"{name} came out at {params[name]:.3e} F")
+    return params
+
+
+def wire_loads():
+    """The wire loads that rinola.spice hangs on x and vout."""
+    loads = {}
+    for node in ("x", "vout"):
+        pattern = rf"(?m)^xcw_{node}\s+{node}\s+\S+\s+cparasitic\s+c=([0-9.]+)f"
+        found = [float(value) * 1e-15 for value in re.findall(pattern, decks.RINOLA.read_text())]
+        if len(found) != 1:
+            raise FitError(f"rinola.spice has {len(found)} wire loads on {node}")
+        loads[node] = found[0]
+    return loads
