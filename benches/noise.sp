@@ -62,5 +62,12 @@ if $start_live = 1 & $op_live = 1
 else
   echo "dead: output, vbp or supply current out of its live window at the start or at the operating point, no noise figure"
 end
+
+* spectrum for the datasheet
+* the sweep leaves its integrated plot current, so the spectrum is one plot back
+noise v(vout) vsig dec 20 0.5 10meg
+setplot previous
+let en_density = onoise_spectrum/4
+wrdata noise_density.txt en_density
 .endc
 .end

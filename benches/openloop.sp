@@ -83,6 +83,8 @@ let amp_mag = mag(amp)
 let amp_phase = 180/pi*cph(amp)
 let loop_mag = mag(loop)
 let loop_phase = 180/pi*cph(loop)
+let amp_db = db(amp)
+wrdata openloop_amp.txt amp_db amp_phase
 meas ac ugf when amp_mag=1 fall=1
 meas ac amp_phase_u find amp_phase at=ugf
 meas ac fc_gain4 when loop_mag=1 fall=1
