@@ -7,9 +7,12 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 EXTRACTED := build/extracted/rinola_core_merged.spice
+CURVES := build/curves
+CURVE_CORNERS ?= tt,ss_cold,ff_hot
+CURVE_AMPLITUDES ?= 0.0625,0.125,0.1875,0.25,0.3125
 
 .PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds extract layout-png \
-	lvs-klayout shares op clean
+	lvs-klayout shares op curves curves-openloop curves-thd curves-noise curves-plots block-diagram clean
 
 all: bench
 
@@ -99,6 +102,43 @@ shares: $(SETUP)
 
 op: $(SETUP)
 	signoff sim signoff/rinola.toml op --corner $(CORNER) --schematic
+
+# datasheet curves from fresh runs on the extracted core, one bench after the other so that
+# no more than two ngspice run at once
+curves: $(SETUP) extract
+	$(MAKE) --no-print-directory curves-openloop
+	$(MAKE) --no-print-directory curves-thd
+	$(MAKE) --no-print-directory curves-noise
+	$(MAKE) --no-print-directory curves-plots
+
+# a missed row also makes signoff sim exit 1, so its status goes into the record and
+# doc/curves.py judges each run from its folder and the sim's log
+define curve_run
+	@mkdir -p $(CURVES) && rm -f $(CURVES)/$(1).run $(CURVES)/$(1).log
+	@command="signoff sim signoff/rinola.toml $(1) --corner $(CURVE_CORNERS)$(2) -j 2 --out $(CURVES)/$(1)"; \
+	started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD -- benches netlist measure signoff layout sizing Makefile || commit="$$commit with local changes"; \
+	echo "$$command"; \
+	status=0; $$command > $(CURVES)/$(1).log 2>&1 || status=$$?; \
+	cat $(CURVES)/$(1).log; \
+	printf 'date = %s\ncommit = %s\ncommand = %s\nstatus = %s\n' "$$started" "$$commit" "$$command" $$status > $(CURVES)/$(1).run
+endef
+
+curves-openloop:
+	$(call curve_run,openloop)
+
+curves-thd:
+	$(call curve_run,thd, --at amp=$(CURVE_AMPLITUDES))
+
+curves-noise:
+	$(call curve_run,noise)
+
+curves-plots: block-diagram
+	$(PYTHON) doc/curves.py $(CURVES) doc/plots
+
+block-diagram:
+	$(PYTHON) doc/block_diagram.py
 
 clean:
 	rm -rf build
