@@ -167,8 +167,8 @@ def main():
                                f"{header}\n.include {env['SIGNOFF_NETLIST']}\n"),
         "openloop": transistor_deck("openloop.sp", "rinola open loop, transistors",
                                     f"{header}\n.include {env['SIGNOFF_NETLIST']}\n"),
-        "core": blocks.first_stage_deck(env, vx),
-        "out": blocks.output_stage_deck(env, vx),
+        "core": blocks.first_stage_deck(env, rest),
+        "out": blocks.output_stage_deck(env, rest),
         "divider": blocks.divider_deck(env),
         "slew": transistor_slew_deck(env),
     }
@@ -176,10 +176,8 @@ def main():
         futures = {name: pool.submit(decks.run, folder, name, text) for name, text in jobs.items()}
         logs = {name: future.result() for name, future in futures.items()}
 
-    core = decks.figures(logs["core"], ["core_gap", "core_cx", "core_cin", "core_lag_10meg_deg"])
-    out = decks.figures(logs["out"], ["out_gap", "out_cx", "out_cxo", "out_rz", "out_cout"])
-    blocks.bias_live(core["core_gap"])
-    blocks.bias_live(out["out_gap"])
+    core = decks.figures(logs["core"], ["core_cx", "core_cin", "core_lag_10meg_deg"])
+    out = decks.figures(logs["out"], ["out_cx", "out_cxo", "out_rz", "out_cout"])
     live, transistors = thd_bench.figures(folder / "thd_wave.txt")
     if not live:
         raise fit.FitError("the transistors' thd run is not alive")

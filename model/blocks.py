@@ -14,16 +14,18 @@ SWEEP_W = 1.1
 STEP_W = 0.05
 CODES = (0, 16, 31, 32, 33, 48, 63)
 LARGE_VD = 0.4
+BIAS_NETS = ("vbp", "vbpc", "vbnc", "vbn", "vbo")
 
 
 def trim_sources(code, vdd):
     return "\n".join(f"vt{bit} t{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6))
 
 
-def bias_live(gap):
-    window = liveness.window()
-    if not window["live_gap_min"] < gap < window["live_gap_max"]:
-        raise decks.SimulationError(f"bias dead: vdd - v(vbp) = {gap:.3f} V")
+def bias_sources(rest):
+    """The bias nets held at the live amplifier's resting values. The bias cell itself stays
+    out of the block decks, because its self-biased loop lost its state in a sweep that
+    steers the pair fully at ss_cold."""
+    return "\n".join(f"vbias_{net} {net} 0 {rest[net]:.9f}" for net in BIAS_NETS)
 
 
 def closed_loop(env, folder):
@@ -39,8 +41,14 @@ vsup vdd 0 pwl(0 0 10u {{vdd}})
 vsig vip 0 {{vref}}
 .options method=gear reltol=1e-4
 .control
-save v(vout) v(xdut.xa.x) v(vdd) v(xdut.xa.vbp) i(vsup)
+save v(vout) v(xdut.xa.x) v(vdd) v(xdut.xa.vbp) v(xdut.xa.vbpc) v(xdut.xa.vbnc) v(xdut.xa.vbn) v(xdut.xa.vbo) i(vsup)
 tran 5n 40u 0 5n uic
+meas tran vbp find v(xdut.xa.vbp) at=39.9u
+meas tran vbpc find v(xdut.xa.vbpc) at=39.9u
+meas tran vbnc find v(xdut.xa.vbnc) at=39.9u
+meas tran vbn find v(xdut.xa.vbn) at=39.9u
+meas tran vbo find v(xdut.xa.vbo) at=39.9u
+print vbp vbpc vbnc vbn vbo
 meas tran vx find v(xdut.xa.x) at=39.9u
 meas tran vout find v(vout) at=39.9u
 let gapv = v(vdd) - v(xdut.xa.vbp)
@@ -54,17 +62,18 @@ echo "rest_idd = $&idd"
 .end
 """
     log = decks.run(folder, "rest", text)
-    rest = decks.figures(log, ["rest_vx", "rest_vout", "rest_gap", "rest_idd"])
+    rest = decks.figures(log, ["rest_vx", "rest_vout", "rest_gap", "rest_idd"] + list(BIAS_NETS))
     if not liveness.alive(rest["rest_vout"], rest["rest_gap"], -rest["rest_idd"],
                           vref=float(env.get("SIGNOFF_VREF", 1.5))):
         raise decks.SimulationError(f"amplifier not alive at rest: {rest}")
     return rest
 
 
-def first_stage_deck(env, vx):
+def first_stage_deck(env, rest):
     """rinola_core with its output held at the resting x: the output current against the
     differential input at each common mode, against x, against code, and its admittances."""
     vdd = float(env["SIGNOFF_VDD"])
+    vx = rest["rest_vx"]
     sweeps = []
     for index, cm in enumerate(SWEEP_CM):
         sweeps.append(f"alter vcm dc={cm}\ndc vd {-SWEEP_VD} {SWEEP_VD} {STEP_VD}\n"
@@ -81,7 +90,7 @@ def first_stage_deck(env, vx):
 {decks.header(env['SIGNOFF_HEADER'])}
 .include {env['SIGNOFF_NETLIST']}
 vsup vdd 0 {vdd}
-xbias vdd 0 vbp vbpc vbnc vbn vbo bias
+{bias_sources(rest)}
 xcore vdd 0 inp inn x vbp vbpc vbnc vbn t5 t4 t3 t2 t1 t0 rinola_core
 {trim_sources(32, vdd)}
 vcm cm 0 1.5 ac 0
@@ -94,18 +103,6 @@ vx x 0 {vx} ac 0
 .options reltol=1e-7 abstol=1e-15 vntol=1e-10
 .control
 op
-let gap = v(vdd) - v(vbp)
-echo "core_gap = $&gap"
-destroy all
-{sweep_lines}
-alter vcm dc=1.5
-{code_lines}
-{restore}
-dc vx {vx - 0.2} {vx + 0.2} 0.01
-wrdata xsweep.txt i(vx)
-destroy all
-dc vd {-LARGE_VD} {LARGE_VD} 0.005
-wrdata large.txt i(vx)
 destroy all
 alter vx acmag=1
 ac dec 10 100k 10meg
@@ -127,32 +124,44 @@ meas ac phase_low find phase at=10k
 meas ac phase_high find phase at=10meg
 let lag = phase_low - phase_high
 echo "core_lag_10meg_deg = $&lag"
+alter vd acmag=0
+destroy all
+{sweep_lines}
+alter vcm dc=1.5
+{code_lines}
+{restore}
+dc vx {vx - 0.2} {vx + 0.2} 0.01
+wrdata xsweep.txt i(vx)
+destroy all
+alter vx dc={vx}
+dc vd 0 {-LARGE_VD} -0.005
+wrdata large_low.txt i(vx)
+destroy all
+dc vd 0 {LARGE_VD} 0.005
+wrdata large_high.txt i(vx)
+destroy all
 .endc
 .end
 """
 
 
-def output_stage_deck(env, vx):
+def output_stage_deck(env, rest):
     """out_stage with its bias, x and vout forced: the current into vout on a grid of both,
     and the capacitance at x."""
     vdd = float(env["SIGNOFF_VDD"])
     vref = float(env.get("SIGNOFF_VREF", 1.5))
+    vx = rest["rest_vx"]
     return f"""out_stage characterisation
 {decks.header(env['SIGNOFF_HEADER'])}
 .include {env['SIGNOFF_NETLIST']}
 vsup vdd 0 {vdd}
-xbias vdd 0 vbp vbpc vbnc vbn vbo bias
+{bias_sources(rest)}
 xout vdd 0 x out vbo out_stage
 vx x 0 {vx} ac 0
 vo out 0 {vref} ac 0
 .options reltol=1e-7 abstol=1e-15 vntol=1e-10
 .control
 op
-let gap = v(vdd) - v(vbp)
-echo "out_gap = $&gap"
-destroy all
-dc vx {vx - SWEEP_U} {vx + SWEEP_U + STEP_U / 2} {STEP_U} vo {vref - SWEEP_W} {vref + SWEEP_W + STEP_W / 2} {STEP_W}
-wrdata grid.txt i(vo)
 destroy all
 alter vx acmag=1
 ac dec 10 100k 10meg
@@ -169,6 +178,10 @@ let cout = imag(-i(vo))/(2*pi*frequency)
 meas ac out_cxo find cxo at=1meg
 meas ac out_rz find rxo at=1meg
 meas ac out_cout find cout at=1meg
+destroy all
+alter vo acmag=0
+dc vx {vx - SWEEP_U} {vx + SWEEP_U + STEP_U / 2} {STEP_U} vo {vref - SWEEP_W} {vref + SWEEP_W + STEP_W / 2} {STEP_W}
+wrdata grid.txt i(vo)
 .endc
 .end
 """

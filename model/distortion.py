@@ -102,11 +102,11 @@ def main():
     rest = blocks.closed_loop(env, folder)
     vx = rest["rest_vx"]
     with ThreadPoolExecutor(PARALLEL) as pool:
-        core_log = pool.submit(decks.run, folder, "core", blocks.first_stage_deck(env, vx))
-        out_log = pool.submit(decks.run, folder, "out", blocks.output_stage_deck(env, vx))
+        core_log = pool.submit(decks.run, folder, "core", blocks.first_stage_deck(env, rest))
+        out_log = pool.submit(decks.run, folder, "out", blocks.output_stage_deck(env, rest))
         divider_log = pool.submit(decks.run, folder, "divider", blocks.divider_deck(env))
-        core = decks.figures(core_log.result(), ["core_gap", "core_cx", "core_cin", "core_lag_10meg_deg"])
-        out = decks.figures(out_log.result(), ["out_gap", "out_cx", "out_cxo", "out_rz", "out_cout"])
+        core = decks.figures(core_log.result(), ["core_cx", "core_cin", "core_lag_10meg_deg"])
+        out = decks.figures(out_log.result(), ["out_cx", "out_cxo", "out_rz", "out_cout"])
         divider_log.result()
 
     params = {}

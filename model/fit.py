@@ -91,7 +91,9 @@ def first_stage(folder, rest_vx):
     diagnostics["code_residual_lsb"] = float(np.max(np.abs(residual)) / lsb)
 
     # current limit from the large sweep, about the offset
-    data = table(folder / "large.txt", 2)
+    # swept outward from zero in two halves, since a sweep that starts fully steered can
+    # lose the bias at ss_cold
+    data = np.vstack([table(folder / "large_low.txt", 2)[::-1], table(folder / "large_high.txt", 2)[1:]])
     vd, current = data[:, 0], data[:, 1]
     centre = offsets[list(np.round(blocks.SWEEP_CM, 4)).index(1.5)]
 
@@ -146,13 +148,13 @@ def output_stage(folder, rest_vx, vref):
 def divider(folder, vref):
     data = table(folder / "divider.txt", 4)
     w = data[:, 0] - vref
-    tap = np.polynomial.polynomial.polyfit(w, data[:, 1] - vref, DIVIDER_ORDER, full=True)
-    coefficients = tap[0]
-    residual = data[:, 1] - vref - np.polynomial.polynomial.polyval(w, coefficients)
-    slope = np.polyfit(w, data[:, 3], 1)[0]
-    params = {"k1": coefficients[1], "k2": coefficients[2], "k3": coefficients[3], "rdiv": 1 / abs(slope)}
-    errs = {"k1": float(np.max(np.abs(residual)) / (abs(coefficients[1]) * np.max(np.abs(w)))),
-            "rdiv": 0.0}
+    coefficients, covariance = np.polyfit(w, data[:, 1] - vref, DIVIDER_ORDER, cov=True)
+    k3, k2, k1, _ = coefficients
+    spread = np.sqrt(np.diag(covariance))
+    (slope, _), slope_covariance = np.polyfit(w, data[:, 3], 1, cov=True)
+    params = {"k1": k1, "k2": k2, "k3": k3, "rdiv": 1 / abs(slope)}
+    errs = {"k1": relative(spread[2], k1), "k2": relative(spread[1], k2), "k3": relative(spread[0], k3),
+            "rdiv": relative(np.sqrt(slope_covariance[0, 0]), slope)}
     return params, errs
 
 

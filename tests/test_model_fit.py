@@ -20,8 +20,9 @@ def synthetic_first_stage(folder, gm1=1.2e-3, a1=-0.01, a2=0.02, vos=2e-4, lsb=4
     for code in blocks.CODES:
         offset = lsb * (code - code0)
         write(folder / f"code{code}.txt", vd, -imax * np.tanh(gm1 * (vd + offset) / imax))
-    large = np.arange(-blocks.LARGE_VD, blocks.LARGE_VD + 1e-9, 0.005)
-    write(folder / "large.txt", large, -imax * np.tanh(gm1 * (large + vos) / imax))
+    low = -np.arange(0, blocks.LARGE_VD + 1e-9, 0.005)
+    write(folder / "large_low.txt", low, -imax * np.tanh(gm1 * (low + vos) / imax))
+    write(folder / "large_high.txt", -low, -imax * np.tanh(gm1 * (-low + vos) / imax))
     x = np.arange(vx - 0.2, vx + 0.2 + 1e-9, 0.01)
     write(folder / "xsweep.txt", x, -(x - vx) / r1)
 
