@@ -24,13 +24,17 @@ order.
      - likely to miss model_thd
      - THD budgeted per mechanism. The first stage's gm moves little over the ±0.25 V
        common mode (long 2 um tail). The thd deck sets reltol 1e-6 and a 10 ns step
-       limit. The model's structure is still to come.
+       limit. The model has an explicit X node, rz and cc from X to VOUT, the output
+       stage as a polynomial in X and VOUT inside the Miller loop, gm1 as a polynomial
+       in the common mode, and the divider as a fitted polynomial (doc/model.rst).
      - thd prints HD2 and HD3 apart. Full run: THD −102.47, −101.22, −101.33 dBc, HD2
        −102.99, −101.98, −101.73 dBc, HD3 −112.13, −109.27, −112.38 dBc. The rerun at
        half the step limit and reltol 1e-7 was made on the first circuit (THD moved by
        less than 0.01 dB) and not repeated on this one. The FFT reads a synthetic
-       −110 dBc HD2 within 1 dB (tests/test_thd.py). model_thd with the common-mode
-       term off and on is not run (no model yet).
+       −110 dBc HD2 within 1 dB (tests/test_thd.py). The distortion split at tt
+       (``make distortion``, commit fcc3e82) gives the output stage −102.23 dBc of HD2,
+       the first stage −119.07 and the divider −124.61. model_thd at tt (model bench,
+       commit fcc3e82): 0.10 dB with the common-mode term, 0.91 dB without it.
    * - DR2
      - VREF's source impedance enters the gain, 1 + R_F/(R_G + Z_ref)
      - likely to miss gain_tt, gain
@@ -124,8 +128,15 @@ drawn.
    * - DR10
      - the model-moving circuit fault cannot be caught by model_thd
      - planning
-     - comes with the model, which is not built yet (signoff/pending)
-     - not run
+     - the model bench also prints the model's own gain and THD, judged at tt by the
+       project's rows model_gain (3.96 to 4.04) and model_thd_own (≤ −70 dBc). The fault
+       divider_swapped_digits types R_G's unit as 13.37 um for 13.73 um. The 200-sample
+       trim statistics take their spread, step and drift from mismatch runs that
+       ``make trim-stats`` makes itself.
+     - with the fault on the working tree of a5b9378, the model bench at tt printed a model
+       gain of 4.0768 (model_gain missed) and a transistor gain of 4.0769, THD −102.00 dBc
+       on the transistors and −101.95 dBc on the model, and model_thd 0.05 dB (met). CI
+       runs the fault in every ``signoff run``.
    * - DR11
      - the pair's bulk is cs, and an ABBA array needs a finger count that the program
        did not give

@@ -49,6 +49,23 @@ def test_a_missed_row_reads_no(tmp_path):
     assert "| no (binding) |" in rows_of(results.table(path, "test run"))["thd"]
 
 
+def test_datasheet_table_names_the_model(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + "model_thd,tt,0.1,dB,schematic\n")
+    text = results.rst_table(path, "test run")
+    assert text.startswith(".. list-table::")
+    block = text.split("   * - model_thd")[1].split("   * - ")[0]
+    assert "- model, schematic" in block and "- 0.1" in block
+    assert "not measured" in text.split("   * - supply_current")[1].split("   * - ")[0]
+
+
+def test_missing_results_block_fails(tmp_path):
+    page = tmp_path / "page.rst"
+    page.write_text("no block here\n")
+    with pytest.raises(ValueError):
+        results.replace(page, results.RST_START, results.RST_END, "table")
+
+
 def test_margin_sign():
     assert results.margin({"max": -70}, -80) == 10
     assert results.margin({"min": 10}, 9) == -1

@@ -1,0 +1,293 @@
+Behavioural model
+=================
+
+model/rinola.va is a Verilog-A model of the whole amplifier for OpenVAF, written in
+continuous time only. It has the pins of the subcircuit ``rinola`` in the same order, so a
+bench can put it where the transistors were. ``make model`` compiles it to
+build/model/rinola.osdi, which signoff loads into every simulation through ``[spice] osdi``
+of signoff/rinola.toml. The long records (spectra at 100 Hz and 1 kHz, trim statistics over
+200 samples) run on the model, because they are too long for the transistors. A 420 us
+transient at 10 ns steps takes about 0.3 s on the model and 45 s on the transistors.
+
+Equations
+---------
+
+The model follows the transistors stage by stage. The error voltage is
+
+   ve = V(vip) + vos − fb
+
+with the feedback tap fb = V(vref) + k1·w + k2·w² + k3·w³ and w = V(vout) − V(vref). In
+unity mode (UNITY high) the tap is V(vout). A current w/rdiv flows from VOUT into VREF, so
+the reference's source impedance sets the gain as it does on the transistors. The logic pins
+are read as smooth steps about VDD/2 (width vlogic), because a hard threshold stops Newton
+iterations at an edge.
+
+The first stage is a transconductance into the Miller node X:
+
+   I(X → VSS) = imax·tanh(gm·vy/imax) − (vx0 − V(X))/r1,
+   gm = gm1·(1 + gm1_a1·d + gm1_a2·d²),  d = V(vip) − vcm0
+
+where vy is ve through one pole at fp1, which lumps the poles of the folded cascode. X has
+c1 to VSS, and rz in series with cc runs from X to VOUT. The output stage is a polynomial
+transconductance from X into VOUT:
+
+   I(VDD → VOUT) = p0 + p1·u + p2·u² + p3·u³ − go·wo − go2·wo² − go3·wo³ − gou·u·wo
+
+with u = V(X) − vg0 and wo = V(vout) − vo0. Beyond uspan from vg0 the polynomial in u goes
+on along its tangent, because the cubic has a second resting point far from vg0 that a
+start from 0 V can find. VOUT has co to VSS, VIP has cin, and iq flows from VDD to VSS.
+
+The offset, referred to the input, is
+
+   vos = vos0 + vos_tc·(T − tnom) + lsb·(1 + lsb_tc·(T − tnom))·(code − code0)
+
+where code is the value of TRIM5..TRIM0. A higher code raises VOUT − VIP in unity mode.
+
+Parameters
+----------
+
+The model bench (``signoff sim signoff/rinola.toml model``, a command bench in
+model/bench.py) simulates the blocks at the run's corner on the netlists of that run, fits
+the parameters and writes them, with their fit errors, to model_params.json in its run
+folder. rinola_core is the extracted core whenever the run extracts it. The bias nets are
+held at the values of the live amplifier at rest, read after a 10 us supply ramp, because
+the bias cell lost its state in a sweep that steers the pair fully at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameters
+     - block simulation
+     - fit
+   * - gm1, gm1_a1, gm1_a2, vcm0
+     - rinola_core with X held at rest: output current against the differential input at 13
+       common modes from 1.125 to 1.875 V
+     - slope at the zero crossing, then a quadratic in the common mode over ±0.25 V
+   * - lsb, code0
+     - the same sweep at codes 0, 16, 31, 32, 33, 48 and 63
+     - line through the zero crossings against code
+   * - r1, vx0
+     - rinola_core with the input at its offset and X swept ±0.2 V
+     - slope at rest, vx0 is X at rest
+   * - imax
+     - rinola_core swept to ±0.4 V, then the transistors' slew in gain 4 (1.2 V step)
+     - tanh fit to the dc limit, scaled so that the model's 20 to 80 % slew rate equals the
+       transistors' mean of rise and fall
+   * - fp1
+     - rinola_core's transconductance in ac, phase lag at 10 MHz against 10 kHz
+     - one pole with the same lag
+   * - c1, cin
+     - ac admittance of rinola_core at X and at its inputs (common mode), with out_stage's
+       gate and the top level's wire load on X
+     - at 1 MHz
+   * - cc, rz, co
+     - out_stage in ac with VOUT driven and X held
+     - impedance from VOUT to X, and the admittance at VOUT, at 1 MHz
+   * - p0 to p3, go, go2, go3, gou, vg0, vo0
+     - out_stage on a grid of X (±80 mV about rest, 2 mV steps) and VOUT (0.4 to 2.6 V)
+     - least squares over ±40 mV of X (uspan)
+   * - k1, k2, k3, rdiv
+     - fb_divider in gain 4 with VOUT swept from 0.4 to 2.6 V and VREF held
+     - cubic in w, and the slope of the current
+   * - iq, tnom
+     - the amplifier at rest
+     - supply current less the load's, and the run's temperature
+   * - vos0, vos_tc, lsb_tc
+     - none in the model bench, which has no mismatch
+     - set by ``make trim-stats`` from its own mismatch simulations
+
+At tt (run below) the fits give gm1 = 1.213 mS, gm1_a1 = −0.0025 /V, imax = 104 uA
+(81 uA at dc), r1 = 13.7 MΩ, fp1 = 68 MHz, cc = 12.32 pF, rz = 317 Ω, c1 = 1.38 pF,
+p1 = −6.11 mS, go = 50.8 uS, gou = −0.19 mA/V², lsb = 0.424 mV and k1 = 0.25000. The
+printed fit errors are below 0.1 % for gm1, lsb, p0, p1, go and k1, 2.1 % for gm1_a2, 3.5 %
+for p3 and 4.9 % for r1.
+
+Where the distortion comes from
+-------------------------------
+
+The split was run before the model's structure was fixed (``make distortion``, the
+command bench model/distortion.py at tt on the extracted core, commit fcc3e82). It judges no
+row. The thd deck runs five times: as it is, and with one block replaced by a linear
+stand-in of the same small-signal values fitted in the same run (the divider by four equal
+resistors, the first stage by its transconductance, offset, output resistance, capacitances
+and lumped pole, the output stage by its gm and output conductance with the same Miller
+network), and once with both the first stage and the divider linear. Harmonics are read as
+phasors against the fundamental, so a block's share is the whole circuit's harmonic less
+that of the run without the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - HD2 (dBc)
+     - HD2 phase (deg)
+     - HD3 (dBc)
+     - HD3 phase (deg)
+   * - whole circuit
+     - −102.99
+     - 77.0
+     - −112.13
+     - −91.6
+   * - linear divider
+     - −103.10
+     - 81.7
+     - −112.13
+     - −91.6
+   * - linear first stage
+     - −102.20
+     - 83.9
+     - −112.37
+     - −91.4
+   * - linear output stage
+     - −116.02
+     - −31.7
+     - −143.31
+     - −92.7
+   * - output stage alone
+     - −102.22
+     - 88.2
+     - −112.37
+     - −91.4
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - HD2 (dBc)
+     - HD3 (dBc)
+   * - output stage inside its Miller loop
+     - −102.23
+     - −112.38
+   * - first stage
+     - −119.07
+     - −143.33
+   * - divider
+     - −124.61
+     - −176.36
+   * - residue, whole less the three shares
+     - −164.85
+     - −162.12
+
+The output stage makes the distortion. A static calculation on the out_stage grid of the tt
+run, made once while the model was planned and not kept in the project, solved for the X
+voltage that delivers the load current at each VOUT. X must swing about 30 mV over ±1 V of
+output, and the curvature of the stage's current in X and VOUT (including the output
+conductance, which changes with the drive) puts about 1.4 mV of second harmonic on X. The
+Miller loop turns that into an error current of 2ω·cc·u2, which the first stage must supply,
+so the output's HD2 is about 4·u2·(2f/f_u), −102.5 dBc at 10 kHz. The first stage's
+transconductance moves by −0.25 % per volt of common mode (a 0.12 % change over ±0.25 V),
+which alone gives about 0.5·gm1_a1·ε ≈ −122 dBc with ε ≈ 0.67 mV, the error voltage at
+10 kHz. Its offset moves by less than 1 uV over the common-mode range (the bench's
+diagnostics vos_cm1 and vos_cm2). The divider's rhigh units see the same voltage each in gain 4, so its tap stays linear
+to −125 dBc. The shares add up to the whole within −162 dBc, so the mechanisms do not
+interact.
+
+The model therefore carries the output stage's polynomial in X and VOUT, with the cross term
+gou, inside the Miller loop. A fit without the terms in wo², wo³ and u·wo, tried in the same
+calculation, left 3.1 uA rms of error against
+0.26 uA and moved the static estimate of HD2 from −102.5 to −100.9 dBc.
+
+Agreement with the transistors
+------------------------------
+
+Run: ``signoff sim signoff/rinola.toml model --corner tt,ss_cold,ff_hot -j 2`` on the
+extracted core, commit fcc3e82, 2026-12-25. The model_thd row and the project's own rows
+model_gain and model_thd_own judge tt only. The other corners are printed for reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt model
+     - tt transistors
+     - ss_cold model
+     - ss_cold transistors
+     - ff_hot model
+     - ff_hot transistors
+   * - THD at 10 kHz, 2 Vpp (dBc)
+     - −102.37
+     - −102.47
+     - −101.48
+     - −101.22
+     - −102.86
+     - −101.33
+   * - HD2 (dBc)
+     - −102.82
+     - −102.99
+     - −102.12
+     - −101.98
+     - −103.35
+     - −101.73
+   * - HD3 (dBc)
+     - −112.52
+     - −112.13
+     - −110.19
+     - −109.27
+     - −112.68
+     - −112.38
+   * - THD difference (dB)
+     - 0.10
+     -
+     - 0.26
+     -
+     - 1.53
+     -
+   * - gain (V/V)
+     - 3.9969
+     - 3.9969
+     - 3.9978
+     - 3.9978
+     - 3.9952
+     - 3.9952
+   * - DC open-loop gain (dB)
+     - 115.22
+     - 115.23
+     - 117.24
+     - 117.24
+     - 103.28
+     - 103.78
+   * - f_u (MHz)
+     - 14.93
+     - 15.02
+     - 12.37
+     - 12.42
+     - 18.18
+     - 18.33
+   * - phase margin (deg)
+     - 76.7
+     - 75.5
+     - 79.4
+     - 78.3
+     - 73.4
+     - 72.0
+   * - slew rate, rise / fall (V/us)
+     - 7.30 / 7.27
+     - 8.13 / 7.25
+     - 5.32 / 5.29
+     - 5.87 / 5.23
+     - 10.30 / 10.28
+     - 11.61 / 10.39
+
+The model slews symmetrically, while the transistors rise 12 % faster than they fall. The
+open-loop figures of the transistors come from the openloop deck (loop opened at the divider's
+tap), those of the model from its own gain in unity mode.
+
+The common-mode term
+~~~~~~~~~~~~~~~~~~~~
+
+The model bench also runs the model's THD with gm1_a1 and gm1_a2 set to zero. At tt the
+difference from the transistors grows from 0.10 to 0.91 dB (THD −101.55 dBc), at ss_cold
+from 0.26 to 1.38 dB and at ff_hot it falls from 1.53 to 1.28 dB. The term is small
+(−119 dBc alone), but its second harmonic lies close in phase to the output stage's, so it
+moves the sum by up to 1.4 dB.
+
+The planted circuit fault
+-------------------------
+
+``divider_swapped_digits`` (tests/faults/divider_swapped_digits.patch) types the bottom unit
+of fb_divider with 13.37 um for 13.73 um. signoff/rinola.toml expects it to fail the
+project's row model_gain. With the patch applied to the working tree of commit a5b9378,
+``signoff sim signoff/rinola.toml model --corner tt`` printed a model gain of 4.0768
+(row 3.96 to 4.04, missed) and a transistor gain of 4.0769, so the transistors would miss
+gain_tt and gain as well. THD moved from −102.47 to −102.00 dBc on the transistors and from
+−102.37 to −101.95 dBc on the model, and model_thd stayed met (0.05 dB).
