@@ -90,12 +90,7 @@ echo "slew_fall_vus = $&slew_fall"
 
 def transistor_slew_deck(env):
     return f"""rinola slew
-{decks.header(env['SIGNOFF_HEADER'])}
-.include {env['SIGNOFF_NETLIST']}
-{decks.top_level()}
-{decks.fixture()}
-.param code=32 unity_on=0
-.include {decks.PINS}
+{decks.transistors(env)}
 {slew_stimulus()}"""
 
 

@@ -31,12 +31,7 @@ def bias_sources(rest):
 def closed_loop(env, folder):
     """The amplifier's resting point in gain 4 after a supply ramp: x, vout and the bias."""
     text = f"""rinola resting point
-{decks.header(env['SIGNOFF_HEADER'])}
-.include {env['SIGNOFF_NETLIST']}
-{decks.top_level()}
-{decks.fixture()}
-.param code=32 unity_on=0
-.include {decks.PINS}
+{decks.transistors(env)}
 vsup vdd 0 pwl(0 0 10u {{vdd}})
 vsig vip 0 {{vref}}
 .options method=gear reltol=1e-4

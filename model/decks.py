@@ -43,6 +43,17 @@ def fixture():
             "xdut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 rinola\n")
 
 
+def transistors(env, code=32, unity_on=0):
+    """The run's models and netlists, the top level in its fixture, and the code and unity pins."""
+    return f"""{header(env['SIGNOFF_HEADER'])}
+.include {env['SIGNOFF_NETLIST']}
+{top_level()}
+{fixture()}
+.param code={code} unity_on={unity_on}
+.include {PINS}
+"""
+
+
 def run(folder, name, text, timeout=3600):
     """Run one deck in folder, return its log; any ngspice error raises."""
     path = Path(folder) / f"{name}.sp"
@@ -56,30 +67,6 @@ def run(folder, name, text, timeout=3600):
     path.with_suffix(".log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}")
-    if FAILED.search(log):
-        raise SimulationError(f"{name}: ngspice reported an error, see {path.with_suffix('.log')}")
-    return log
-
-
-def start(folder, name, text):
-    """Start one deck in the background; finish() collects it."""
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
-    return name, path, process
-
-
-def finish(job, timeout=3600):
-    name, path, process = job
-    try:
-        log, _ = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
-    path.with_suffix(".log").write_text(log)
-    if process.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited {process.returncode}")
     if FAILED.search(log):
         raise SimulationError(f"{name}: ngspice reported an error, see {path.with_suffix('.log')}")
     return log
