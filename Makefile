@@ -9,7 +9,7 @@ KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 EXTRACTED := build/extracted/rinola_core_merged.spice
 
 .PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds extract layout-png \
-	lvs-klayout shares op model clean
+	lvs-klayout shares op model spectra trim-stats clean
 
 all: bench
 
@@ -99,6 +99,14 @@ model: build/model/rinola.osdi
 build/model/rinola.osdi: model/rinola.va
 	@mkdir -p build/model
 	openvaf model/rinola.va -o $@
+
+# long records on the model, outside ci: the model bench, the noise bench and the mismatch
+# samples that feed them run inside each target
+spectra: $(SETUP) extract model
+	$(PYTHON) -m records.spectra
+
+trim-stats: $(SETUP) extract model
+	$(PYTHON) -m records.trim_stats
 
 # device internals, schematic only
 shares: $(SETUP)

@@ -11,49 +11,69 @@ class StatisticsError(ValueError):
     pass
 
 
-def fit_sample(readings, tnom=TNOM):
-    """Least-squares plane of one sample's offset over code and temperature,
-    offset = a + b dT + lsb code + g dT code, with readings {(code, temp): volts}.
-    Returns a, b, lsb, g and the rms residual."""
-    if len(readings) < 5:
-        raise StatisticsError(f"{len(readings)} readings cannot fix four coefficients and a residual")
-    points = np.array([(code, temp - tnom, value) for (code, temp), value in readings.items()], dtype=float)
-    if not np.all(np.isfinite(points)):
+def through(values, tnom=TNOM):
+    """Least-squares slope against temperature of a line held through the value at tnom."""
+    delta = np.array([temp - tnom for temp in values])
+    change = np.array([values[temp] - values[tnom] for temp in values])
+    if not np.any(delta):
+        raise StatisticsError("readings at one temperature cannot give a drift")
+    return float(np.dot(delta, change) / np.dot(delta, delta))
+
+
+def fit_sample(readings, tnom=TNOM, mid=MID):
+    """One sample's offset terms from readings {(code, temp): volts} at a low code, the mid
+    code and a high code at several temperatures including tnom. The offset at the mid code
+    and tnom is kept exactly, the lsb is the slope between the end codes, and both drift on
+    lines held through their values at tnom. bow is the mid code's worst distance from the
+    line between the end codes, curvature the worst distance of the mid code's offset from
+    its drift line."""
+    values = np.array(list(readings.values()), dtype=float)
+    if not np.all(np.isfinite(values)):
         raise StatisticsError("a reading is not a finite number")
-    code, delta, value = points.T
-    design = np.column_stack([np.ones_like(code), delta, code, delta * code])
-    if np.linalg.matrix_rank(design) < 4:
-        raise StatisticsError("the readings need two codes at two temperatures at least")
-    coefficients, *_ = np.linalg.lstsq(design, value, rcond=None)
-    a, b, lsb, g = (float(number) for number in coefficients)
-    residual = float(np.sqrt(np.mean((design @ coefficients - value) ** 2)))
-    return {"a": a, "b": b, "lsb": lsb, "g": g, "residual": residual}
+    codes = sorted({code for code, _ in readings})
+    temps = sorted({temp for _, temp in readings})
+    low, high = codes[0], codes[-1]
+    if not low < mid < high or tnom not in temps or len(temps) < 2:
+        raise StatisticsError(f"the readings need codes on both sides of {mid} and {tnom:g} C among two temperatures")
+    missing = [(code, temp) for code in (low, mid, high) for temp in temps if (code, temp) not in readings]
+    if missing:
+        raise StatisticsError(f"no reading at code {missing[0][0]} and {missing[0][1]:g} C")
+
+    lsb = {temp: (readings[high, temp] - readings[low, temp]) / (high - low) for temp in temps}
+    offset = {temp: readings[mid, temp] for temp in temps}
+    drift = through(offset, tnom)
+    return {
+        "untrimmed": offset[tnom],
+        "drift": drift,
+        "lsb": lsb[tnom],
+        "g": through(lsb, tnom),
+        "bow": max((readings[mid, temp] - readings[low, temp] - lsb[temp] * (mid - low) for temp in temps), key=abs),
+        "curvature": max((offset[temp] - offset[tnom] - drift * (temp - tnom) for temp in temps), key=abs),
+    }
 
 
-def model_terms(fits, tnom=TNOM):
-    """The model's offset parameters of every sample, on one code0 for all: the code at which
-    the mean offset over the samples at tnom is zero, so the intrinsic offset is taken to average
-    to zero and any systematic part is folded into code0."""
+def model_terms(fits, mid=MID):
+    """The model's offset parameters of every sample on one code0 for all, the code at which
+    the mean offset over the samples at tnom is zero. The intrinsic offset is taken to average
+    to zero, so any systematic part is folded into code0."""
     if len(fits) < 3:
         raise StatisticsError(f"{len(fits)} samples are too few for a spread")
-    a = np.array([fit["a"] for fit in fits])
-    b = np.array([fit["b"] for fit in fits])
-    lsb = np.array([fit["lsb"] for fit in fits])
-    g = np.array([fit["g"] for fit in fits])
+    columns = {name: np.array([fit[name] for fit in fits]) for name in fits[0]}
+    lsb, g = columns["lsb"], columns["g"]
     if np.any(lsb <= 0):
         raise StatisticsError("a sample's offset does not rise with the code")
-    code0 = float(-a.mean() / lsb.mean())
-    drift_crossing = float(-b.mean() / g.mean()) if g.mean() != 0 else float("nan")
+    code0 = float(mid - columns["untrimmed"].mean() / lsb.mean())
     return {
         "code0": code0,
-        "drift_crossing": drift_crossing,
-        "vos0": a + lsb * code0,
-        "vos_tc": b + g * code0,
+        "drift_crossing": float(mid - columns["drift"].mean() / g.mean()) if g.mean() != 0 else float("nan"),
+        "vos0": columns["untrimmed"] - lsb * (mid - code0),
+        "vos_tc": columns["drift"] - g * (mid - code0),
         "lsb": lsb,
         "lsb_tc": g / lsb,
-        "untrimmed": a + lsb * MID,
-        "drift_untrimmed": b + g * MID,
-        "residual": np.array([fit["residual"] for fit in fits]),
+        "untrimmed": columns["untrimmed"],
+        "drift_untrimmed": columns["drift"],
+        "bow": columns["bow"],
+        "curvature": columns["curvature"],
     }
 
 

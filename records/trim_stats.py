@@ -127,11 +127,11 @@ def report_transistors(samples, terms, log):
     log()
     log(f"transistor samples at tt, unity gain at {model.VREF} V (mV at codes {', '.join(map(str, CODES))}):")
     log(f"{'sample':>6} " + " ".join(f"{f'{code}@{temp:g}C':>9}" for temp in TEMPS.values() for code in CODES)
-        + f" {'lsb uV':>7} {'tc ppm/K':>8} {'vos_tc uV/K':>11} {'fit uV':>6}")
+        + f" {'lsb uV':>7} {'tc ppm/K':>8} {'drift uV/K':>10} {'bow uV':>7} {'curve uV':>8}")
     for row, (sample, readings) in enumerate(samples.items()):
         log(f"{sample:6d} " + " ".join(f"{readings[code, temp] * 1e3:+9.4f}" for temp in TEMPS.values() for code in CODES)
-            + f" {terms['lsb'][row] * 1e6:7.2f} {terms['lsb_tc'][row] * 1e6:8.0f} {terms['vos_tc'][row] * 1e6:+11.3f}"
-            f" {terms['residual'][row] * 1e6:6.2f}")
+            + f" {terms['lsb'][row] * 1e6:7.2f} {terms['lsb_tc'][row] * 1e6:8.0f} {terms['drift_untrimmed'][row] * 1e6:+10.3f}"
+            f" {terms['bow'][row] * 1e6:+7.1f} {terms['curvature'][row] * 1e6:+8.2f}")
     untrimmed = terms["untrimmed"] * 1e3
     log()
     log(f"untrimmed offset (code 32, 27 C) over {len(samples)} samples: sigma {untrimmed.std(ddof=1):.3f} mV, "
@@ -143,7 +143,8 @@ def report_transistors(samples, terms, log):
     log(f"vos_tc at code0: {spread(terms['vos_tc'], 1e6)} uV/K")
     log(f"drift of the untrimmed offset (code 32): {spread(terms['drift_untrimmed'], 1e6)} uV/K")
     log(f"correlation of vos0 and vos_tc: {np.corrcoef(terms['vos0'], terms['vos_tc'])[0, 1]:+.3f}")
-    log(f"rms residual of the plane in code and temperature: at most {terms['residual'].max() * 1e6:.2f} uV a sample")
+    log(f"bow of code 32 off the line through codes {CODES[0]} and {CODES[-1]}: {spread(terms['bow'], 1e6)} uV")
+    log(f"curvature of the untrimmed offset off its drift line: at most {np.abs(terms['curvature']).max() * 1e6:.2f} uV")
 
 
 def report_model(results, label, log):

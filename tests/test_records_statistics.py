@@ -16,29 +16,42 @@ SAMPLES = [
 ]
 
 
-def offset(terms, code, temp, code0=CODE0, bow=0.0):
+def offset(terms, code, temp, code0=CODE0, curve=0.0, bow=0.0):
     delta = temp - statistics.TNOM
     return (terms["vos0"] + terms["vos_tc"] * delta + terms["lsb"] * (1 + terms["lsb_tc"] * delta) * (code - code0)
-            + bow * delta ** 2)
+            + curve * delta ** 2 + bow * (code == 32))
 
 
 def readings(terms, **options):
     return {(code, temp): offset(terms, code, temp, **options) for temp in TEMPS.values() for code in CODES}
 
 
-def test_fit_recovers_a_plane():
+def test_fit_recovers_a_linear_sample():
     terms = SAMPLES[1]
     fit = statistics.fit_sample(readings(terms))
     assert fit["lsb"] == pytest.approx(terms["lsb"], rel=1e-9)
     assert fit["g"] == pytest.approx(terms["lsb"] * terms["lsb_tc"], rel=1e-9)
-    assert fit["a"] + fit["lsb"] * CODE0 == pytest.approx(terms["vos0"], abs=1e-12)
-    assert fit["b"] + fit["g"] * CODE0 == pytest.approx(terms["vos_tc"], abs=1e-14)
-    assert fit["residual"] < 1e-12
+    assert fit["untrimmed"] == pytest.approx(terms["vos0"] + terms["lsb"] * (32 - CODE0), abs=1e-12)
+    assert fit["drift"] == pytest.approx(terms["vos_tc"] + terms["lsb"] * terms["lsb_tc"] * (32 - CODE0), abs=1e-14)
+    assert abs(fit["bow"]) < 1e-12 and abs(fit["curvature"]) < 1e-12
 
 
-def test_fit_reports_a_bow_in_temperature():
-    fit = statistics.fit_sample(readings(SAMPLES[0], bow=2e-9))
-    assert fit["residual"] > 1e-6
+def test_fit_keeps_the_mid_code_and_reports_a_bow():
+    terms = SAMPLES[0]
+    fit = statistics.fit_sample(readings(terms, bow=-50e-6))
+    assert fit["untrimmed"] == pytest.approx(offset(terms, 32, 27.0) - 50e-6, abs=1e-12)
+    assert fit["lsb"] == pytest.approx(terms["lsb"], rel=1e-9)
+    assert fit["bow"] == pytest.approx(-50e-6, abs=1e-12)
+
+
+def test_fit_holds_the_drift_through_room_temperature():
+    terms = SAMPLES[2]
+    fit = statistics.fit_sample(readings(terms, curve=2e-9))
+    assert fit["untrimmed"] == pytest.approx(offset(terms, 32, 27.0), abs=1e-12)
+    # slope of 2e-9 dT^2 through dT = 0 over dT = -47 and 58
+    slope = 2e-9 * (47 ** 3 * -1 + 58 ** 3) / (47 ** 2 + 58 ** 2)
+    assert fit["drift"] == pytest.approx(offset(terms, 32, 28.0) - offset(terms, 32, 27.0) + slope, rel=1e-6)
+    assert abs(fit["curvature"]) > 1e-6
 
 
 def test_terms_of_a_sample_set():
@@ -98,14 +111,18 @@ def test_trimmed_refuses_bad_sets(cold, hot):
         statistics.trimmed(cold, hot, 1.5e-3, 0.4e-3)
 
 
-def test_fit_refuses_too_few_or_bad_readings():
+def test_fit_refuses_missing_or_bad_readings():
     some = readings(SAMPLES[0])
     with pytest.raises(statistics.StatisticsError):
-        statistics.fit_sample(dict(list(some.items())[:4]))
+        statistics.fit_sample({key: value for key, value in some.items() if key != (63, 85.0)})
+    with pytest.raises(statistics.StatisticsError):
+        statistics.fit_sample({key: value for key, value in some.items() if key[1] != 27.0})
+    with pytest.raises(statistics.StatisticsError):
+        statistics.fit_sample({key: value for key, value in some.items() if key[0] != 0})
     with pytest.raises(statistics.StatisticsError):
         statistics.fit_sample({key: (np.nan if key == (0, 27.0) else value) for key, value in some.items()})
     with pytest.raises(statistics.StatisticsError):
-        statistics.fit_sample({(code, 27.0): 1e-3 * code for code in range(6)})
+        statistics.fit_sample({(code, 27.0): 1e-3 * code for code in CODES})
 
 
 def test_terms_refuse_a_falling_trim_or_too_few_samples():
