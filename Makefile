@@ -1,15 +1,19 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := thd openloop noise supply startup trim
+BENCHES := thd openloop noise supply startup trim model
 CORNER ?= tt
 SETUP := build/.setup
 PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 EXTRACTED := build/extracted/rinola_core_merged.spice
+CURVES := build/curves
+CURVE_CORNERS ?= tt,ss_cold,ff_hot
+CURVE_AMPLITUDES ?= 0.0625,0.125,0.1875,0.25,0.3125
 
 .PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds extract layout-png \
-	lvs-klayout shares op model spectra trim-stats clean
+	lvs-klayout shares op model distortion curves curves-openloop curves-thd curves-noise curves-plots \
+	block-diagram spectra trim-stats clean
 
 all: bench
 
@@ -18,7 +22,7 @@ $(SETUP): requirements.txt
 	@mkdir -p build && touch $@
 
 # main job: every bench at one corner on the extracted core, then the table of results
-bench: $(SETUP) extract
+bench: $(SETUP) extract model
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/rinola.toml $$bench --corner $(CORNER) || exit 1; \
 	done
@@ -50,9 +54,13 @@ sizes: design
 crossings: $(SETUP)
 	$(PYTHON) benches/crossings.py
 
+# where the transistors' distortion comes from, outside ci
+distortion: $(SETUP) extract model
+	signoff sim signoff/rinola.toml distortion --corner $(CORNER)
+
 # tests: unit tests, the sizes and the drawn core rebuilt from source, sign-off of every
 # configuration, the program against that run, then the open items
-test: unit sizes extract
+test: unit sizes extract model
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory compare || status=1; exit $$status
 
@@ -114,6 +122,43 @@ shares: $(SETUP)
 
 op: $(SETUP)
 	signoff sim signoff/rinola.toml op --corner $(CORNER) --schematic
+
+# datasheet curves from fresh runs on the extracted core, one bench after the other so that
+# no more than two ngspice run at once
+curves: $(SETUP) extract
+	$(MAKE) --no-print-directory curves-openloop
+	$(MAKE) --no-print-directory curves-thd
+	$(MAKE) --no-print-directory curves-noise
+	$(MAKE) --no-print-directory curves-plots
+
+# a missed row also makes signoff sim exit 1, so its status goes into the record and
+# doc/curves.py judges each run from its folder and the sim's log
+define curve_run
+	@mkdir -p $(CURVES) && rm -f $(CURVES)/$(1).run $(CURVES)/$(1).log
+	@command="signoff sim signoff/rinola.toml $(1) --corner $(CURVE_CORNERS)$(2) -j 2 --out $(CURVES)/$(1)"; \
+	started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	commit=$$(git rev-parse --short HEAD); \
+	git diff --quiet HEAD -- benches netlist measure signoff layout sizing Makefile || commit="$$commit with local changes"; \
+	echo "$$command"; \
+	status=0; $$command > $(CURVES)/$(1).log 2>&1 || status=$$?; \
+	cat $(CURVES)/$(1).log; \
+	printf 'date = %s\ncommit = %s\ncommand = %s\nstatus = %s\n' "$$started" "$$commit" "$$command" $$status > $(CURVES)/$(1).run
+endef
+
+curves-openloop:
+	$(call curve_run,openloop)
+
+curves-thd:
+	$(call curve_run,thd, --at amp=$(CURVE_AMPLITUDES))
+
+curves-noise:
+	$(call curve_run,noise)
+
+curves-plots: block-diagram
+	$(PYTHON) doc/curves.py $(CURVES) doc/plots
+
+block-diagram:
+	$(PYTHON) doc/block_diagram.py
 
 clean:
 	rm -rf build
