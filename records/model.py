@@ -12,9 +12,9 @@ from tester.trim import FAILED
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "rinola.osdi"
 CONFIG = "signoff/rinola.toml"
-PARAMETERS = ("gm1", "vcm0", "gm1_a1", "gm1_a2", "imax", "r1", "vx0", "c1", "rz", "cc", "vg0",
-              "p0", "p1", "p2", "p3", "go", "vo0", "co", "rdiv", "k1", "k2", "k3", "vlogic", "cin",
-              "vos0", "vos_tc", "lsb", "lsb_tc", "code0", "tnom", "iq")
+SOURCE = ROOT / "model" / "rinola.va"
+FITTED = ("gm1", "vcm0", "gm1_a1", "gm1_a2", "imax", "r1", "vx0", "c1", "rz", "cc", "vg0", "p0", "p1",
+          "p2", "p3", "go", "vo0", "co", "rdiv", "k1", "k2", "k3", "cin", "lsb", "code0", "tnom", "iq")
 MISMATCH_SET = ("vos0", "vos_tc", "lsb_tc")
 PORTS = "vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0"
 VREF = 1.5
@@ -25,16 +25,24 @@ class ModelError(RuntimeError):
     pass
 
 
+def model_parameters(path=SOURCE):
+    names = re.findall(r"(?m)^\s*parameter\s+real\s+(\w+)", Path(path).read_text())
+    if not names:
+        raise ModelError(f"no parameters in {path}")
+    return names
+
+
 def load_params(path):
-    """One corner's fit from the model bench, with every parameter that it must fit."""
+    """One corner's fit from the model bench: parameters of the model only, and at least
+    those that the bench must fit."""
     try:
         data = json.loads(Path(path).read_text())
         parameters = {name: float(value) for name, value in data["parameters"].items()}
         corner, temp, vdd = str(data["corner"]), float(data["temp"]), float(data["vdd"])
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise ModelError(f"{path}: {error}") from None
-    unknown = sorted(set(parameters) - set(PARAMETERS))
-    missing = [name for name in PARAMETERS if name not in parameters and name not in MISMATCH_SET]
+    unknown = sorted(set(parameters) - set(model_parameters()))
+    missing = [name for name in FITTED if name not in parameters]
     if unknown or missing:
         raise ModelError(f"{path}: " + "; ".join(filter(None, [
             unknown and f"unknown parameters {', '.join(unknown)}", missing and f"missing {', '.join(missing)}"])))

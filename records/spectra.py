@@ -133,7 +133,8 @@ def main(argv=None):
     log = model.Log(out / "spectra.log")
     try:
         log(model.stamp("spectra"))
-        model.signoff_sim("model", CORNERS, out / "model")
+        # one corner at a time, because the model bench runs three ngspice processes of its own
+        model.signoff_sim("model", CORNERS, out / "model", jobs=1)
         fits = model.model_fits(out / "model", CORNERS)
         for corner in CORNERS:
             fit = fits[corner]

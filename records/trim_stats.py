@@ -111,9 +111,10 @@ def histogram(cold, hot, path):
     edges = np.linspace(-1.6, 1.6, 65)
     axis.hist(np.asarray(cold) * 1e3, bins=edges, histtype="step", color="tab:blue", label="read at -20 C")
     axis.hist(np.asarray(hot) * 1e3, bins=edges, histtype="step", color="tab:red", label="read at 85 C")
-    for bound, style in ((TIGHT, ":"), (LIMIT, "--")):
+    for bound, style, label in ((TIGHT, ":", f"{TIGHT * 1e3:g} mV"), (LIMIT, "--", f"{LIMIT * 1e3:g} mV limit")):
         for sign in (-1, 1):
-            axis.axvline(sign * bound * 1e3, color="black", linestyle=style, linewidth=0.8)
+            axis.axvline(sign * bound * 1e3, color="black", linestyle=style, linewidth=0.8,
+                         label=label if sign > 0 else None)
     axis.set_xlabel("trimmed input offset (mV)")
     axis.set_ylabel("model samples per bin")
     axis.set_title(f"Verilog-A model, {len(cold)} samples trimmed at 27 C in unity gain", fontsize=9)
@@ -175,7 +176,7 @@ def main(argv=None):
     try:
         log(model.stamp("trim-stats"))
         window = liveness.window()
-        model.signoff_sim("model", ["tt"], out / "model")
+        model.signoff_sim("model", ["tt"], out / "model", jobs=1)
         fit = model.model_fits(out / "model", ["tt"])["tt"]
         model.signoff_sim("mismatch", ["tt"], out / "mismatch", samples=TRANSISTOR_SAMPLES)
         samples = transistor_readings(out / "mismatch")

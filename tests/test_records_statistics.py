@@ -183,7 +183,7 @@ def test_recorded_trim_table(tmp_path):
 
 
 def params_file(tmp_path, drop=None, add=None):
-    parameters = {name: 1.0 for name in model.PARAMETERS if name not in model.MISMATCH_SET}
+    parameters = {name: 1.0 for name in model.FITTED}
     parameters.pop(drop, None)
     parameters.update(add or {})
     path = tmp_path / "model_params.json"
@@ -193,7 +193,12 @@ def params_file(tmp_path, drop=None, add=None):
 
 def test_model_params_are_complete(tmp_path):
     fit = model.load_params(params_file(tmp_path))
-    assert fit["corner"] == "tt" and fit["vdd"] == 3.3 and len(fit["parameters"]) == len(model.PARAMETERS) - 3
+    assert fit["corner"] == "tt" and fit["vdd"] == 3.3 and len(fit["parameters"]) == len(model.FITTED)
+
+
+def test_model_parameters_come_from_the_source():
+    names = model.model_parameters()
+    assert set(model.FITTED) | set(model.MISMATCH_SET) <= set(names)
 
 
 @pytest.mark.parametrize("drop, add", [("gm1", None), (None, {"gain": 4.0}), (None, {"cc": float("nan")})])
