@@ -44,6 +44,11 @@ def noise_densities(folder):
     return found
 
 
+def noise_figures(figures):
+    """The noise bench's figures in volts, in the order of flicker_fit."""
+    return figures["en_10k_nv"] * 1e-9, figures["en_1hz_nv"] * 1e-9, figures["en_lf_uvrms"] * 1e-6
+
+
 def record(fit, f0, periods, folder, name, noise=None):
     """One transient of the model, returned as POINTS uniform samples of vout over whole periods.
     noise, a periodic sequence on the same samples, is added in series with the sine."""
@@ -92,8 +97,8 @@ def make_records(fits, densities, folder, log, jobs=2):
     for number, (tone, (f0, periods)) in enumerate(TONES.items()):
         rate = POINTS * f0 / periods
         for place, corner in enumerate(CORNERS):
-            white, flicker = flicker_fit(densities[corner]["en_10k_nv"] * 1e-9, densities[corner]["en_1hz_nv"] * 1e-9)
-            noise = noise_sequence(POINTS, rate, white, flicker, SEED + 10 * number + place)
+            white, flicker, slope = flicker_fit(*noise_figures(densities[corner]))
+            noise = noise_sequence(POINTS, rate, white, flicker, SEED + 10 * number + place, slope)
             tasks[tone, "model", corner] = (fits[corner], f0, periods, folder, f"{tone}_{corner}_model", None)
             tasks[tone, "noise", corner] = (fits[corner], f0, periods, folder, f"{tone}_{corner}_noise", noise)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -145,11 +150,10 @@ def main(argv=None):
         densities = noise_densities(out / "noise")
         for corner in CORNERS:
             figures = densities[corner]
-            white, flicker = flicker_fit(figures["en_10k_nv"] * 1e-9, figures["en_1hz_nv"] * 1e-9)
-            predicted = math.sqrt(flicker * math.log(150 / 0.5) + white ** 2 * 149.5) * 1e6
+            white, flicker, slope = flicker_fit(*noise_figures(figures))
             log(f"noise at {corner}: en_10k_nv = {figures['en_10k_nv']:.2f}, en_1hz_nv = {figures['en_1hz_nv']:.1f}, "
-                f"white {white * 1e9:.2f} nV/rtHz, 1/f {math.sqrt(flicker) * 1e9:.1f} nV/rtHz at 1 Hz; "
-                f"0.5 to 150 Hz {predicted:.2f} uVrms from the fit against {figures['en_lf_uvrms']:.2f} from .noise")
+                f"en_lf_uvrms = {figures['en_lf_uvrms']:.3f}; input source {white * 1e9:.2f} nV/rtHz white and "
+                f"{math.sqrt(flicker) * 1e9:.1f} nV/rtHz at 1 Hz falling as f^-{slope / 2:.3f}")
 
         make_records(fits, densities, out / "records", log)
     except (model.ModelError, MeasureError, OSError) as error:

@@ -4,6 +4,7 @@ noise sequence with a white and a 1/f part."""
 import math
 
 import numpy as np
+from scipy.optimize import brentq
 
 from measure.thd import HARMONICS, MeasureError, resample
 
@@ -85,27 +86,48 @@ def measures(samples, periods, rate):
     }
 
 
-def flicker_fit(white_at, density_at_1hz, at=10e3):
-    """White density and 1/f coefficient (V^2) of w^2 + k/f through the densities at 1 Hz
-    and at a white-region frequency, both in V/rtHz."""
-    if not 0 < white_at < density_at_1hz:
-        raise MeasureError("the 1 Hz density must exceed the white-region density, both positive")
-    k = (density_at_1hz ** 2 - white_at ** 2) / (1 - 1 / at)
-    white_squared = white_at ** 2 - k / at
-    if white_squared <= 0:
-        raise MeasureError(f"a 1/f slope through both densities leaves no white part at {at:g} Hz")
-    return math.sqrt(white_squared), k
+def band_power(white_squared, flicker, slope, band):
+    """Integral of white^2 + flicker / f^slope over band, in V^2."""
+    low, high = band
+    if math.isclose(slope, 1.0):
+        part = math.log(high / low)
+    else:
+        part = (high ** (1 - slope) - low ** (1 - slope)) / (1 - slope)
+    return white_squared * (high - low) + flicker * part
 
 
-def noise_sequence(points, rate, white, flicker, seed):
+def flicker_fit(white_at, at_1hz, band_rms, band=(0.5, 150.0), at=10e3):
+    """White density (V/rtHz), flicker coefficient and slope of w^2 + k / f^slope through
+    the density at 1 Hz, the density at a white-region frequency and the rms over a band."""
+    if not 0 < white_at < at_1hz or band_rms <= 0:
+        raise MeasureError("the densities must be positive with the 1 Hz one above the white-region one")
+
+    def parts(slope):
+        flicker = (at_1hz ** 2 - white_at ** 2) / (1 - at ** -slope)
+        return white_at ** 2 - flicker * at ** -slope, flicker
+
+    def excess(slope):
+        white_squared, flicker = parts(slope)
+        return band_power(white_squared, flicker, slope, band) - band_rms ** 2
+
+    slopes = [slope for slope in np.linspace(0.5, 2.0, 301) if parts(slope)[0] > 0]
+    for low, high in zip(slopes, slopes[1:]):
+        if excess(low) * excess(high) <= 0:
+            slope = brentq(excess, low, high, xtol=1e-12)
+            white_squared, flicker = parts(slope)
+            return math.sqrt(white_squared), flicker, slope
+    raise MeasureError("no flicker slope from 0.5 to 2 meets both densities and the band's rms with a white part left")
+
+
+def noise_sequence(points, rate, white, flicker, seed, slope=1.0):
     """A periodic sequence of points samples at rate whose one-sided density is
-    white^2 + flicker/f (V^2/Hz) at every bin, with random phases and Rayleigh magnitudes."""
+    white^2 + flicker / f^slope (V^2/Hz) at every bin, with random phases and Rayleigh magnitudes."""
     if points % 2 or points < 16:
         raise MeasureError("noise length must be even and at least 16")
     rng = np.random.default_rng(seed)
     frequency = np.arange(points // 2 + 1) * rate / points
     density = np.zeros(frequency.size)
-    density[1:] = white ** 2 + flicker / frequency[1:]
+    density[1:] = white ** 2 + flicker / frequency[1:] ** slope
     scale = np.sqrt(points * rate * density / 2)
     spectrum = scale * (rng.standard_normal(frequency.size) + 1j * rng.standard_normal(frequency.size)) / math.sqrt(2)
     spectrum[-1] = scale[-1] * rng.standard_normal()

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.thd import MeasureError
-from records.spectrum import (bin_power, flicker_fit, harmonic_bin, measures, noise_sequence, relative,
+from records.spectrum import (band_power, bin_power, flicker_fit, harmonic_bin, measures, noise_sequence, relative,
                               uniform)
 
 POINTS = 4096
@@ -64,14 +64,19 @@ def test_white_floor_matches_its_density():
     assert found["noise_uvrms"] == pytest.approx(density * math.sqrt(RATE / 2) * 1e6, rel=0.05)
 
 
-def test_flicker_part_follows_one_over_f():
-    noise = noise_sequence(POINTS * 4, RATE, 1e-9, 1e-12, seed=5)
+def test_flicker_part_follows_its_slope():
+    noise = noise_sequence(POINTS * 16, RATE, 1e-9, 1e-12, seed=5)
+    steeper = noise_sequence(POINTS * 16, RATE, 0.0, 1e-12, seed=5, slope=2.0)
+    power = bin_power(steeper)
+    frequency = np.arange(power.size) * RATE / steeper.size
+    ratio = power[(frequency > 200) & (frequency < 400)].mean() / power[(frequency > 2e3) & (frequency < 4e3)].mean()
+    assert ratio == pytest.approx(100, rel=0.3)
     power = bin_power(noise)
     frequency = np.arange(power.size) * RATE / noise.size
-    low = power[(frequency > 20) & (frequency < 40)].mean() / (RATE / noise.size)
+    low = power[(frequency > 200) & (frequency < 400)].mean() / (RATE / noise.size)
     high = power[(frequency > 20e3) & (frequency < 40e3)].mean() / (RATE / noise.size)
-    assert low == pytest.approx(1e-18 + 1e-12 / 29.3, rel=0.3)
-    assert high == pytest.approx(1e-18 + 1e-12 / 29.3e3, rel=0.1)
+    assert low == pytest.approx(1e-18 + 1e-12 * math.log(2) / 200, rel=0.3)
+    assert high == pytest.approx(1e-18 + 1e-12 * math.log(2) / 20e3, rel=0.1)
 
 
 def test_noise_is_repeatable_by_seed():
@@ -79,14 +84,26 @@ def test_noise_is_repeatable_by_seed():
     assert not np.array_equal(noise_sequence(64, RATE, 1e-9, 0, 11), noise_sequence(64, RATE, 1e-9, 0, 12))
 
 
-def test_flicker_fit_through_both_densities():
-    white, flicker = flicker_fit(14.5e-9, 1250e-9)
-    assert math.sqrt(white ** 2 + flicker) == pytest.approx(1250e-9, rel=1e-9)
-    assert math.sqrt(white ** 2 + flicker / 10e3) == pytest.approx(14.5e-9, rel=1e-9)
+@pytest.mark.parametrize("white, flicker, slope", [(13e-9, 1.56e-12, 1.14), (9e-9, 1.3e-12, 1.0), (20e-9, 4e-12, 0.9)])
+def test_flicker_fit_recovers_a_density(white, flicker, slope):
+    at_1hz = math.sqrt(white ** 2 + flicker)
+    at_10k = math.sqrt(white ** 2 + flicker / 10e3 ** slope)
+    band = math.sqrt(band_power(white ** 2, flicker, slope, (0.5, 150.0)))
+    found = flicker_fit(at_10k, at_1hz, band)
+    assert found == pytest.approx((white, flicker, slope), rel=1e-6)
+
+
+def test_band_power_of_one_over_f():
+    assert band_power(0.0, 1.0, 1.0, (0.5, 150.0)) == pytest.approx(math.log(300))
+    assert band_power(1.0, 0.0, 1.0, (0.5, 150.0)) == pytest.approx(149.5)
+    assert band_power(0.0, 1.0, 2.0, (1.0, 4.0)) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("figures", [(14.5e-9, 1250e-9, 20e-6), (14.5e-9, 1250e-9, 0.1e-6), (20e-9, 10e-9, 2e-6),
+                                     (0.0, 1250e-9, 2e-6)])
+def test_flicker_fit_refuses_figures_it_cannot_meet(figures):
     with pytest.raises(MeasureError):
-        flicker_fit(14.5e-9, 2000e-9)
-    with pytest.raises(MeasureError):
-        flicker_fit(20e-9, 10e-9)
+        flicker_fit(*figures)
 
 
 def test_folded_harmonic_bins():
