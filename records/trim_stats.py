@@ -217,8 +217,11 @@ def main(argv=None):
         figures = statistics.trimmed([row[3] for row in rows], [row[4] for row in rows], LIMIT, TIGHT)
         log(f"  worst |offset| {figures['worst'] * 1e3:.3f} mV, within {TIGHT * 1e3:g} mV at both: "
             f"{figures['within_tight']:.1%}, within {LIMIT * 1e3:g} mV: {figures['within_limit']:.1%}")
-        agree = sum(recorded[sample][1] == replayed[row]["code"] for row, sample in enumerate(samples) if sample in recorded)
-        log(f"  the model on the samples' own terms lands on the trim bench's code in {agree} of {len(common)} samples")
+        pairs = [(recorded[sample], replayed[row]) for row, sample in enumerate(samples) if sample in recorded]
+        agree = sum(bench[1] == own["code"] for bench, own in pairs)
+        apart = max(max(abs(bench[3] - own["cold"]), abs(bench[4] - own["hot"])) for bench, own in pairs)
+        log(f"  the model on the samples' own terms lands on the trim bench's code in {agree} of {len(pairs)} samples; "
+            f"its trimmed offsets at -20 and 85 C lie within {apart * 1e3:.3f} mV of the trim bench's")
     except (model.ModelError, statistics.StatisticsError, liveness.WindowError, OSError) as error:
         log(f"trim-stats failed: {error}")
         return 1
