@@ -13,7 +13,7 @@ CURVE_AMPLITUDES ?= 0.0625,0.125,0.1875,0.25,0.3125
 
 .PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds extract layout-png \
 	lvs-klayout shares op model distortion curves curves-openloop curves-thd curves-noise curves-plots \
-	block-diagram clean
+	block-diagram spectra trim-stats clean
 
 all: bench
 
@@ -107,6 +107,14 @@ model: build/model/rinola.osdi
 build/model/rinola.osdi: model/rinola.va
 	@mkdir -p build/model
 	openvaf model/rinola.va -o $@
+
+# long records on the model, outside ci: the model bench, the noise bench and the mismatch
+# samples that feed them run inside each target
+spectra: $(SETUP) extract model
+	$(PYTHON) -m records.spectra
+
+trim-stats: $(SETUP) extract model
+	$(PYTHON) -m records.trim_stats
 
 # device internals, schematic only
 shares: $(SETUP)
