@@ -125,7 +125,7 @@ destroy all
 alter vcm dc=1.5
 {code_lines}
 {restore}
-dc vx {vx - 0.2} {vx + 0.2} 0.01
+dc vx {vx - 0.2} {vx + 0.2} 0.005
 wrdata xsweep.txt i(vx)
 destroy all
 alter vx dc={vx}

@@ -107,13 +107,19 @@ def first_stage(folder, rest_vx):
     params["imax"] = abs(imax)
     errs["imax"] = float(np.sqrt(np.mean((limited(vd, imax, shift) - current) ** 2)) / abs(imax))
 
-    # output resistance
+    # output conductance against x
     data = table(folder / "xsweep.txt", 2)
-    near = np.abs(data[:, 0] - rest_vx) <= 0.05
-    slope = np.polyfit(data[near, 0] - rest_vx, data[near, 1], 2)[1]
-    params["r1"] = 1 / abs(slope)
-    params["vx0"] = rest_vx
-    errs["r1"] = float(np.std(np.gradient(data[near, 1], data[near, 0])) / abs(slope))
+    ux = data[:, 0] - rest_vx
+    near = np.abs(ux) <= U_SPAN + 1e-9
+    if near.sum() < 6:
+        raise FitError("too few points of the x sweep within the fit's span")
+    drawn = -(data[near, 1] - np.interp(0.0, ux, data[:, 1]))
+    (c3, c2, c1, _), covariance = np.polyfit(ux[near], drawn, 3, cov=True)
+    if c1 <= 0:
+        raise FitError("the first stage's output conductance has the wrong sign")
+    spread = np.sqrt(np.diag(covariance))
+    params.update(r1=1 / c1, r1_a1=c2 / c1, r1_a2=c3 / c1, vx0=rest_vx)
+    errs.update(r1=relative(spread[2], c1), r1_a1=relative(spread[1], c2), r1_a2=relative(spread[0], c3))
     return params, errs, diagnostics
 
 

@@ -14,6 +14,8 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
     parameter real imax = 80e-6 from (0:inf);
     parameter real fp1 = 1e9 from (0:inf);
     parameter real r1 = 50e6 from (0:inf);
+    parameter real r1_a1 = 0;
+    parameter real r1_a2 = 0;
     parameter real vx0 = 2.0;
     parameter real c1 = 1.0e-12 from [0:inf);
 
@@ -59,7 +61,7 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
     (* desc = "trim code", units = "" *) real code;
     (* desc = "input-referred offset", units = "V" *) real vos;
 
-    real threshold, delta, s, w, fb_div, fb, d, gm, ve, u, ul, wo;
+    real threshold, delta, s, w, fb_div, fb, d, gm, ve, u, ul, wo, ux, uxl, ir;
 
     // a logic level as a smooth 0 to 1, because a hard threshold stalls newton at the edge
     analog function real level;
@@ -93,7 +95,12 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
         // the stage's own poles lumped into one at fp1, on the error voltage
         I(y, vss) <+ V(y, vss) - ve;
         I(y, vss) <+ ddt(V(y, vss)) / (2 * `M_PI * fp1);
-        I(x, vss) <+ imax * tanh(gm * V(y, vss) / imax) - (vx0 - V(x)) / r1;
+        // output conductance bending with x, on the tangent beyond uspan as below
+        ux = V(x) - vx0;
+        uxl = min(max(ux, -uspan), uspan);
+        ir = (uxl + r1_a1 * uxl * uxl + r1_a2 * uxl * uxl * uxl
+              + (1 + 2 * r1_a1 * uxl + 3 * r1_a2 * uxl * uxl) * (ux - uxl)) / r1;
+        I(x, vss) <+ imax * tanh(gm * V(y, vss) / imax) + ir;
         I(x, vss) <+ ddt(c1 * V(x, vss));
 
         // compensation, zc folds into x when rz is zero

@@ -23,8 +23,9 @@ def synthetic_first_stage(folder, gm1=1.2e-3, a1=-0.01, a2=0.02, vos=2e-4, lsb=4
     low = -np.arange(0, blocks.LARGE_VD + 1e-9, 0.005)
     write(folder / "large_low.txt", low, -imax * np.tanh(gm1 * (low + vos) / imax))
     write(folder / "large_high.txt", -low, -imax * np.tanh(gm1 * (-low + vos) / imax))
-    x = np.arange(vx - 0.2, vx + 0.2 + 1e-9, 0.01)
-    write(folder / "xsweep.txt", x, -(x - vx) / r1)
+    x = np.arange(vx - 0.2, vx + 0.2 + 1e-9, 0.005)
+    ux = x - vx
+    write(folder / "xsweep.txt", x, -(ux + 3.0 * ux ** 2) / r1)
 
 
 def test_first_stage_recovers_its_polynomial(tmp_path):
@@ -37,6 +38,8 @@ def test_first_stage_recovers_its_polynomial(tmp_path):
     assert params["code0"] == pytest.approx(31.2, abs=0.02)
     assert params["imax"] == pytest.approx(80e-6, rel=1e-3)
     assert params["r1"] == pytest.approx(2e7, rel=1e-3)
+    assert params["r1_a1"] == pytest.approx(3.0, rel=1e-3)
+    assert params["r1_a2"] == pytest.approx(0.0, abs=1e-3)
     assert set(errors) >= {"gm1", "gm1_a1", "lsb", "imax", "r1"}
 
 
