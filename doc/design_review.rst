@@ -31,10 +31,13 @@ order.
        −102.99, −101.98, −101.73 dBc, HD3 −112.13, −109.27, −112.38 dBc. The rerun at
        half the step limit and reltol 1e-7 was made on the first circuit (THD moved by
        less than 0.01 dB) and not repeated on this one. The FFT reads a synthetic
-       −110 dBc HD2 within 1 dB (tests/test_thd.py). The distortion split at tt
-       (``make distortion``, commit fcc3e82) gives the output stage −102.23 dBc of HD2,
-       the first stage −119.07 and the divider −124.61. model_thd at tt (model bench,
-       commit fcc3e82): 0.10 dB with the common-mode term, 0.91 dB without it.
+       −110 dBc HD2 within 1 dB (tests/test_thd.py). The distortion split
+       (``make distortion``, commit ee00549) gives HD2 shares of −102.23 dBc for the
+       output stage, −119.07 for the first stage and −124.61 for the divider at tt, and
+       −103.56, −109.07 and −124.86 at ff_hot, where the first stage's output conductance
+       bends with X. model_thd at tt (model bench, commit ee00549): 0.11 dB with the
+       common-mode term, 0.92 dB without it (ss_cold 0.26 and 1.38, ff_hot 0.04 and
+       0.14, printed, not judged).
    * - DR2
      - VREF's source impedance enters the gain, 1 + R_F/(R_G + Z_ref)
      - likely to miss gain_tt, gain

@@ -20,12 +20,12 @@ log and keeps the same lines in its run folder under build/records/.
      - model bench at tt, ss_cold and ff_hot, noise bench at the same corners,
        12 model transients
      - build/records/spectra
-     - 6 min 15 s
+     - 7 min 57 s
    * - ``make trim-stats``
      - model bench at tt, mismatch bench with 30 samples at tt,
        1841 model operating points
      - build/records/trim
-     - 6 min 45 s
+     - 8 min 4 s
 
 The model bench fits the model at its corner and writes model_params.json in its run
 folder. The spectra take every parameter from that file. The trim statistics replace its
@@ -124,7 +124,7 @@ The figures are defined as follows. All are relative to the fundamental's power 
    * - noise
      - the integrated floor in uVrms at the output
 
-Results of ``make spectra`` at commit caf7978, 2026-12-25 15:06 UTC (run folder
+Results of ``make spectra`` at commit ee00549, 2026-12-25 15:27 UTC (run folder
 build/records/spectra). The fundamental is 0.9992 V at tt, 0.9994 V at ss_cold and
 0.9988 V at ff_hot.
 
@@ -141,31 +141,31 @@ build/records/spectra). The fundamental is 0.9992 V at tt, 0.9994 V at ss_cold a
      - noise (uVrms)
    * - tt
      - model
-     - -120.6
-     - 120.7
+     - -119.7
+     - 119.8
      - 200 (HD2)
      - -183.0
      - -137.8
      - 0.09
    * - ss_cold
      - model
-     - -121.3
-     - 121.3
+     - -121.1
+     - 121.1
      - 200 (HD2)
      - -183.2
      - -138.1
      - 0.09
    * - ff_hot
      - model
-     - -114.3
-     - 114.4
+     - -106.1
+     - 106.2
      - 200 (HD2)
      - -181.7
      - -136.5
      - 0.11
    * - tt
      - noise
-     - -118.8
+     - -118.4
      - 102.5
      - 3.2
      - -136.1
@@ -173,7 +173,7 @@ build/records/spectra). The fundamental is 0.9992 V at tt, 0.9994 V at ss_cold a
      - 20.05
    * - ss_cold
      - noise
-     - -116.6
+     - -116.5
      - 102.7
      - 3.2
      - -135.9
@@ -181,7 +181,7 @@ build/records/spectra). The fundamental is 0.9992 V at tt, 0.9994 V at ss_cold a
      - 20.61
    * - ff_hot
      - noise
-     - -114.1
+     - -106.2
      - 101.8
      - 3.2
      - -136.0
@@ -201,31 +201,31 @@ build/records/spectra). The fundamental is 0.9992 V at tt, 0.9994 V at ss_cold a
      - noise (uVrms)
    * - tt
      - model
-     - -118.4
-     - 118.6
+     - -117.9
+     - 118.1
      - 2000 (HD2)
      - -163.3
      - -118.2
      - 0.87
    * - ss_cold
      - model
-     - -118.4
-     - 118.7
+     - -118.3
+     - 118.6
      - 2000 (HD2)
      - -164.5
      - -119.3
      - 0.77
    * - ff_hot
      - model
-     - -113.8
-     - 113.9
+     - -106.0
+     - 106.1
      - 2000 (HD2)
      - -163.7
-     - -118.5
-     - 0.84
+     - -118.6
+     - 0.83
    * - tt
      - noise
-     - -117.3
+     - -116.8
      - 107.1
      - 15.1
      - -136.5
@@ -233,7 +233,7 @@ build/records/spectra). The fundamental is 0.9992 V at tt, 0.9994 V at ss_cold a
      - 19.14
    * - ss_cold
      - noise
-     - -117.1
+     - -117.0
      - 107.1
      - 3.0
      - -136.5
@@ -241,14 +241,18 @@ build/records/spectra). The fundamental is 0.9992 V at tt, 0.9994 V at ss_cold a
      - 19.22
    * - ff_hot
      - noise
-     - -113.0
+     - -105.8
      - 104.8
      - 3.0
      - -136.4
      - -91.2
      - 19.36
 
-In the model records the second harmonic sets both THD and SFDR at every corner. Per bin
+In the model records the second harmonic sets both THD and SFDR at every corner. At ff_hot
+it is 12 to 15 dB higher than at the other corners, and only 5 dB below its 10 kHz figure
+(−101.4 dBc), because there the first stage's output conductance bends with X
+(doc/model.rst). The error current it makes must be matched by the first stage at any
+frequency, while the output stage's share falls with frequency along the Miller loop. Per bin
 the numerical floor lies 45 dB or more below it, but summed over the Nyquist band it
 reaches -118 dBc at 1 kHz, where the record has ten times as many periods. In the noise
 records the largest spur is a flicker-noise bin within a few hertz of DC, and the THD
@@ -256,9 +260,11 @@ figure includes the noise that falls in the harmonic bins. The output noise inte
 Nyquist, about 20 uVrms, is 5 uVrms at the input.
 
 The model bench in the same run compares the model with the transistors at 10 kHz
-(THD in dBc, model against transistors): -102.4 against -102.5 at tt, -101.5 against
--101.2 at ss_cold and -102.9 against -101.3 at ff_hot. Its largest relative fit errors are
-6.3 % (k3) at tt, 5.6 % (gm1_a2) at ss_cold and 41 % (r1) at ff_hot.
+(THD in dBc, model against transistors): -102.35 against -102.47 at tt, -101.48 against
+-101.22 at ss_cold and -101.38 against -101.33 at ff_hot. Its largest relative fit errors
+are 6.3 % (k3) at tt, 5.6 % (gm1_a2) at ss_cold and 8.1 % (p3) at ff_hot. The transistors'
+THD at 100 Hz and 1 kHz was not simulated, so the model's ff_hot figures there rest on the
+block fits and the 10 kHz agreement alone.
 
 .. figure:: plots/spectra_100hz.png
 
@@ -296,7 +302,7 @@ unity gain, one operating point per step, and the final code is read at -20 and 
 same search also runs on the model with each of the 30 transistor samples' own terms, for a
 sample-by-sample comparison with the trim bench.
 
-Results of ``make trim-stats`` at commit caf7978, 2026-12-25 15:12 UTC (run folder
+Results of ``make trim-stats`` at commit ee00549, 2026-12-25 15:27 UTC (run folder
 build/records/trim). The log lists every sample's nine readings. The 30 transistor samples
 give the following terms.
 
@@ -411,4 +417,8 @@ Failures
 The first ``make spectra`` (commit 4298b04, 2026-12-25 14:45 UTC) stopped in the model
 bench at ss_cold, where the first-stage block deck found no operating point (trouble with
 node vbp, timestep too small). The model bench was changed to hold the bias at its live
-resting values in its block decks, and the recorded run above includes that change.
+resting values in its block decks, and the recorded run above includes that change. A run
+of both targets at commit caf7978, before the first stage's output conductance became a
+polynomial in the model, gave the same trim statistics and the same spectra at tt and
+ss_cold within 0.9 dB, but THD 8 dB lower at ff_hot (−114.3 dBc at 100 Hz), which the
+10 kHz comparison then missed by 1.5 dB.

@@ -24,17 +24,19 @@ iterations at an edge.
 
 The first stage is a transconductance into the Miller node X:
 
-   I(X → VSS) = imax·tanh(gm·vy/imax) − (vx0 − V(X))/r1,
-   gm = gm1·(1 + gm1_a1·d + gm1_a2·d²),  d = V(vip) − vcm0
+   I(X → VSS) = imax·tanh(gm·vy/imax) + ux·(1 + r1_a1·ux + r1_a2·ux²)/r1,
+   gm = gm1·(1 + gm1_a1·d + gm1_a2·d²),  d = V(vip) − vcm0,  ux = V(X) − vx0
 
-where vy is ve through one pole at fp1, which lumps the poles of the folded cascode. X has
+where vy is ve through one pole at fp1, which lumps the poles of the folded cascode. The
+output conductance bends with X, most at ff_hot, where the cascodes at X have the least
+headroom. X has
 c1 to VSS, and rz in series with cc runs from X to VOUT. The output stage is a polynomial
 transconductance from X into VOUT:
 
    I(VDD → VOUT) = p0 + p1·u + p2·u² + p3·u³ − go·wo − go2·wo² − go3·wo³ − gou·u·wo
 
-with u = V(X) − vg0 and wo = V(vout) − vo0. Beyond uspan from vg0 the polynomial in u goes
-on along its tangent, because the cubic has a second resting point far from vg0 that a
+with u = V(X) − vg0 and wo = V(vout) − vo0. Beyond uspan from vg0 (and from vx0) the
+polynomials in u (and ux) go on along their tangents, because the cubic has a second resting point far from vg0 that a
 start from 0 V can find. VOUT has co to VSS, VIP has cin, and iq flows from VDD to VSS.
 
 The offset, referred to the input, is
@@ -66,9 +68,9 @@ the bias cell lost its state in a sweep that steers the pair fully at ss_cold.
    * - lsb, code0
      - the same sweep at codes 0, 16, 31, 32, 33, 48 and 63
      - line through the zero crossings against code
-   * - r1, vx0
-     - rinola_core with the input at its offset and X swept ±0.2 V
-     - slope at rest, vx0 is X at rest
+   * - r1, r1_a1, r1_a2, vx0
+     - rinola_core with the input at its offset and X swept ±0.2 V in 5 mV steps
+     - cubic in X over ±40 mV (uspan), vx0 is X at rest
    * - imax
      - rinola_core swept to ±0.4 V, then the transistors' slew in gain 4 (1.2 V step)
      - tanh fit to the dc limit, scaled so that the model's 20 to 80 % slew rate equals the
@@ -97,17 +99,18 @@ the bias cell lost its state in a sweep that steers the pair fully at ss_cold.
      - set by ``make trim-stats`` from its own mismatch simulations
 
 At tt (run below) the fits give gm1 = 1.213 mS, gm1_a1 = −0.0025 /V, imax = 104 uA
-(81 uA at dc), r1 = 13.7 MΩ, fp1 = 68 MHz, cc = 12.32 pF, rz = 317 Ω, c1 = 1.38 pF,
+(81 uA at dc), r1 = 13.8 MΩ with r1_a1 = 0.93 /V, fp1 = 68 MHz, cc = 12.32 pF, rz = 317 Ω, c1 = 1.38 pF,
 p1 = −6.11 mS, go = 50.8 uS, gou = −0.19 mA/V², lsb = 0.424 mV and k1 = 0.25000. The
-printed fit errors are below 0.1 % for gm1, lsb, p0, p1, go and k1, 2.1 % for gm1_a2, 3.5 %
-for p3 and 4.9 % for r1.
+printed fit errors are below 0.1 % for gm1, r1, lsb, p0, p1, go and k1, 1.5 % for r1_a2,
+2.1 % for gm1_a2 and 3.5 % for p3. At ff_hot r1 falls to 3.4 MΩ with r1_a1 = 7.0 /V.
 
 Where the distortion comes from
 -------------------------------
 
-The split was run before the model's structure was fixed (``make distortion``, the
-command bench model/distortion.py at tt on the extracted core, commit fcc3e82). It judges no
-row. The thd deck runs five times: as it is, and with one block replaced by a linear
+The split was first run at tt before the model's structure was fixed, and is recorded here
+from its runs at tt (``make distortion``) and at ff_hot (``make distortion CORNER=ff_hot``),
+both on the extracted core at commit ee00549 (the command bench model/distortion.py). It
+judges no row. The thd deck runs five times: as it is, and with one block replaced by a linear
 stand-in of the same small-signal values fitted in the same run (the divider by four equal
 resistors, the first stage by its transconductance, offset, output resistance, capacitances
 and lumped pole, the output stage by its gm and output conductance with the same Miller
@@ -165,8 +168,8 @@ that of the run without the block.
      - −124.61
      - −176.36
    * - residue, whole less the three shares
-     - −164.85
-     - −162.12
+     - −163.52
+     - −161.90
 
 The output stage makes the distortion. A static calculation on the out_stage grid of the tt
 run, made once while the model was planned and not kept in the project, solved for the X
@@ -182,6 +185,13 @@ diagnostics vos_cm1 and vos_cm2). The divider's rhigh units see the same voltage
 to −125 dBc. The shares add up to the whole within −162 dBc, so the mechanisms do not
 interact.
 
+At ff_hot the first stage's share grows to −109.07 dBc of HD2 (output stage −103.56,
+divider −124.86, residue −127.59, whole −101.73 dBc). Its output conductance at X falls from
+13.8 MΩ at tt to 3.4 MΩ and bends with X (r1_a1 = 7.0 /V against 0.93 /V at tt), because
+the cascodes at X have the least headroom there. The nonlinear part of that current must be
+met by the first stage at every frequency, so this share does not fall at low frequency as
+the output stage's does (doc/long_records.rst).
+
 The model therefore carries the output stage's polynomial in X and VOUT, with the cross term
 gou, inside the Miller loop. A fit without the terms in wo², wo³ and u·wo, tried in the same
 calculation, left 3.1 uA rms of error against
@@ -190,8 +200,8 @@ calculation, left 3.1 uA rms of error against
 Agreement with the transistors
 ------------------------------
 
-Run: ``signoff sim signoff/rinola.toml model --corner tt,ss_cold,ff_hot -j 2`` on the
-extracted core, commit fcc3e82, 2026-12-25. The model_thd row and the project's own rows
+Run: ``signoff sim signoff/rinola.toml model --corner tt,ss_cold,ff_hot -j 3`` on the
+extracted core, commit ee00549, 2026-12-25. The model_thd row and the project's own rows
 model_gain and model_thd_own judge tt only. The other corners are printed for reference.
 
 .. list-table::
@@ -205,32 +215,32 @@ model_gain and model_thd_own judge tt only. The other corners are printed for re
      - ff_hot model
      - ff_hot transistors
    * - THD at 10 kHz, 2 Vpp (dBc)
-     - −102.37
+     - −102.35
      - −102.47
      - −101.48
      - −101.22
-     - −102.86
+     - −101.38
      - −101.33
    * - HD2 (dBc)
-     - −102.82
+     - −102.80
      - −102.99
      - −102.12
      - −101.98
-     - −103.35
+     - −101.76
      - −101.73
    * - HD3 (dBc)
      - −112.52
      - −112.13
      - −110.19
      - −109.27
-     - −112.68
+     - −112.15
      - −112.38
    * - THD difference (dB)
-     - 0.10
+     - 0.11
      -
      - 0.26
      -
-     - 1.53
+     - 0.04
      -
    * - gain (V/V)
      - 3.9969
@@ -240,11 +250,11 @@ model_gain and model_thd_own judge tt only. The other corners are printed for re
      - 3.9952
      - 3.9952
    * - DC open-loop gain (dB)
-     - 115.22
+     - 115.24
      - 115.23
      - 117.24
      - 117.24
-     - 103.28
+     - 103.84
      - 103.78
    * - f_u (MHz)
      - 14.93
@@ -268,18 +278,20 @@ model_gain and model_thd_own judge tt only. The other corners are printed for re
      - 10.30 / 10.28
      - 11.61 / 10.39
 
-The model slews symmetrically, while the transistors rise 12 % faster than they fall. The
-open-loop figures of the transistors come from the openloop deck (loop opened at the divider's
-tap), those of the model from its own gain in unity mode.
+The model slews symmetrically, while the transistors rise 11 to 12 % faster than they fall.
+The open-loop figures of the transistors come from the openloop deck (loop opened at the
+divider's tap), those of the model from its own gain in unity mode. Before the first
+stage's output conductance became a polynomial (commit fcc3e82), the model read −102.86 dBc
+at ff_hot, 1.53 dB better than the transistors, and agreed at tt within 0.10 dB.
 
 The common-mode term
 ~~~~~~~~~~~~~~~~~~~~
 
 The model bench also runs the model's THD with gm1_a1 and gm1_a2 set to zero. At tt the
-difference from the transistors grows from 0.10 to 0.91 dB (THD −101.55 dBc), at ss_cold
-from 0.26 to 1.38 dB and at ff_hot it falls from 1.53 to 1.28 dB. The term is small
-(−119 dBc alone), but its second harmonic lies close in phase to the output stage's, so it
-moves the sum by up to 1.4 dB.
+difference from the transistors grows from 0.11 to 0.92 dB (THD −101.54 dBc), at ss_cold
+from 0.26 to 1.38 dB and at ff_hot from 0.04 to 0.14 dB. The term is small (−119 dBc alone
+at tt), but its second harmonic lies close in phase to the output stage's, so it moves the
+sum by up to 1.4 dB.
 
 The planted circuit fault
 -------------------------
