@@ -136,10 +136,10 @@ drawn.
        divider_swapped_digits types R_G's unit as 13.37 um for 13.73 um. The 200-sample
        trim statistics take their spread, step and drift from mismatch runs that
        ``make trim-stats`` makes itself.
-     - with the fault on the working tree of a5b9378, the model bench at tt printed a model
-       gain of 4.0768 (model_gain missed) and a transistor gain of 4.0769, THD −102.00 dBc
-       on the transistors and −101.95 dBc on the model, and model_thd 0.05 dB (met). CI
-       runs the fault in every ``signoff run``.
+     - with the fault on a copy of 54e3fd2, the model bench at tt printed a model gain of
+       4.0768 (model_gain missed) and a transistor gain of 4.0769, THD −102.00 dBc on the
+       transistors and −101.93 dBc on the model, and model_thd 0.07 dB (met). CI runs the
+       fault in every ``signoff run``.
    * - DR11
      - the pair's bulk is cs, and an ABBA array needs a finger count that the program
        did not give

@@ -298,8 +298,8 @@ The planted circuit fault
 
 ``divider_swapped_digits`` (tests/faults/divider_swapped_digits.patch) types the bottom unit
 of fb_divider with 13.37 um for 13.73 um. signoff/rinola.toml expects it to fail the
-project's row model_gain. With the patch applied to the working tree of commit a5b9378,
+project's row model_gain. With the patch applied to a copy of commit 54e3fd2,
 ``signoff sim signoff/rinola.toml model --corner tt`` printed a model gain of 4.0768
 (row 3.96 to 4.04, missed) and a transistor gain of 4.0769, so the transistors would miss
 gain_tt and gain as well. THD moved from −102.47 to −102.00 dBc on the transistors and from
-−102.37 to −101.95 dBc on the model, and model_thd stayed met (0.05 dB).
+−102.35 to −101.93 dBc on the model, and model_thd stayed met (0.07 dB).
