@@ -14,11 +14,12 @@ from model import blocks, decks, fit
 
 BENCHES = decks.ROOT / "benches"
 PARALLEL = 3
-UNITS = {"gm1": "S", "gm1_a1": "1/V", "gm1_a2": "1/V2", "imax": "A", "r1": "ohm", "r1_a1": "1/V", "r1_a2": "1/V2", "vx0": "V",
-         "c1": "F", "rz": "ohm", "cc": "F", "vg0": "V", "p0": "A", "p1": "S", "p2": "A/V2",
-         "p3": "A/V3", "go": "S", "go2": "A/V2", "go3": "A/V3", "gou": "A/V2", "vo0": "V", "co": "F",
-         "rdiv": "ohm", "k1": "", "k2": "1/V", "k3": "1/V2", "cin": "F", "lsb": "V", "code0": "",
-         "vos0": "V", "vcm0": "V", "iq": "A", "fp1": "Hz", "uspan": "V", "tnom": "C"}
+UNITS = {"gm1": "S", "gm1_a1": "1/V", "gm1_a2": "1/V2", "imax": "A", "r1": "ohm", "r1_a1": "1/V",
+         "r1_a2": "1/V2", "vx0": "V", "c1": "F", "rz": "ohm", "cc": "F", "vg0": "V", "p0": "A",
+         "p1": "S", "p2": "A/V2", "p3": "A/V3", "go": "S", "go2": "A/V2", "go3": "A/V3", "gou": "A/V2",
+         "vo0": "V", "co": "F", "rdiv": "ohm", "k1": "", "k2": "1/V", "k3": "1/V2", "cin": "F",
+         "lsb": "V", "code0": "", "vos0": "V", "vcm0": "V", "iq": "A", "fp1": "Hz", "uspan": "V",
+         "tnom": "C"}
 SLEW_LOW, SLEW_HIGH = 1.35, 1.65
 
 

@@ -1,6 +1,6 @@
 # Rinola
 
-Rinola is a single-ended, gain-of-4 ADC driver for a wearable biopotential chip on IHP SG13G2. It takes the programmable front end's output around the 1.5 V reference and drives a 12-bit SAR input (10 kΩ in parallel with 10 pF) with −70 dBc THD at 2 Vpp. It runs from 3.0 to 3.6 V on sg13_hv devices over −20 to 85 °C. A two-stage Miller amplifier closes a non-inverting gain-of-4 loop through an rhigh divider. The folding sinks and the mirror of the first stage are degenerated in rppd to cut their flicker noise. A 6-bit current DAC trims the offset at production, and a transmission gate sets unity gain for that trim. Every device is sized by a geometric program fitted to sg13_hv simulations. The first stage with the trim DAC (rinola_core) is drawn by a gdstk script and simulated from its extraction.
+Rinola is a single-ended, gain-of-4 ADC driver for a wearable biopotential chip on IHP SG13G2. It takes the programmable front end's output around the 1.5 V reference and drives a 12-bit SAR input (10 kΩ in parallel with 10 pF) with −70 dBc THD at 2 Vpp. It runs from 3.0 to 3.6 V on sg13_hv devices over −20 to 85 °C. A two-stage Miller amplifier closes a non-inverting gain-of-4 loop through an rhigh divider. The folding sinks and the mirror of the first stage are degenerated in rppd to cut their flicker noise. A 6-bit current DAC trims the offset at production, and a transmission gate sets unity gain for that trim. Every device is sized by a geometric program fitted to sg13_hv simulations. The first stage with the trim DAC (rinola_core) is drawn by a gdstk script and simulated from its extraction. A Verilog-A model, fitted at each corner to simulations of the blocks, gives the records too long for transistors: 64k-point spectra and trim statistics over 200 samples.
 
 ```
                  VDD (3.0 to 3.6 V)
@@ -38,14 +38,16 @@ Rinola is a single-ended, gain-of-4 ADC driver for a wearable biopotential chip 
 | offset_untrimmed_sigma | ≤ 4 | 0.4582 | 0.4582 to 0.4582 | mV | tt, sigma of 30 samples | extracted core | yes (stretch) |
 | supply_current | ≤ 900 | 835.1 | 835.1 to 835.1 | uA | tt | extracted core | yes (binding) |
 | startup | ≤ 50 | 10.02 | 10.01 to 10.02 | us | ss_cold temp=85 | extracted core | yes (binding) |
-| model_thd | ≤ 3 | not measured | | dB | | | binding, open |
+| model_thd | ≤ 3 | 0.1115 | 0.1115 to 0.1115 | dB | tt | model fitted to the extracted core | yes (binding) |
 | startup_unity | ≤ 50 | 7.589 | 6.035 to 7.589 | us | ss_cold temp=-20 | extracted core | yes (project's own) |
+| model_gain | 3.96 to 4.04 | 3.997 | 3.997 to 3.997 | V/V | tt | model fitted to the extracted core | yes (project's own) |
+| model_thd_own | ≤ -70 | -102.4 | -102.4 to -102.4 | dBc | tt | model fitted to the extracted core | yes (project's own) |
 | core_excess_phase | ≤ 14 | 9.678 | 8.144 to 9.678 | deg | ss_cold | extracted core | yes (project's own) |
 
-Figures from `signoff run signoff/rinola.toml and signoff run signoff/rinola_core.toml in .ci/run on a clean clone of commit 3dd6a7b, 2026-12-25`; "worst at" names the corner or sample nearest its limit.
+Figures from `signoff run signoff/rinola.toml and signoff run signoff/rinola_core.toml in .ci/run on a clean clone of commit 79633e4, 2026-12-25`; "worst at" names the corner or sample nearest its limit.
 <!-- end of results -->
 
-Every figure above comes from transistor netlists in ngspice. "extracted core" means that rinola_core, the first stage with the trim DAC, is simulated from Magic's extraction of build/gds/rinola_core.gds with its fingers merged back into the schematic's devices (layout/merged.py), while bias, out_stage and fb_divider stay hand-written schematics with junction areas and estimated wire loads. doc/extraction.rst sets every row's figure on the extracted core beside its figure on the schematic. The last row is the core's own, judged by signoff/rinola_core.toml. In that run signoff/rinola_core.toml ends SIGNOFF PASS (DRC, LVS, extraction, its row and its planted fault), and signoff/rinola.toml ends SIGNOFF OPEN, because model_thd waits for the model and stands in signoff/pending.
+Every figure above comes from transistor netlists in ngspice, apart from the three model rows, which come from the Verilog-A model with its parameters fitted in the same run to the same netlists (doc/model.rst). "extracted core" means that rinola_core, the first stage with the trim DAC, is simulated from Magic's extraction of build/gds/rinola_core.gds with its fingers merged back into the schematic's devices (layout/merged.py), while bias, out_stage and fb_divider stay hand-written schematics with junction areas and estimated wire loads. doc/extraction.rst sets every row's figure on the extracted core beside its figure on the schematic. The last row is the core's own, judged by signoff/rinola_core.toml. In that run both configurations end SIGNOFF PASS: signoff/rinola_core.toml with DRC, LVS, extraction, its row and its planted layout fault, and signoff/rinola.toml with every row and its two planted circuit faults. The stretch row noise_lf_stretch is missed, which gates nothing, and stays in signoff/pending with its best figure. doc/datasheet.rst carries the same table with the main curves and the operating notes.
 
 ![The drawn core](doc/layout.png)
 
@@ -56,7 +58,7 @@ Every figure above comes from transistor netlists in ngspice. "extracted core" m
 | `make bench` | the main job: draws and extracts the core, then runs every bench at the typical corner (`CORNER=ss_cold` or `ff_hot` for the others), printing each figure and whether its row is met |
 | `make test` | the unit tests, the sizes and the drawn core rebuilt from source, `signoff run` on every configuration in signoff/, the program against that run, then the open items of signoff/pending |
 
-Both commands install the Python packages of requirements.txt first. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes), the layout (`make gds`) and the merged extraction (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. `.ci/run` installs make and runs `make test`. The whole `.ci/run` took 4 min 42 s on 8 cores on a clean clone of commit 3dd6a7b with an empty HOME: the signoff run of signoff/rinola.toml spent 143 s on its benches and 32 s on its fault, and that of the core about 30 s on DRC, LVS, extraction, its row and its fault. On the merged extraction one thd run takes 45 s and one trim sample 34 s (`signoff sim` at tt).
+Both commands install the Python packages of requirements.txt first. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes), the layout (`make gds`) and the merged extraction (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. `.ci/run` installs make and runs `make test`. The whole `.ci/run` took 5 min 22 s on 8 cores on a clean clone of commit 79633e4 with an empty HOME: the signoff run of signoff/rinola.toml spent 160 s on its benches (the model bench among them) and 61 s on its two faults, and that of the core about 30 s on DRC, LVS, extraction, its row and its fault. On the merged extraction one thd run takes 45 s, one trim sample 34 s and the model bench about 60 s (`signoff sim` at tt).
 
 Outside CI:
 
