@@ -17,11 +17,8 @@ class SimulationError(RuntimeError):
     pass
 
 
-def header(path, temp=None):
-    text = Path(path).read_text()
-    if temp is not None:
-        text = re.sub(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
-    return text
+def header(path):
+    return Path(path).read_text()
 
 
 def top_level(core=None, divider=None, output=None):
