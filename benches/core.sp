@@ -14,10 +14,10 @@ vrefsrc vref 0 dc {vref} ac -0.666667
 vsig vip 0 dc {vref} ac 0.5
 
 * the core between its own bias and its load, the gain-4 loop closed through the divider
-xbias vdd 0 vbp vbpc vbnc vbn vbo bias
+xbias vdd 0 vbp vbpc vbnc vbn vbo 0 bias
 xcore vdd 0 vip vfb x vbp vbpc vbnc vbn trim5 trim4 trim3 trim2 trim1 trim0 rinola_core
-xout vdd 0 xo vout vbo out_stage
-xfb vdd 0 vout vfb vref unity fb_divider
+xout vdd 0 xo vout vbo 0 out_stage
+xfb vdd 0 vout vref unity vfb fb_divider
 rload vout 0 10k
 cload vout 0 10p
 

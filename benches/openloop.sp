@@ -8,37 +8,28 @@ rsrc sig vip 1k
 * gear integration rides through the start-up edge where trapezoidal stalls
 .options method=gear reltol=1e-4
 
-* rinola with its loop opened between the divider's tap and the inverting input, for a
+* rinola with its loop opened between the sense switch and the inverting input, for a
 * voltage and a current injection (middlebrook)
 .include ../netlist/rinola.spice
 .include fixture.spice
 .include liveness.spice
-xdut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 vfb inn rinola_open
+xdut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 pd sense inn rinola_open
 
-vreturn vfb inj 0
+vreturn sense inj 0
 vinject inn inj dc 0 ac 1
 iinject 0 inj dc 0 ac 0
 
-* transmission gate on-resistance: the divider with the gate on and off, 1 mv across
+* sense gate on-resistance from the output, 1 mv across, at three output levels
 .param rtest_low=0.5 rtest_mid=1.5 rtest_high=2.5
-xgon1 vdd 0 on1 fon1 vref vdd fb_divider
-xgoff1 vdd 0 off1 foff1 vref 0 fb_divider
+xgon1 vdd 0 on1 vref vdd son1 fb_divider
 von1 on1 0 {rtest_low}
-vfon1 fon1 0 {rtest_low-1m}
-voff1 off1 0 {rtest_low}
-vfoff1 foff1 0 {rtest_low-1m}
-xgon2 vdd 0 on2 fon2 vref vdd fb_divider
-xgoff2 vdd 0 off2 foff2 vref 0 fb_divider
+vson1 son1 0 {rtest_low-1m}
+xgon2 vdd 0 on2 vref vdd son2 fb_divider
 von2 on2 0 {rtest_mid}
-vfon2 fon2 0 {rtest_mid-1m}
-voff2 off2 0 {rtest_mid}
-vfoff2 foff2 0 {rtest_mid-1m}
-xgon3 vdd 0 on3 fon3 vref vdd fb_divider
-xgoff3 vdd 0 off3 foff3 vref 0 fb_divider
+vson2 son2 0 {rtest_mid-1m}
+xgon3 vdd 0 on3 vref vdd son3 fb_divider
 von3 on3 0 {rtest_high}
-vfon3 fon3 0 {rtest_high-1m}
-voff3 off3 0 {rtest_high}
-vfoff3 foff3 0 {rtest_high-1m}
+vson3 son3 0 {rtest_high-1m}
 
 .control
 * liveness from a start on the supply ramp, since the operating point alone can land alive
@@ -59,9 +50,9 @@ delete all
 
 op
 let vout_op = v(vout)
-let ron1 = 1m/(i(voff1) - i(von1))
-let ron2 = 1m/(i(voff2) - i(von2))
-let ron3 = 1m/(i(voff3) - i(von3))
+let ron1 = 1m/i(vson1)
+let ron2 = 1m/i(vson2)
+let ron3 = 1m/i(vson3)
 let ron_ohm = max(max(abs(ron1), abs(ron2)), abs(ron3))
 echo "vout_op_v = $&vout_op"
 echo "ron_tg_ohm = $&ron_ohm"

@@ -9,3 +9,7 @@ et3 trim3 0 vdd 0 {b3}
 et2 trim2 0 vdd 0 {b2}
 et1 trim1 0 vdd 0 {b1}
 et0 trim0 0 vdd 0 {b0}
+* power-down pin, low unless a bench raises it from pd_rise to pd_fall
+.param pd_rise=1 pd_fall=2
+vpdwave pdwave 0 pwl(0 0 {pd_rise} 0 {pd_rise+5n} 1 {pd_fall} 1 {pd_fall+5n} 0)
+bpd pd 0 v=v(vdd)*v(pdwave)

@@ -151,7 +151,7 @@ def output_stage_deck(env, rest):
 .include {env['SIGNOFF_NETLIST']}
 vsup vdd 0 {vdd}
 {bias_sources(rest)}
-xout vdd 0 x out vbo out_stage
+xout vdd 0 x out vbo 0 out_stage
 vx x 0 {vx} ac 0
 vo out 0 {vref} ac 0
 .options reltol=1e-7 abstol=1e-15 vntol=1e-10
@@ -191,7 +191,7 @@ def divider_deck(env):
 {decks.header(env['SIGNOFF_HEADER'])}
 .include {env['SIGNOFF_NETLIST']}
 vsup vdd 0 {vdd}
-xfb vdd 0 out fb ref 0 fb_divider
+xfb vdd 0 out ref 0 fb fb_divider
 vo out 0 {vref}
 vr ref 0 {vref}
 .options reltol=1e-9 abstol=1e-16 vntol=1e-12

@@ -37,7 +37,7 @@ def top_level(core=None, divider=None, output=None):
 def fixture():
     """The sar load, the reference and the dut line of benches/dut.spice."""
     return (f".include {FIXTURE}\n"
-            "xdut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 rinola\n")
+            "xdut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 pd rinola\n")
 
 
 def transistors(env, code=32, unity_on=0):

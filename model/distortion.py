@@ -47,22 +47,22 @@ co out vss {params['co_stage']:.6e}
 
 def linear_divider(params):
     unit = params["rdiv"] / 4
-    return f""".subckt divider_linear vdd vss out fb ref unity
+    return f""".subckt divider_linear vdd vss out ref unity sense
 r1 out f1 {unit:.6e}
 r2 f1 f2 {unit:.6e}
-r3 f2 fb {unit:.6e}
-r4 fb ref {unit:.6e}
+r3 f2 sense {unit:.6e}
+r4 sense ref {unit:.6e}
 .ends divider_linear
 """
 
 
 VARIANTS = {
     "whole": {},
-    "linear_divider": {"divider": "xfb vdd vss vout fb vref unity divider_linear"},
+    "linear_divider": {"divider": "xfb vdd vss vout vref unity sense divider_linear"},
     "linear_first_stage": {"core": "xcore vdd vss vip inn x vbp vbpc vbnc vbn trim5 trim4 trim3 trim2 trim1 trim0 core_linear"},
     "linear_output_stage": {"output": "xout vdd vss x vout vbo out_linear"},
     "output_stage_alone": {"core": "xcore vdd vss vip inn x vbp vbpc vbnc vbn trim5 trim4 trim3 trim2 trim1 trim0 core_linear",
-                           "divider": "xfb vdd vss vout fb vref unity divider_linear"},
+                           "divider": "xfb vdd vss vout vref unity sense divider_linear"},
 }
 
 

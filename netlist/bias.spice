@@ -1,4 +1,4 @@
-.subckt bias vdd vss vbp vbpc vbnc vbn vbo
+.subckt bias vdd vss vbp vbpc vbnc vbn vbo pd
 
 * constant-gm core
 xp1 vbp vbp vdd vdd sg13_hv_pmos w=18.22u l=2u ng=2 $ vbp diode at gm/id 9, 5 uA (i_ref)

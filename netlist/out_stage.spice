@@ -1,4 +1,4 @@
-.subckt out_stage vdd vss x out vbo
+.subckt out_stage vdd vss x out vbo pd
 
 * driver and sink
 xmp out x vdd vdd sg13_hv_pmos w=850.11u l=0.5u ng=86 $ 500 uA, gm2 5.80 ms for p2

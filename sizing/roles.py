@@ -18,8 +18,8 @@ FIXED = {
 WIRE_LOADS = {
     "bias": {"xc1": 5.0, "xc2": 5.0, "xc3": 5.0, "xc4": 5.0, "xc5": 5.0, "xc6": 3.0},
     "out_stage": {"xcwx": 20.0, "xcwz": 10.0, "xcwo": 50.0},
-    "fb_divider": {"xcwo": 10.0, "xcwf": 10.0, "xcwu": 3.0},
-    "rinola": {"xcw_vfb": 20.0, "xcw_x": 15.0, "xcw_vout": 40.0, "xcw_vref": 20.0},
+    "fb_divider": {"xcwo": 10.0, "xcwf": 10.0, "xcws": 10.0, "xcwu": 3.0},
+    "rinola": {"xcw_inn": 20.0, "xcw_x": 15.0, "xcw_vout": 40.0, "xcw_vref": 20.0},
 }
 
 # instance to role, one list a cell
@@ -44,7 +44,8 @@ INSTANCES = {
     "out_stage": [("xmp", "driver"), ("xmn", "osink"), ("xrz", "rz"), ("xcc", "cc")],
     "fb_divider": [
         ("xr1", "divider_unit"), ("xr2", "divider_unit"), ("xr3", "divider_unit"), ("xr4", "divider_unit"),
-        ("xmgn", "tg_n"), ("xmgp", "tg_p"), ("xmin", "logic_n"), ("xmip", "logic_p"),
+        ("xsfn", "tg_n"), ("xsfp", "tg_p"), ("xson", "tg_n"), ("xsop", "tg_p"), ("xmin", "logic_n"),
+        ("xmip", "logic_p"),
     ],
     "trim_dac": [
         item

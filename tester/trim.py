@@ -64,6 +64,7 @@ vsig sig 0 {vref}
 rsrc sig vip 1k
 vsup vdd 0 {vdd}
 vunity unity 0 {vdd}
+vpd pd 0 0
 {pins}
 
 * gear integration rides through the code edge, where trapezoidal stalls on vbp
