@@ -70,6 +70,15 @@ every capacitance. Timed with ``signoff sim`` at tt: one thd run took 304 s on M
 netlist of the first drawn core (538 fingers) and 45 s on the merged netlist of the final
 one; one trim sample took 334 s on Magic's netlist and 34 s merged.
 
+Two of the kit's rules, the 20 um reach of every N+ area outside a well to a substrate
+tie (LU.b) and the space beside a wide line, were also to be measured by a rule-check
+script of the project's own. That script is not built. The sign-off's DRC runs the kit's
+KLayout deck, which holds both rules, and the project writes no check that its sign-off
+makes. The deck's log of ``signoff run signoff/rinola_core.toml --only drc`` on commit
+201821e shows LU.b, M1.e, M1.f, M2.e, M2.f and the TopMetal2 rules executed on the
+drawn core, with no error. The layout scripts draw to both rules. The missing script
+stays open in signoff/pending as own_rule_check.
+
 ``make lvs-klayout`` runs the kit's KLayout LVS deck on the same GDS, outside CI, against
 the three hand-written netlists joined into one CDL file, where the MOS devices are M
 elements and the resistors R elements with their substrate node. On the final core it
