@@ -17,10 +17,14 @@ The model follows the transistors stage by stage. The error voltage is
    ve = V(vip) + vos − fb
 
 with the feedback tap fb = V(vref) + k1·w + k2·w² + k3·w³ and w = V(vout) − V(vref). In
-unity mode (UNITY high) the tap is V(vout). A current w/rdiv flows from VOUT into VREF, so
-the reference's source impedance sets the gain as it does on the transistors. The logic pins
-are read as smooth steps about VDD/2 (width vlogic), because a hard threshold stops Newton
-iterations at an edge.
+unity mode (UNITY high) the tap is V(vout). On the transistors the sense switch connects the
+pair's inverting input to the divider's tap, or to VOUT in unity mode, and carries only the
+pair's gate current, so its on-resistance enters neither gain. The model therefore has no
+element for the switch, and the gain is set by the divider alone in both modes. The divider
+stays connected in unity mode, and in both modes a current w/rdiv flows from VOUT into
+VREF, so the reference's source impedance sets the gain as it does on the transistors. The
+logic pins are read as smooth steps about VDD/2 (width vlogic), because a hard threshold
+stops Newton iterations at an edge.
 
 The first stage is a transconductance into the Miller node X:
 
@@ -37,13 +41,25 @@ transconductance from X into VOUT:
 
 with u = V(X) − vg0 and wo = V(vout) − vo0. Beyond uspan from vg0 (and from vx0) the
 polynomials in u (and ux) go on along their tangents, because the cubic has a second resting point far from vg0 that a
-start from 0 V can find. VOUT has co to VSS, VIP has cin, and iq flows from VDD to VSS.
+start from 0 V can find. For the same reason the terms in wo go on along their tangents
+beyond wspan from vo0, the edge of the fitted grid, and the cross term is linear in u beyond
+uspan. VOUT has co to VSS, VIP has cin, and iq flows from VDD to VSS.
 
 The offset, referred to the input, is
 
    vos = vos0 + vos_tc·(T − tnom) + lsb·(1 + lsb_tc·(T − tnom))·(code − code0)
 
 where code is the value of TRIM5..TRIM0. A higher code raises VOUT − VIP in unity mode.
+
+With PD high the first stage's current, the output stage's current and iq are multiplied by
+on = 1 − level(PD), and a conductance gpull pulls X to VDD, as the transistors' power-down
+switch does. VOUT is then held only by the divider from VREF and whatever load is outside,
+and no current flows from VDD. Into the 10 kΩ load model with rdiv = 40 kΩ and 10 Ω of
+reference, VOUT rests at 0.2999 V and VREF sources 30.0 µA. The restart of the bias after PD
+falls is not modelled, so the model's wake-up is the loop's own slewing and says nothing
+about the transistors' wake-up time, which the powerdown bench measures. tests/test_model_va.py
+checks both levels, the zero supply current with PD high in gain 4 and in unity mode, and
+the return to 1.5 V after PD falls, on the compiled model with its default parameters.
 
 Parameters
 ----------
@@ -94,6 +110,12 @@ the bias cell lost its state in a sweep that steers the pair fully at ss_cold.
    * - iq, tnom
      - the amplifier at rest
      - supply current less the load's, and the run's temperature
+   * - uspan, wspan
+     - none
+     - the half-spans of the fits in X (40 mV) and of the out_stage grid in VOUT (1.1 V)
+   * - gpull
+     - none
+     - left at its default of 0.1 mS, which sets only how fast X reaches VDD with PD high
    * - vos0, vos_tc, lsb_tc
      - none in the model bench, which has no mismatch
      - set by ``make trim-stats`` from its own mismatch simulations
@@ -279,8 +301,9 @@ model_gain and model_thd_own judge tt only. The other corners are printed for re
      - 11.61 / 10.39
 
 The model slews symmetrically, while the transistors rise 11 to 12 % faster than they fall.
-The open-loop figures of the transistors come from the openloop deck (loop opened at the
-divider's tap), those of the model from its own gain in unity mode. Before the first
+The open-loop figures of the transistors come from the openloop deck (at that commit, loop
+opened at the divider's tap, and since the sense switch, between the switch and the pair's
+inverting input), those of the model from its own gain in unity mode. Before the first
 stage's output conductance became a polynomial (commit fcc3e82), the model read −102.86 dBc
 at ff_hot, 1.53 dB better than the transistors, and agreed at tt within 0.10 dB.
 

@@ -18,7 +18,7 @@ UNITS = {"gm1": "S", "gm1_a1": "1/V", "gm1_a2": "1/V2", "imax": "A", "r1": "ohm"
          "r1_a2": "1/V2", "vx0": "V", "c1": "F", "rz": "ohm", "cc": "F", "vg0": "V", "p0": "A",
          "p1": "S", "p2": "A/V2", "p3": "A/V3", "go": "S", "go2": "A/V2", "go3": "A/V3", "gou": "A/V2",
          "vo0": "V", "co": "F", "rdiv": "ohm", "k1": "", "k2": "1/V", "k3": "1/V2", "cin": "F",
-         "lsb": "V", "code0": "", "vos0": "V", "vcm0": "V", "iq": "A", "fp1": "Hz", "uspan": "V",
+         "lsb": "V", "code0": "", "vos0": "V", "vcm0": "V", "iq": "A", "fp1": "Hz", "uspan": "V", "wspan": "V",
          "tnom": "C"}
 SLEW_LOW, SLEW_HIGH = 1.35, 1.65
 
@@ -46,7 +46,7 @@ def model_card(params):
 
 def model_instance(params):
     return (model_card(params) + f".include {decks.FIXTURE}\n"
-            "ndut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 rinola_fit\n")
+            "ndut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 pd rinola_fit\n")
 
 
 def model_thd_deck(header, params):
@@ -193,6 +193,7 @@ def main():
     params.update(fit.capacitances(core, out, fit.wire_loads()))
     params.update(fit.stage_pole(core))
     params["uspan"] = fit.U_SPAN
+    params["wspan"] = blocks.SWEEP_W
     params["iq"] = -rest["rest_idd"] - rest["rest_vout"] / 10e3
     params["tnom"] = float(env.get("SIGNOFF_TEMP", 27))
     params = {name: float(value) for name, value in params.items()}

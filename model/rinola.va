@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0);
-    inout vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0;
-    electrical vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0;
+module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0, pd);
+    inout vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0, pd;
+    electrical vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0, pd;
     electrical x, zc, y;
 
     // first stage
@@ -35,6 +35,7 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
     parameter real go3 = 0;
     parameter real gou = 0;
     parameter real vo0 = 1.5;
+    parameter real wspan = 1.1 from (0:inf);
     parameter real co = 0.1e-12 from [0:inf);
 
     // feedback divider
@@ -55,13 +56,14 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
     parameter real code0 = 31.5;
     parameter real tnom = 27;
 
-    // supply
+    // supply and power-down
     parameter real iq = 0.7e-3;
+    parameter real gpull = 1e-4 from (0:inf);
 
     (* desc = "trim code", units = "" *) real code;
     (* desc = "input-referred offset", units = "V" *) real vos;
 
-    real threshold, delta, s, w, fb_div, fb, d, gm, ve, u, ul, wo, ux, uxl, ir;
+    real threshold, delta, s, on, w, fb_div, fb, d, gm, ve, u, ul, wo, wol, ux, uxl, ir;
 
     // a logic level as a smooth 0 to 1, because a hard threshold stalls newton at the edge
     analog function real level;
@@ -72,6 +74,7 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
 
     analog begin
         threshold = V(vdd, vss) / 2;
+        on = 1 - level(V(pd, vss), threshold, vlogic);
 
         // trim code and offset
         code = 32 * level(V(trim5, vss), threshold, vlogic) + 16 * level(V(trim4, vss), threshold, vlogic)
@@ -100,7 +103,7 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
         uxl = min(max(ux, -uspan), uspan);
         ir = (uxl + r1_a1 * uxl * uxl + r1_a2 * uxl * uxl * uxl
               + (1 + 2 * r1_a1 * uxl + 3 * r1_a2 * uxl * uxl) * (ux - uxl)) / r1;
-        I(x, vss) <+ imax * tanh(gm * V(y, vss) / imax) + ir;
+        I(x, vss) <+ on * (imax * tanh(gm * V(y, vss) / imax) + ir);
         I(x, vss) <+ ddt(c1 * V(x, vss));
 
         // compensation, zc folds into x when rz is zero
@@ -111,18 +114,24 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
         I(zc, vout) <+ ddt(cc * V(zc, vout));
 
         // output stage, whose output conductance bends with the swing and with the drive
-        // the polynomial holds within uspan of vg0 and goes on along its tangent beyond,
-        // because a cubic has a second, false resting point far off
+        // the polynomial holds within uspan of vg0 and wspan of vo0 and goes on along its
+        // tangent beyond, because a cubic has a second, false resting point far off
         u = V(x) - vg0;
         ul = min(max(u, -uspan), uspan);
         wo = V(vout) - vo0;
-        I(vdd, vout) <+ p0 + p1 * ul + p2 * ul * ul + p3 * ul * ul * ul
-                       + (p1 + 2 * p2 * ul + 3 * p3 * ul * ul) * (u - ul)
-                       - go * wo - go2 * wo * wo - go3 * wo * wo * wo - gou * u * wo;
+        wol = min(max(wo, -wspan), wspan);
+        I(vdd, vout) <+ on * (p0 + p1 * ul + p2 * ul * ul + p3 * ul * ul * ul
+                              + (p1 + 2 * p2 * ul + 3 * p3 * ul * ul) * (u - ul)
+                              - go * wol - go2 * wol * wol - go3 * wol * wol * wol
+                              - (go + 2 * go2 * wol + 3 * go3 * wol * wol) * (wo - wol)
+                              - gou * (ul * wo + (u - ul) * wol));
         I(vout, vss) <+ ddt(co * V(vout, vss));
+
+        // power-down pulls x to vdd and leaves vout on the divider
+        I(x, vdd) <+ (1 - on) * gpull * V(x, vdd);
 
         // input and supply
         I(vip, vss) <+ ddt(cin * V(vip, vss));
-        I(vdd, vss) <+ iq;
+        I(vdd, vss) <+ on * iq;
     end
 endmodule

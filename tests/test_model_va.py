@@ -124,3 +124,23 @@ def test_slew(osdi):
     found = figures(simulate(osdi, "model_slew.sp"), "slew_rise", "slew_fall")
     assert found["slew_rise"] == pytest.approx(IMAX / CC, rel=0.2)
     assert found["slew_fall"] == pytest.approx(IMAX / CC, rel=0.2)
+
+
+def test_power_down(osdi):
+    found = figures(simulate(osdi, "model_powerdown.sp"), "idd_on", "vout_on", "idd_gain4", "vout_gain4",
+                    "iref_gain4", "idd_unity", "vout_unity", "vout_down", "idd_down_drawn", "vout_woken")
+
+    # the default divider of 40 kohm from the 10 ohm reference into the 10 kohm load
+    rdiv, rref, rload = 40e3, 10, 10e3
+    expected = 1.5 * rload / (rload + rdiv + rref)
+    for mode in ("gain4", "unity"):
+        assert abs(found[f"idd_{mode}"]) < 1e-12
+        assert found[f"vout_{mode}"] == pytest.approx(expected, rel=1e-4)
+    assert found["iref_gain4"] == pytest.approx(1.5 / (rload + rdiv + rref), rel=1e-4)
+    assert abs(found["idd_down_drawn"]) < 1e-12
+    assert found["vout_down"] == pytest.approx(expected, rel=1e-4)
+
+    # awake before and after
+    assert found["idd_on"] > 0.5e-3
+    assert found["vout_on"] == pytest.approx(1.5, abs=5e-3)
+    assert found["vout_woken"] == pytest.approx(found["vout_on"], abs=1e-4)

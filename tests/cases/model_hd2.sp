@@ -9,12 +9,13 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
+vpd pd 0 0
 
 * gm flat in common mode
 vreflat refflat 0 1.5
 rrefflat refflat vrefflat 10
 rinflat in vipflat 1k
-nflat vdd 0 vrefflat vipflat voutflat unity trim5 trim4 trim3 trim2 trim1 trim0 rinola_flat
+nflat vdd 0 vrefflat vipflat voutflat unity trim5 trim4 trim3 trim2 trim1 trim0 pd rinola_flat
 rloadflat voutflat 0 10k
 cloadflat voutflat 0 10p
 .model rinola_flat rinola_va gm1_a1=0
@@ -23,7 +24,7 @@ cloadflat voutflat 0 10p
 vrefslope refslope 0 1.5
 rrefslope refslope vrefslope 10
 rinslope in vipslope 1k
-nslope vdd 0 vrefslope vipslope voutslope unity trim5 trim4 trim3 trim2 trim1 trim0 rinola_slope
+nslope vdd 0 vrefslope vipslope voutslope unity trim5 trim4 trim3 trim2 trim1 trim0 pd rinola_slope
 rloadslope voutslope 0 10k
 cloadslope voutslope 0 10p
 .model rinola_slope rinola_va gm1_a1=0.5

@@ -12,7 +12,8 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
-ndut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 rinola
+vpd pd 0 0
+ndut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 pd rinola
 rload vout 0 10k
 cload vout 0 10p
 .model rinola rinola_va

@@ -97,6 +97,7 @@ Outside CI:
 | VOUT | output | 0.5 to 2.5 V | to the SAR input |
 | UNITY | input | 0 or VDD | high sets unity gain (test and trim) |
 | TRIM5 to TRIM0 | input | 0 or VDD | trim code, offset binary, MSB first; a higher code moves the offset up |
+| PD | input | 0 or VDD | high powers Rinola down: every branch is off and VOUT is left on the divider from VREF |
 
 VOUT = VREF + 4 (VIP − VREF) in normal mode and VOUT = VIP in unity mode. The gain is 1 + R_F/(R_G + Z_ref), so VREF must be driven from a low impedance (3.980 at 67 Ω).
 
