@@ -219,6 +219,40 @@ gou, inside the Miller loop. A fit without the terms in wo², wo³ and u·wo, tr
 calculation, left 3.1 uA rms of error against
 0.26 uA and moved the static estimate of HD2 from −102.5 to −100.9 dBc.
 
+The sense switch
+~~~~~~~~~~~~~~~~
+
+The split was run again at tt after the sense switch replaced the gate across R_F
+(``signoff sim signoff/rinola.toml distortion --corner tt`` on the extracted core, on top of
+commit 201821e). The linear stand-in replaces fb_divider as a whole, so the divider's share
+now includes the switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - HD2 (dBc)
+     - HD3 (dBc)
+   * - output stage inside its Miller loop
+     - −102.23
+     - −112.38
+   * - first stage
+     - −120.11
+     - −147.30
+   * - divider with the sense switch
+     - −111.71
+     - −118.13
+   * - whole circuit
+     - −100.36
+     - −108.60
+
+The divider's share rose from −124.61 to −111.71 dBc of HD2, and the whole circuit's HD2 from
+−102.99 to −100.36 dBc. The likely mechanism is the switch's on-resistance, which moves with
+the signal and carries the displacement current of the pair's input capacitance. That path
+lies outside the loop's correction, as the divider does. It was not split further. The model
+has neither the switch nor a capacitance at the inverting input, so its THD stays at
+−102.35 dBc and the gap to the transistors grows (below).
+
 Agreement with the transistors
 ------------------------------
 
@@ -306,6 +340,13 @@ opened at the divider's tap, and since the sense switch, between the switch and 
 inverting input), those of the model from its own gain in unity mode. Before the first
 stage's output conductance became a polynomial (commit fcc3e82), the model read −102.86 dBc
 at ff_hot, 1.53 dB better than the transistors, and agreed at tt within 0.10 dB.
+
+After the PD pin was added (``signoff sim signoff/rinola.toml model --corner tt`` on the
+same netlists as the split above), the model read −102.35 dBc of THD and a gain of
+3.9969, and the transistors −99.70 dBc and 3.9969. model.thd_error_db is 2.65 dB against
+the 3 dB limit of model_thd, and most of it is the sense switch's share, which the model
+does not carry. The open-loop and slew figures of both moved by less than 0.2 % from the
+table.
 
 The common-mode term
 ~~~~~~~~~~~~~~~~~~~~
