@@ -17,10 +17,14 @@ The model follows the transistors stage by stage. The error voltage is
    ve = V(vip) + vos − fb
 
 with the feedback tap fb = V(vref) + k1·w + k2·w² + k3·w³ and w = V(vout) − V(vref). In
-unity mode (UNITY high) the tap is V(vout). A current w/rdiv flows from VOUT into VREF, so
-the reference's source impedance sets the gain as it does on the transistors. The logic pins
-are read as smooth steps about VDD/2 (width vlogic), because a hard threshold stops Newton
-iterations at an edge.
+unity mode (UNITY high) the tap is V(vout). On the transistors the sense switch connects the
+pair's inverting input to the divider's tap, or to VOUT in unity mode, and carries only the
+pair's gate current, so its on-resistance enters neither gain. The model therefore has no
+element for the switch, and the gain is set by the divider alone in both modes. The divider
+stays connected in unity mode, and in both modes a current w/rdiv flows from VOUT into
+VREF, so the reference's source impedance sets the gain as it does on the transistors. The
+logic pins are read as smooth steps about VDD/2 (width vlogic), because a hard threshold
+stops Newton iterations at an edge.
 
 The first stage is a transconductance into the Miller node X:
 
@@ -37,13 +41,25 @@ transconductance from X into VOUT:
 
 with u = V(X) − vg0 and wo = V(vout) − vo0. Beyond uspan from vg0 (and from vx0) the
 polynomials in u (and ux) go on along their tangents, because the cubic has a second resting point far from vg0 that a
-start from 0 V can find. VOUT has co to VSS, VIP has cin, and iq flows from VDD to VSS.
+start from 0 V can find. For the same reason the terms in wo go on along their tangents
+beyond wspan from vo0, the edge of the fitted grid, and the cross term is linear in u beyond
+uspan. VOUT has co to VSS, VIP has cin, and iq flows from VDD to VSS.
 
 The offset, referred to the input, is
 
    vos = vos0 + vos_tc·(T − tnom) + lsb·(1 + lsb_tc·(T − tnom))·(code − code0)
 
 where code is the value of TRIM5..TRIM0. A higher code raises VOUT − VIP in unity mode.
+
+With PD high the first stage's current, the output stage's current and iq are multiplied by
+on = 1 − level(PD), and a conductance gpull pulls X to VDD, as the transistors' power-down
+switch does. VOUT is then held only by the divider from VREF and whatever load is outside,
+and no current flows from VDD. Into the 10 kΩ load model with rdiv = 40 kΩ and 10 Ω of
+reference, VOUT rests at 0.2999 V and VREF sources 30.0 µA. The restart of the bias after PD
+falls is not modelled, so the model's wake-up is the loop's own slewing and says nothing
+about the transistors' wake-up time, which the powerdown bench measures. tests/test_model_va.py
+checks both levels, the zero supply current with PD high in gain 4 and in unity mode, and
+the return to 1.5 V after PD falls, on the compiled model with its default parameters.
 
 Parameters
 ----------
@@ -94,6 +110,12 @@ the bias cell lost its state in a sweep that steers the pair fully at ss_cold.
    * - iq, tnom
      - the amplifier at rest
      - supply current less the load's, and the run's temperature
+   * - uspan, wspan
+     - none
+     - the half-spans of the fits in X (40 mV) and of the out_stage grid in VOUT (1.1 V)
+   * - gpull
+     - none
+     - left at its default of 0.1 mS, which sets only how fast X reaches VDD with PD high
    * - vos0, vos_tc, lsb_tc
      - none in the model bench, which has no mismatch
      - set by ``make trim-stats`` from its own mismatch simulations
@@ -197,6 +219,40 @@ gou, inside the Miller loop. A fit without the terms in wo², wo³ and u·wo, tr
 calculation, left 3.1 uA rms of error against
 0.26 uA and moved the static estimate of HD2 from −102.5 to −100.9 dBc.
 
+The sense switch
+~~~~~~~~~~~~~~~~
+
+The split was run again at tt after the sense switch replaced the gate across R_F
+(``signoff sim signoff/rinola.toml distortion --corner tt`` on the extracted core, on top of
+commit 201821e). The linear stand-in replaces fb_divider as a whole, so the divider's share
+now includes the switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share
+     - HD2 (dBc)
+     - HD3 (dBc)
+   * - output stage inside its Miller loop
+     - −102.23
+     - −112.38
+   * - first stage
+     - −120.11
+     - −147.30
+   * - divider with the sense switch
+     - −111.71
+     - −118.13
+   * - whole circuit
+     - −100.36
+     - −108.60
+
+The divider's share rose from −124.61 to −111.71 dBc of HD2, and the whole circuit's HD2 from
+−102.99 to −100.36 dBc. The likely mechanism is the switch's on-resistance, which moves with
+the signal and carries the displacement current of the pair's input capacitance. That path
+lies outside the loop's correction, as the divider does. It was not split further. The model
+has neither the switch nor a capacitance at the inverting input, so its THD stays at
+−102.35 dBc and the gap to the transistors grows (below).
+
 Agreement with the transistors
 ------------------------------
 
@@ -279,10 +335,18 @@ model_gain and model_thd_own judge tt only. The other corners are printed for re
      - 11.61 / 10.39
 
 The model slews symmetrically, while the transistors rise 11 to 12 % faster than they fall.
-The open-loop figures of the transistors come from the openloop deck (loop opened at the
-divider's tap), those of the model from its own gain in unity mode. Before the first
+The open-loop figures of the transistors come from the openloop deck (at that commit, loop
+opened at the divider's tap, and since the sense switch, between the switch and the pair's
+inverting input), those of the model from its own gain in unity mode. Before the first
 stage's output conductance became a polynomial (commit fcc3e82), the model read −102.86 dBc
 at ff_hot, 1.53 dB better than the transistors, and agreed at tt within 0.10 dB.
+
+After the PD pin was added (``signoff sim signoff/rinola.toml model --corner tt`` on the
+same netlists as the split above), the model read −102.35 dBc of THD and a gain of
+3.9969, and the transistors −99.70 dBc and 3.9969. model.thd_error_db is 2.65 dB against
+the 3 dB limit of model_thd, and most of it is the sense switch's share, which the model
+does not carry. The open-loop and slew figures of both moved by less than 0.2 % from the
+table.
 
 The common-mode term
 ~~~~~~~~~~~~~~~~~~~~
