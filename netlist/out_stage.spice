@@ -6,11 +6,20 @@ xmn out vbo vss vss sg13_hv_nmos w=175u l=1u ng=35 $ 17.5 x the 20 uA vbo diode,
 
 * miller compensation
 xrz x zc vss rppd w=4u l=4.73u $ 319 ohm, zero on p2 where gm2 rz is lowest
-xcc zc out cap_cmim w=90.065u l=90.065u $ 12.30 pf for f_u of 12 mhz at ss_cold with the program's error, bottom plate on out
+xcc1 zc out cap_cmim w=63.685u l=63.685u $ half of 12.30 pf for f_u of 12 mhz at ss_cold, 4056 um2 within mim.g
+xcc2 zc out cap_cmim w=63.685u l=63.685u $ same as xcc1
+
+* power-down
+xpdn pdb pd vss vss sg13_hv_nmos w=1u l=0.5u $ drives gate load only
+xpdp pdb pd vdd vdd sg13_hv_pmos w=2u l=0.5u
+xpx x pdb vdd vdd sg13_hv_pmos w=1u l=0.5u $ holds x at vdd against leakage only, about 2 ff on x
 
 * wire loads
 xcwx x vss cparasitic c=20f
 xcwz zc vss cparasitic c=10f
 xcwo out vss cparasitic c=50f
+* bottom plates (metal5) to substrate: two 64.9 um squares with 0.6 um enclosure at the kit's
+* 7.1 af/um2 and 27.5 af/um (magic extraction deck, typical), 74 ff
+xcwb out vss cparasitic c=74f
 
 .ends out_stage

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from sizing import fit as fitting
-from sizing.roles import FIXED, INSTANCES, WIRE_LOADS, wire_sum
+from sizing.roles import CC_UNITS, FIXED, INSTANCES, WIRE_LOADS, wire_sum
 from sizing.gp import GPError, Problem, equal, greater_equal, less_equal, monomial, variable
 from sizing.sweep import CORNERS, TABLES, load_passives, load_table
 
@@ -94,6 +94,9 @@ WIRE_MIRROR = CORE_WIRE_MIRROR
 WIRE_OUT = wire_sum("out_stage", "xcwo") + wire_sum("rinola", "xcw_vout")
 
 RZ_WIDTH = 4.0
+# the kit's largest mim device (rule mim.g) and the largest value its pcell draws
+MIM_AREA_MAX = 5625.0
+MIM_CAP_MAX_FF = 8000.0
 DIVIDER_UNIT = 10e3
 DIVIDER_WIDTH = 2.0
 TRIODE_LENGTH = 4.0
@@ -788,8 +791,10 @@ def role_sizes(values, bias, predicted, passives, tables, fold, mirror_drop):
     rz = min(p["rz_for_zero_on_p2_ohm"] / predicted_rppd(c) for c, p in predicted.items())
     sizes["rz"] = dict(model="rppd", w=RZ_WIDTH, l=round(round_grid(resistor_length(rz, RZ_WIDTH, "rppd", sheet)), 3),
                        resistance_ohm=rz)
-    side = round(round_grid(math.sqrt(values["cc"] / (sheet["cmim_area"] * 1e3))), 3)
-    sizes["cc"] = dict(model="cap_cmim", w=side, l=side, capacitance_ff=values["cc"])
+    side = round(round_grid(math.sqrt(values["cc"] / CC_UNITS / (sheet["cmim_area"] * 1e3))), 3)
+    if side ** 2 > MIM_AREA_MAX or values["cc"] / CC_UNITS > MIM_CAP_MAX_FF:
+        raise SystemExit(f"design: cc of {values['cc'] / 1e3:.2f} pF needs more than {CC_UNITS} mim instances")
+    sizes["cc"] = dict(model="cap_cmim", w=side, l=side, capacitance_ff=values["cc"], units=CC_UNITS)
 
     # divider and gate
     sizes["divider_unit"] = dict(model="rhigh", w=DIVIDER_WIDTH,
@@ -937,7 +942,8 @@ def print_report(sizes, currents, predicted, sigma, margins, fit_rows, sums, fit
             print(f"  {role:14s} {s['w']:9.3f} {s['l']:6.3f} {s['ng']:4d} {text}")
     for role in ("sink_degeneration", "mirror_degeneration", "bias_n_degeneration", "bias_nb_degeneration"):
         print(f"  {role} {sizes[role]['resistance_ohm'] / 1e3:.2f} kohm (w {sizes[role]['w']} l {sizes[role]['l']} um)")
-    print(f"  cc {sizes['cc']['capacitance_ff'] / 1e3:.2f} pF ({sizes['cc']['w']} x {sizes['cc']['l']} um), "
+    print(f"  cc {sizes['cc']['capacitance_ff'] / 1e3:.2f} pF ({sizes['cc']['units']} x {sizes['cc']['w']} x "
+          f"{sizes['cc']['l']} um), "
           f"rz {sizes['rz']['resistance_ohm']:.0f} ohm, R_S {sizes['rs_unit']['resistance_ohm'] * RS_UNITS:.0f} ohm")
     print("\nbranch currents at tt (uA)")
     for name, value in currents.items():

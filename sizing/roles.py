@@ -1,4 +1,6 @@
 TRIM_BITS = 6
+# cc in equal cap_cmim instances, each within mim.g (5625 um2) and the pcell's 8 pF
+CC_UNITS = 2
 
 # devices that no posynomial constraint binds, with the reason for each size
 FIXED = {
@@ -12,12 +14,25 @@ FIXED = {
                        reason="in series with a current source, so only its leakage and capacitance matter"),
     "logic_n": dict(model="sg13_hv_nmos", w=1.0, l=0.5, ng=1, reason="drives gate load only"),
     "logic_p": dict(model="sg13_hv_pmos", w=2.0, l=0.5, ng=1, reason="drives gate load only"),
+    "startup_cut": dict(model="sg13_hv_pmos", w=1.0, l=0.5, ng=1,
+                        reason="in series with the 140 um long pull-up chain, so only its leakage matters"),
+    "startup_hold": dict(model="sg13_hv_nmos", w=1.0, l=0.5, ng=1,
+                         reason="holds st low against the cut pull-up's leakage in power-down"),
+    "pd_switch_p": dict(model="sg13_hv_pmos", w=1.0, l=0.5, ng=1,
+                        reason="holds a bias line at vdd once every branch on it is off, against leakage only"),
+    "pd_switch_n": dict(model="sg13_hv_nmos", w=1.0, l=0.5, ng=1,
+                        reason="holds a bias line at vss once every branch on it is off, against leakage only"),
+    "vbp_cap": dict(model="sg13_hv_pmos", w=200.0, l=10.0, ng=20,
+                    reason="about 10 pF of gate on vbp against the tail's kick from cs, the size that brought "
+                           "settling at ss_cold under 0.5 us on the steps bench"),
+    "x_pullup": dict(model="sg13_hv_pmos", w=1.0, l=0.5, ng=1,
+                     reason="holds x at vdd against leakage, about 2 fF on x so that p2 does not move"),
 }
 
 # estimated wire loads of the blocks still simulated as schematics, fF
 WIRE_LOADS = {
     "bias": {"xc1": 5.0, "xc2": 5.0, "xc3": 5.0, "xc4": 5.0, "xc5": 5.0, "xc6": 3.0},
-    "out_stage": {"xcwx": 20.0, "xcwz": 10.0, "xcwo": 50.0},
+    "out_stage": {"xcwx": 20.0, "xcwz": 10.0, "xcwo": 50.0, "xcwb": 74.0},
     "fb_divider": {"xcwo": 10.0, "xcwf": 10.0, "xcws": 10.0, "xcwu": 3.0},
     "rinola": {"xcw_inn": 20.0, "xcw_x": 15.0, "xcw_vout": 40.0, "xcw_vref": 20.0},
 }
@@ -33,6 +48,9 @@ INSTANCES = {
         ("xp4", "bias_po"), ("xn4", "bias_o"),
         ("xp5", "bias_pb"), ("xn5", "ncas_replica"), ("xn6", "ncas_foot"),
         ("xn7", "bias_nb"), ("xrn7", "bias_nb_degeneration"), ("xp6", "pcas_replica"), ("xp7", "pcas_foot"),
+        ("xcp", "vbp_cap"), ("xsuc", "startup_cut"), ("xsuh", "startup_hold"), ("xpdn", "logic_n"), ("xpdp", "logic_p"),
+        ("xop1", "pd_switch_p"), ("xop2", "pd_switch_p"), ("xon1", "pd_switch_n"), ("xon2", "pd_switch_n"),
+        ("xon3", "pd_switch_n"), ("xon4", "pd_switch_n"),
     ],
     "fc_stage": [
         ("xtail", "tail"), ("xm1", "pair"), ("xm2", "pair"), ("xs1", "sink"), ("xs2", "sink"),
@@ -41,7 +59,9 @@ INSTANCES = {
         ("xrm1", "mirror_degeneration"), ("xrm2", "mirror_degeneration"), ("xp3", "pcas"),
         ("xp4", "pcas"),
     ],
-    "out_stage": [("xmp", "driver"), ("xmn", "osink"), ("xrz", "rz"), ("xcc", "cc")],
+    "out_stage": [("xmp", "driver"), ("xmn", "osink"), ("xrz", "rz")]
+    + [(f"xcc{unit}", "cc") for unit in range(1, CC_UNITS + 1)]
+    + [("xpdn", "logic_n"), ("xpdp", "logic_p"), ("xpx", "x_pullup")],
     "fb_divider": [
         ("xr1", "divider_unit"), ("xr2", "divider_unit"), ("xr3", "divider_unit"), ("xr4", "divider_unit"),
         ("xsfn", "tg_n"), ("xsfp", "tg_p"), ("xson", "tg_n"), ("xsop", "tg_p"), ("xmin", "logic_n"),
