@@ -133,7 +133,8 @@ drawn.
      - planning
      - the model bench also prints the model's own gain and THD, judged at tt by the
        project's rows model_gain (3.96 to 4.04) and model_thd_own (≤ −70 dBc). The fault
-       divider_swapped_digits types R_G's unit as 13.37 um for 13.73 um. The 200-sample
+       divider_swapped_digits types R_G's bottom bar as 91.49 um for 19.49 um (on the
+       earlier four-unit divider, 13.37 um for 13.73 um). The 200-sample
        trim statistics take their spread, step and drift from mismatch runs that
        ``make trim-stats`` makes itself.
      - with the fault on a copy of 54e3fd2, the model bench at tt printed a model gain of

@@ -296,9 +296,11 @@ sum by up to 1.4 dB.
 The planted circuit fault
 -------------------------
 
-``divider_swapped_digits`` (tests/faults/divider_swapped_digits.patch) types the bottom unit
-of fb_divider with 13.37 um for 13.73 um. signoff/rinola.toml expects it to fail the
-project's row model_gain. With the patch applied to a copy of commit 54e3fd2,
+``divider_swapped_digits`` (tests/faults/divider_swapped_digits.patch) types the bottom bar
+of fb_divider with 91.49 um for 19.49 um, which nearly doubles R_G and takes the gain to
+about 2.6. signoff/rinola.toml expects it to fail the project's row model_gain. The figures
+that follow are from the earlier four-unit divider, whose patch typed the bottom unit with
+13.37 um for 13.73 um (gain about 4.08). With that patch applied to a copy of commit 54e3fd2,
 ``signoff sim signoff/rinola.toml model --corner tt`` printed a model gain of 4.0768
 (row 3.96 to 4.04, missed) and a transistor gain of 4.0769, so the transistors would miss
 gain_tt and gain as well. THD moved from −102.47 to −102.00 dBc on the transistors and from

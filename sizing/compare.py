@@ -173,6 +173,7 @@ def figures(document, measured, sigma):
             lines.append(f"  {label:24s} {p[key]:10.3f} " + (f"{seen:10.3f}" if seen is not None else f"{'':>10s}"))
     lines.append(f"\noffset sigma before trim (mV): program {document['offset_sigma_mv']:.3f}"
                  + (f", measured {sigma:.3f}" if sigma is not None else ""))
+    lines.append(f"gain sigma from the divider (%): program {document['gain_sigma_percent']:.3f}")
     return lines
 
 

@@ -37,6 +37,8 @@ GM_DRIFT = 0.01
 COMMON_MODE_SWING = 0.25
 TRIM_SPAN = 12e-3
 TRIM_UNITS = 63
+# halving this bought the unity-mode loop 1.1 deg at ff_hot but cost 1.8 dB of thd at tt, which
+# took model_thd past its limit, so the gates stay at 1 kohm
 GATE_RON = 1000.0
 
 # circuit around the amplifier
@@ -95,7 +97,15 @@ WIRE_OUT = wire_sum("out_stage", "xcwo") + wire_sum("rinola", "xcw_vout")
 
 RZ_WIDTH = 4.0
 DIVIDER_UNIT = 10e3
-DIVIDER_WIDTH = 2.0
+# four equal segments a unit, so that R_F is twelve and R_G four straight bars in one
+# common-centroid row
+DIVIDER_SEGMENTS = 4
+DIVIDER_BARS = (DIVIDER_TOP + DIVIDER_BOTTOM) / DIVIDER_UNIT * DIVIDER_SEGMENTS
+# rhigh mismatch in the kit's r3_cmc model: rsh 5 %um over sqrt(W L), W and L 0.01 um a device
+RHIGH_SHEET_SIGMA = 0.05
+RHIGH_WIDTH_SIGMA = 0.01
+RHIGH_LENGTH_SIGMA = 0.01
+GAIN_SIGMA = 0.0015
 TRIODE_LENGTH = 4.0
 TRIODE_MIN_WIDTH = 1.0
 GATE_LENGTH = 0.5
@@ -184,6 +194,11 @@ class Corner:
         self.rppd = passives["rppd_sheet"] / tt_passives["rppd_sheet"]
         self.rhigh = passives["rhigh_sheet"] / tt_passives["rhigh_sheet"]
         self.cmim = passives["cmim_area"] / tt_passives["cmim_area"]
+        self.cmim_density = passives["cmim_area"] * 1e3
+        self.rhigh_square = passives["rhigh_square"]
+        self.rhigh_substrate = passives["rhigh_substrate_ff_um2"]
+        self.rhigh_edge = passives["rhigh_edge_ff_um"]
+        self.gate_cap_w10 = passives["gate_cap_w10_ff"]
         self.current = factor
         node = np.array(passives["gate_node"])
         ron = np.array(passives["gate_ron_w10"])
@@ -351,6 +366,7 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
     i_pair, i_cas, i_sink = variable("i_pair"), variable("i_cas"), variable("i_sink")
     i_unit, i_driver, i_osink = variable("i_unit"), variable("i_driver"), variable("i_osink")
     cc, w_gate = variable("cc"), variable("w_gate")
+    w_bar, l_bar, c_feedback = variable("w_bar"), variable("l_bar"), variable("c_feedback")
     load_rest = VREF / LOAD_RESISTANCE * 1e6
     w["bias_p"], l["bias_p"] = monomial(bias["width"]), monomial(bias["length"])
     l["bias_n"] = monomial(BIAS_N_LENGTH)
@@ -421,15 +437,23 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
                    (OFFSET_SIGMA * 1e3) ** 2),
         # transmission gate at ss_cold, equal n and p widths
         less_equal("gate on-resistance", corners["ss_cold"].gate_ron_w10 * 10.0 / w_gate, GATE_RON),
+        # divider bars: their ratio's spread, and C_F across R_F on the tap's pole at ss_cold,
+        # where rhigh at wcs and cold gives the largest divider resistance
+        equal("divider bar squares", l_bar / w_bar, DIVIDER_UNIT / DIVIDER_SEGMENTS / corners["tt"].rhigh_square),
+        less_equal("gain sigma", gain_variance(w_bar, l_bar), GAIN_SIGMA ** 2),
+        greater_equal("C_F on the tap pole", (DIVIDER_TOP / DIVIDER_BOTTOM) * corners["ss_cold"].cmim * c_feedback,
+                      tap_capacitance(corners["ss_cold"], devices["ss_cold"]["pair"], w_gate, w_bar, l_bar)),
     ]
 
     supply = 2 * i_pair + 2 * i_cas + TRIM_UNITS * i_unit + i_driver + bias_supply()
     # a small area term picks the smallest devices where the objective does not care
     area = sum((w[r] * l[r] for r in ROLES), monomial(0.5, w_gate=1))
+    area += DIVIDER_BARS * w_bar * l_bar + c_feedback / corners["tt"].cmim_density
     bounds = {f"w_{r}": WIDTH_RANGE for r in ROLES}
     bounds.update({f"l_{r}": LENGTH_RANGE for r in ROLES})
     bounds.update(i_pair=(1.0, 1000.0), i_cas=(1.0, 1000.0), i_sink=(1.0, 2000.0), i_unit=(0.01, 10.0),
-                  i_driver=(10.0, 5000.0), i_osink=(1.0, 5000.0), cc=(100.0, 1e5), w_gate=WIDTH_RANGE)
+                  i_driver=(10.0, 5000.0), i_osink=(1.0, 5000.0), cc=(100.0, 1e5), w_gate=WIDTH_RANGE,
+                  w_bar=(0.5, 100.0), l_bar=(0.5, 500.0), c_feedback=(10.0, 1e4))
     if flicker_goal == "budget":
         constraints.append(less_equal("supply cap", supply, SUPPLY_CAP))
         _, flicker = noise_terms(corners["tt"], tt["pair"], tt["sink"], tt["mirror"])
@@ -441,10 +465,36 @@ def build(corners, fold, mirror_drop, share, bias, flicker_goal=True):
 
 
 GUESS = dict(i_pair=80.0, i_cas=40.0, i_sink=130.0, i_unit=0.25, i_driver=450.0, i_osink=300.0, cc=13000.0,
-             w_gate=20.0, w_pair=200.0, l_pair=2.0, w_tail=100.0, l_tail=2.0, w_sink=60.0, l_sink=2.0,
+             w_gate=20.0, w_bar=10.0, l_bar=20.0, c_feedback=1000.0,
+             w_pair=200.0, l_pair=2.0, w_tail=100.0, l_tail=2.0, w_sink=60.0, l_sink=2.0,
              w_ncas=40.0, l_ncas=1.0, w_pcas=60.0, l_pcas=1.0, w_mirror=60.0, l_mirror=2.0,
              w_driver=200.0, l_driver=0.5, w_osink=150.0, l_osink=1.0, w_bias_n=10.0, l_bias_n=2.0,
              w_dac_unit=1.0, l_dac_unit=4.0)
+
+
+def gain_variance(w_bar, l_bar):
+    """(sigma(G)/G)^2 of 1 + R_F/R_G from independent equal bars: the ratio's relative variance is
+    the bar's over the bars in R_F plus over those in R_G, times (R_F/(R_F + R_G))^2"""
+    bars_top = DIVIDER_TOP / DIVIDER_UNIT * DIVIDER_SEGMENTS
+    bars_bottom = DIVIDER_BOTTOM / DIVIDER_UNIT * DIVIDER_SEGMENTS
+    share = (DIVIDER_TOP / (DIVIDER_TOP + DIVIDER_BOTTOM)) ** 2 * (1 / bars_top + 1 / bars_bottom)
+    bar = (RHIGH_SHEET_SIGMA ** 2 / (w_bar * l_bar) + RHIGH_WIDTH_SIGMA ** 2 / w_bar ** 2
+           + RHIGH_LENGTH_SIGMA ** 2 / l_bar ** 2)
+    return share * bar
+
+
+def tap_capacitance(corner, pair, w_gate, w_bar, l_bar):
+    """What loads the tap, fF: the pair's gate through the sense gate (its source follows the inverting
+    input by half, its drain sits on the low-impedance fold), both sense gates, the wires at the tap
+    and the sense node, and the divider's substrate capacitance. Of a uniform RC line from VOUT the
+    whole of R_F's capacitance acts at the tap to first order, because its far end swings four
+    times the tap, and a third of R_G's."""
+    bars_top = DIVIDER_TOP / DIVIDER_UNIT * DIVIDER_SEGMENTS
+    bars_bottom = DIVIDER_BOTTOM / DIVIDER_UNIT * DIVIDER_SEGMENTS
+    bar = corner.rhigh_substrate * w_bar * l_bar + corner.rhigh_edge * 2 * (w_bar + l_bar)
+    wires = wire_sum("fb_divider", "xcwf", "xcws") + wire_sum("rinola", "xcw_inn")
+    return ((pair.cgg() + pair.cgd()) / 2 + corner.gate_cap_w10 * w_gate / 10.0 + wires
+            + (bars_top + bars_bottom / 3) * bar)
 
 
 def bias_supply():
@@ -650,6 +700,7 @@ def predictions(corners, devices, values, bias):
             flicker_1hz_uv=math.sqrt(flicker(1.0)) * 1e6,
             bias_core_ua=bias["currents"][name],
             gate_ron_ohm=corner.gate_ron_w10 * 10.0 / values["w_gate"],
+            **feedback_figures(corner, d, values),
         )
     tt = result["tt"]["devices"]
     sigma = math.sqrt(2 * PELGROM_P ** 2 / (values["w_pair"] * values["l_pair"])
@@ -658,6 +709,19 @@ def predictions(corners, devices, values, bias):
                       + 2 * PELGROM_P ** 2 * (tt["mirror"]["gm"] / tt["pair"]["gm"]) ** 2
                       / (values["w_mirror"] * values["l_mirror"]))
     return result, sigma
+
+
+def feedback_figures(corner, d, values):
+    """The tap's load and the feedback pole that it makes without C_F, through the divider's
+    Thevenin resistance and the sense gate"""
+    tap = evaluate(tap_capacitance(corner, d["pair"], variable("w_gate"), variable("w_bar"), variable("l_bar")),
+                   values)
+    thevenin = DIVIDER_TOP * DIVIDER_BOTTOM / (DIVIDER_TOP + DIVIDER_BOTTOM) * corner.rhigh
+    gate = corner.gate_ron_w10 * 10.0 / values["w_gate"]
+    c_feedback = values["c_feedback"] * corner.cmim
+    return dict(tap_capacitance_ff=tap, feedback_cap_ff=c_feedback,
+                feedback_pole_mhz=1 / (2 * math.pi * (thevenin + gate) * tap * 1e-15) / 1e6,
+                feedback_zero_mhz=1 / (2 * math.pi * DIVIDER_TOP * corner.rhigh * c_feedback * 1e-15) / 1e6)
 
 
 def current_nodes(values, corners):
@@ -791,10 +855,14 @@ def role_sizes(values, bias, predicted, passives, tables, fold, mirror_drop):
     side = round(round_grid(math.sqrt(values["cc"] / (sheet["cmim_area"] * 1e3))), 3)
     sizes["cc"] = dict(model="cap_cmim", w=side, l=side, capacitance_ff=values["cc"])
 
-    # divider and gate
-    sizes["divider_unit"] = dict(model="rhigh", w=DIVIDER_WIDTH,
-                                 l=round(round_grid(resistor_length(DIVIDER_UNIT, DIVIDER_WIDTH, "rhigh", sheet)), 3),
-                                 resistance_ohm=DIVIDER_UNIT)
+    # divider, C_F and gate
+    bar = DIVIDER_UNIT / DIVIDER_SEGMENTS
+    width = round(round_grid(values["w_bar"]), 3)
+    sizes["divider_bar"] = dict(model="rhigh", w=width,
+                                l=round(round_grid(resistor_length(bar, width, "rhigh", sheet)), 3),
+                                resistance_ohm=bar, bars=int(DIVIDER_BARS))
+    side = round(round_grid(math.sqrt(values["c_feedback"] / (sheet["cmim_area"] * 1e3))), 3)
+    sizes["feedback_cap"] = dict(model="cap_cmim", w=side, l=side, capacitance_ff=values["c_feedback"])
     sizes["tg_n"] = sizes_entry(values["w_gate"], GATE_LENGTH, model="sg13_hv_nmos", finger_max=GATE_FINGER)
     sizes["tg_p"] = sizes_entry(values["w_gate"], GATE_LENGTH, model="sg13_hv_pmos", finger_max=GATE_FINGER)
 
@@ -890,6 +958,7 @@ def main():
         sys.exit(1)
 
     predicted, sigma = predictions(corners, devices, values, bias)
+    gain_sigma = math.sqrt(gain_variance(values["w_bar"], values["l_bar"]))
     margins = solution.margins()
     fit_rows = fit_errors_at_optimum(corners, devices, values, tables)
 
@@ -902,7 +971,7 @@ def main():
                     load_at_rest=VREF / LOAD_RESISTANCE * 1e6, bias=bias_supply(),
                     supply=objective)
 
-    print_report(sizes, currents, predicted, sigma, margins, fit_rows, sums, fits)
+    print_report(sizes, currents, predicted, sigma, gain_sigma, margins, fit_rows, sums, fits)
 
     document = dict(
         generated_by=COMMAND,
@@ -916,6 +985,7 @@ def main():
         currents_tt=currents,
         predicted=predicted,
         offset_sigma_mv=sigma,
+        gain_sigma_percent=100 * gain_sigma,
         bias_core=dict(width=bias["width"], length=bias["length"], k=BIAS_K, i_ref_ua=I_REF,
                        rs_ohm=bias["resistance_megohm"] * 1e6, core_current_ua=bias["currents"]),
         margins=[dict(name=n, kind=k, value=f, margin=m) for n, k, f, m in margins],
@@ -927,7 +997,7 @@ def main():
     print(f"\nwrote {SIZES.relative_to(ROOT)}")
 
 
-def print_report(sizes, currents, predicted, sigma, margins, fit_rows, sums, fits):
+def print_report(sizes, currents, predicted, sigma, gain_sigma, margins, fit_rows, sums, fits):
     print("\nsizes (um)")
     print(f"  {'role':14s} {'W':>9s} {'L':>6s} {'ng':>4s} {'I (uA)':>9s}")
     for role, s in sizes.items():
@@ -939,17 +1009,23 @@ def print_report(sizes, currents, predicted, sigma, margins, fit_rows, sums, fit
         print(f"  {role} {sizes[role]['resistance_ohm'] / 1e3:.2f} kohm (w {sizes[role]['w']} l {sizes[role]['l']} um)")
     print(f"  cc {sizes['cc']['capacitance_ff'] / 1e3:.2f} pF ({sizes['cc']['w']} x {sizes['cc']['l']} um), "
           f"rz {sizes['rz']['resistance_ohm']:.0f} ohm, R_S {sizes['rs_unit']['resistance_ohm'] * RS_UNITS:.0f} ohm")
+    bar = sizes["divider_bar"]
+    print(f"  divider {bar['bars']} rhigh bars of {bar['w']} x {bar['l']} um "
+          f"({bar['bars'] * bar['w'] * bar['l']:.0f} um2), C_F {sizes['feedback_cap']['capacitance_ff']:.0f} fF "
+          f"({sizes['feedback_cap']['w']} x {sizes['feedback_cap']['l']} um)")
     print("\nbranch currents at tt (uA)")
     for name, value in currents.items():
         print(f"  {name:15s} {value:9.3f}")
     print("\npredicted")
     keys = ["gain_db", "first_stage_db", "f_u_mhz", "p2_mhz", "p2_over_f_u", "fold_pole_mhz", "mirror_pole_mhz",
             "phase_margin_estimate_deg", "noise_10k_nv", "noise_transistors_10k_nv", "flicker_1hz_uv",
-            "gm1_us", "gm2_us", "c_x_ff", "rz_for_zero_on_p2_ohm", "gate_ron_ohm", "sink_gm_r", "mirror_gm_r"]
+            "gm1_us", "gm2_us", "c_x_ff", "rz_for_zero_on_p2_ohm", "gate_ron_ohm", "sink_gm_r", "mirror_gm_r",
+            "tap_capacitance_ff", "feedback_cap_ff", "feedback_pole_mhz", "feedback_zero_mhz"]
     print(f"  {'':28s}" + "".join(f"{c:>12s}" for c in predicted))
     for key in keys:
         print(f"  {key:28s}" + "".join(f"{predicted[c][key]:12.3f}" for c in predicted))
     print(f"  offset sigma before trim {sigma:.3f} mV")
+    print(f"  gain sigma from the divider {100 * gain_sigma:.3f} % (bound {100 * GAIN_SIGMA:g} %)")
     print("\nconstraint margins (1/f - 1, equalities as f - 1)")
     for name, kind, f, margin in margins:
         print(f"  {name:45s} {kind:2s} {100 * margin:9.3f} %")

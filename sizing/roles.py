@@ -42,10 +42,11 @@ INSTANCES = {
         ("xp4", "pcas"),
     ],
     "out_stage": [("xmp", "driver"), ("xmn", "osink"), ("xrz", "rz"), ("xcc", "cc")],
-    "fb_divider": [
-        ("xr1", "divider_unit"), ("xr2", "divider_unit"), ("xr3", "divider_unit"), ("xr4", "divider_unit"),
-        ("xsfn", "tg_n"), ("xsfp", "tg_p"), ("xson", "tg_n"), ("xsop", "tg_p"), ("xmin", "logic_n"),
-        ("xmip", "logic_p"),
+    "fb_divider": [(f"xrf{bar}", "divider_bar") for bar in range(1, 13)]
+    + [(f"xrg{bar}", "divider_bar") for bar in range(1, 5)]
+    + [
+        ("xcf", "feedback_cap"), ("xsfn", "tg_n"), ("xsfp", "tg_p"), ("xson", "tg_n"), ("xsop", "tg_p"),
+        ("xmin", "logic_n"), ("xmip", "logic_p"),
     ],
     "trim_dac": [
         item

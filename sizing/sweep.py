@@ -110,7 +110,9 @@ def mos_deck(corner, kind, length):
 
 
 def passive_deck(corner):
-    # rppd and rhigh at 1 V, cap_cmim at 1 MHz, transmission gate at 10 mV across
+    # rppd and rhigh at 1 V, cap_cmim at 1 MHz, transmission gate at 10 mV across. the sense
+    # switch's capacitance is one gate on and one off with the sense and tap ends tied, and
+    # rhigh's substrate capacitance comes from two sizes to split its area and edge terms
     return f"""* passives and gate at {corner}
 .include header_{corner}.sp
 vr1 r1 0 1
@@ -129,6 +131,16 @@ vab a b 0.01
 xn a vdd b 0 sg13_hv_nmos w=10u l=0.5u ng=2
 xp a 0 b vdd sg13_hv_pmos w=10u l=0.5u ng=2
 vbb bb 0 0
+vs s 0 dc 1.5 ac 1
+vo o 0 1.5
+xsn s vdd s 0 sg13_hv_nmos w=10u l=0.5u ng=2
+xsp s 0 s vdd sg13_hv_pmos w=10u l=0.5u ng=2
+xon o 0 s 0 sg13_hv_nmos w=10u l=0.5u ng=2
+xop o vdd s vdd sg13_hv_pmos w=10u l=0.5u ng=2
+vsub1 sub1 0 dc 0 ac 1
+xsub1 sub1 sub1 0 rhigh w=10u l=20u
+vsub2 sub2 0 dc 0 ac 1
+xsub2 sub2 sub2 0 rhigh w=20u l=40u
 .control
 op
 let rppd = 1/abs(i(vr1))
@@ -142,6 +154,12 @@ echo "rhigh_long $&rhigh_long"
 ac lin 1 1meg 1meg
 let cmim = abs(imag(i(vc1)))/(2*pi*1e6)
 echo "cmim $&cmim"
+let gate_cap = abs(imag(i(vs)))/(2*pi*1e6)
+let rhigh_cap_small = abs(imag(i(vsub1)))/(2*pi*1e6)
+let rhigh_cap_large = abs(imag(i(vsub2)))/(2*pi*1e6)
+echo "gate_cap $&gate_cap"
+echo "rhigh_cap_small $&rhigh_cap_small"
+echo "rhigh_cap_large $&rhigh_cap_large"
 dc va 0.2 {CORNERS[corner]['vdd'] - 0.2:.2f} 0.05
 wrdata gate_{corner}.txt i(vab)
 .endc
@@ -198,7 +216,8 @@ def mos_table(corner, kind, length):
     return rows
 
 
-PASSIVE_NAMES = ("rppd", "rhigh", "cmim", "rppd_long", "rhigh_long")
+PASSIVE_NAMES = ("rppd", "rhigh", "cmim", "rppd_long", "rhigh_long", "gate_cap", "rhigh_cap_small",
+                 "rhigh_cap_large")
 
 
 def passive_results(corner, stdout):
@@ -212,6 +231,10 @@ def passive_results(corner, stdout):
     names, data = read_wrdata(BUILD / f"gate_{corner}.txt")
     node = data[:, 0]
     resistance = 0.01 / np.abs(data[:, 1])
+    # 10 x 20 um and 20 x 40 um against C = area W L + edge 2 (W + L)
+    small, large = values["rhigh_cap_small"] * 1e15, values["rhigh_cap_large"] * 1e15
+    edge = (4 * small - large) / 120.0
+    area = (small - 60.0 * edge) / 200.0
     return {
         "rppd_sheet": values["rppd"] / 10.0,
         "rhigh_sheet": values["rhigh"] / 10.0,
@@ -223,6 +246,9 @@ def passive_results(corner, stdout):
         "rhigh_end_um": values["rhigh"] - 10.0 * (values["rhigh_long"] - values["rhigh"] / 2) / 5.0,
         "gate_node": node.tolist(),
         "gate_ron_w10": resistance.tolist(),
+        "gate_cap_w10_ff": values["gate_cap"] * 1e15,
+        "rhigh_substrate_ff_um2": area,
+        "rhigh_edge_ff_um": edge,
     }
 
 
@@ -266,7 +292,8 @@ def main():
     print(f"sweep: {count} bias points from {len(decks)} ngspice runs in {len(tables)} tables")
     for corner, p in passives.items():
         print(f"  {corner:8s} rppd {p['rppd_sheet']:7.1f} ohm/sq  rhigh {p['rhigh_sheet']:7.1f} ohm/sq"
-              f"  cmim {p['cmim_area'] * 1e3:5.3f} fF/um2  gate {max(p['gate_ron_w10']):6.0f} ohm worst (w=10u)")
+              f"  cmim {p['cmim_area'] * 1e3:5.3f} fF/um2  gate {max(p['gate_ron_w10']):6.0f} ohm worst, "
+              f"{p['gate_cap_w10_ff']:5.1f} fF (w=10u)  rhigh to substrate {p['rhigh_substrate_ff_um2'] * 1e3:4.1f} aF/um2")
 
 
 def load_table(kind, corner, folder=TABLES):

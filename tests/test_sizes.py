@@ -12,7 +12,8 @@ def test_committed_netlists_match_the_program():
     assert rows
     assert problems(rows) == []
     roles = {row[2] for row in rows}
-    assert {"pair", "tail", "driver", "bias_pk", "rs_unit", "dac_unit", "tg_n", "startup_kick"} <= roles
+    assert {"pair", "tail", "driver", "bias_pk", "rs_unit", "dac_unit", "tg_n", "startup_kick", "divider_bar",
+            "feedback_cap"} <= roles
 
 
 def test_wrong_width_fails(tmp_path):
@@ -42,11 +43,11 @@ def test_missing_device_and_multiplier_fail(tmp_path):
     folder = tmp_path / "netlist"
     shutil.copytree(NETLIST, folder)
     divider = folder / "fb_divider.spice"
-    lines = [line for line in divider.read_text().splitlines() if not line.startswith("xr4 ")]
+    lines = [line for line in divider.read_text().splitlines() if not line.startswith("xrg4 ")]
     lines = [line.replace("xmip unity_b unity vdd vdd sg13_hv_pmos", "xmip unity_b unity vdd vdd sg13_hv_pmos m=2")
              for line in lines]
     divider.write_text("\n".join(lines) + "\n")
     bad = {(row[1], row[5].split()[0]) for row in problems(check(folder, SIZES))}
-    assert ("xr4", "missing") in bad
+    assert ("xrg4", "missing") in bad
     assert ("xmip", "m=") in bad
 
