@@ -62,10 +62,11 @@ INSTANCES = {
     "out_stage": [("xmp", "driver"), ("xmn", "osink"), ("xrz", "rz")]
     + [(f"xcc{unit}", "cc") for unit in range(1, CC_UNITS + 1)]
     + [("xpdn", "logic_n"), ("xpdp", "logic_p"), ("xpx", "x_pullup")],
-    "fb_divider": [
-        ("xr1", "divider_unit"), ("xr2", "divider_unit"), ("xr3", "divider_unit"), ("xr4", "divider_unit"),
-        ("xsfn", "tg_n"), ("xsfp", "tg_p"), ("xson", "tg_n"), ("xsop", "tg_p"), ("xmin", "logic_n"),
-        ("xmip", "logic_p"),
+    "fb_divider": [(f"xrf{bar}", "divider_bar") for bar in range(1, 13)]
+    + [(f"xrg{bar}", "divider_bar") for bar in range(1, 5)]
+    + [
+        ("xcf", "feedback_cap"), ("xsfn", "tg_n"), ("xsfp", "tg_p"), ("xson", "tg_n"), ("xsop", "tg_p"),
+        ("xmin", "logic_n"), ("xmip", "logic_p"),
     ],
     "trim_dac": [
         item
