@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := thd openloop noise supply startup trim model
+BENCHES := thd openloop noise supply startup unity static_gain steps psrr powerdown trim model
 CORNER ?= tt
 SETUP := build/.setup
 PDK_ROOT ?= /opt/pdk

@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "crossings"
-BENCHES = ["openloop", "supply", "startup", "noise", "thd"]
+BENCHES = ["openloop", "supply", "startup", "noise", "thd", "unity", "steps", "psrr", "powerdown"]
 
 CROSSINGS = [
     ("ss_hot_low", "ss", 3.0, 85, "wcs"),

@@ -127,13 +127,17 @@ def test_crossings_table_places_each_figure_and_marks_the_missing(tmp_path):
         folder = tmp_path / f"crossings.sim.{bench}" / "spec"
         folder.mkdir(parents=True)
         rows = {"openloop": "ugf,ss_hot_low,12.07,MHz,extracted\nugf,tt,15.02,MHz,extracted\n",
-                "startup": "startup,tt temp=-20,10.01,us,extracted\nstartup,tt temp=85,10.03,us,extracted\n"}
+                "startup": "startup,tt temp=-20,10.01,us,extracted\nstartup,tt temp=85,10.03,us,extracted\n",
+                "powerdown": "wakeup,ff_cold_high,3.31,us,extracted\n"}
         (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + rows.get(bench, ""))
     text = crossings_table.table(crossings_table.read(tmp_path), "test run")
-    blocks = {block.split("\n")[0].strip(): block for block in text.split("   * - ")[1:]}
+    locked, own = text.split("Rows of the project's own")
+    blocks = {block.split("\n")[0].strip(): block for block in locked.split("   * - ")[1:]}
     assert "     - 12.07" in blocks["ss_hot_low"] and "     - 15.02" in blocks["tt"]
     assert "     - 10.01, 10.03" in blocks["tt"]
     assert "not run" in blocks["ff_hot"]
+    blocks = {block.split("\n")[0].strip(): block for block in own.split("   * - ")[1:]}
+    assert "     - 3.31" in blocks["ff_cold_high"] and "3.31" not in blocks["ff_hot"]
 
 
 def test_crossings_table_fails_without_a_bench(tmp_path):
