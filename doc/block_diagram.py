@@ -50,7 +50,7 @@ def draw(path):
     axes.axis("off")
 
     # bias on top
-    block(axes, 2.0, 5.35, 3.0, 1.15, "bias", ["constant-gm, start-up", "VBP VBPC VBNC VBN, VBO"])
+    block(axes, 2.0, 5.35, 3.0, 1.15, "bias", ["constant-gm, start-up, PD", "VBP VBPC VBNC VBN, VBO"])
 
     # rinola_core, the drawn cell
     axes.add_patch(FancyBboxPatch((1.55, 2.05), 3.0, 2.75, boxstyle="round,pad=0,rounding_size=0.1",
@@ -62,10 +62,10 @@ def draw(path):
     axes.text(1.95, 3.35, "−", fontsize=10, va="center")
 
     # output stage
-    block(axes, 5.3, 2.95, 2.0, 1.45, "out_stage", ["PMOS CS, NMOS sink", "Miller rz + cc", "X to VOUT"])
+    block(axes, 5.3, 2.95, 2.0, 1.45, "out_stage", ["PMOS CS, NMOS sink", "Miller rz + 2 cc", "X to VDD in PD"])
 
     # feedback divider
-    block(axes, 4.9, 0.35, 2.8, 1.3, "fb_divider", ["4 × 10 kΩ rhigh", "unity gate across 30 kΩ"])
+    block(axes, 4.9, 0.35, 2.8, 1.3, "fb_divider", ["16 rhigh bars, C_F", "sense switch: VFB,", "or VOUT in unity"])
 
     # sar load
     block(axes, 8.55, 2.2, 1.65, 1.15, "SAR input", ["10 kΩ ∥ 10 pF"], colour=LOAD, dashed=True)
@@ -85,7 +85,11 @@ def draw(path):
 
     # feedback
     wire(axes, [(8.0, 3.77), (8.0, 1.3), (7.7, 1.3)], arrow=True)
-    wire(axes, [(4.9, 1.3), (1.2, 1.3), (1.2, 3.35), (1.8, 3.35)], arrow=True, label="VFB", at=0)
+    wire(axes, [(4.9, 1.3), (1.2, 1.3), (1.2, 3.35), (1.8, 3.35)], arrow=True, label="SENSE", at=0)
+
+    # power-down
+    pin(axes, 0.55, 5.92, "PD")
+    wire(axes, [(0.55, 5.92), (2.0, 5.92)], arrow=True)
 
     # trim code, unity and reference
     pin(axes, 0.55, 2.62, "TRIM5..0")

@@ -1,19 +1,20 @@
 # Rinola
 
-Rinola is a single-ended, gain-of-4 ADC driver for a wearable biopotential chip on IHP SG13G2. It takes the programmable front end's output around the 1.5 V reference and drives a 12-bit SAR input (10 kΩ in parallel with 10 pF) with −70 dBc THD at 2 Vpp. It runs from 3.0 to 3.6 V on sg13_hv devices over −20 to 85 °C. A two-stage Miller amplifier closes a non-inverting gain-of-4 loop through an rhigh divider. The folding sinks and the mirror of the first stage are degenerated in rppd to cut their flicker noise. A 6-bit current DAC trims the offset at production, and a transmission gate sets unity gain for that trim. Every device is sized by a geometric program fitted to sg13_hv simulations. The first stage with the trim DAC (rinola_core) is drawn by a gdstk script and simulated from its extraction. A Verilog-A model, fitted at each corner to simulations of the blocks, gives the records too long for transistors: 64k-point spectra and trim statistics over 200 samples.
+Rinola is a single-ended, gain-of-4 ADC driver for a wearable biopotential chip on IHP SG13G2. It takes the programmable front end's output around the 1.5 V reference and drives a 12-bit SAR input (10 kΩ in parallel with 10 pF) with −70 dBc THD at 2 Vpp. It runs from 3.0 to 3.6 V on sg13_hv devices over −20 to 85 °C. A two-stage Miller amplifier closes a non-inverting gain-of-4 loop through an rhigh divider. The folding sinks and the mirror of the first stage are degenerated in rppd to cut their flicker noise. A 6-bit current DAC trims the offset at production, and a sense switch at the inverting input sets unity gain for that trim, carrying only the pair's gate current so that its on-resistance never enters the gain. A power-down pin turns every branch off between a wearable's measurements. Every device is sized by a geometric program fitted to sg13_hv simulations. The first stage with the trim DAC (rinola_core) is drawn by a gdstk script and simulated from its extraction. A Verilog-A model, fitted at each corner to simulations of the blocks, gives the records too long for transistors: 64k-point spectra and trim statistics over 200 samples.
 
 ```
                  VDD (3.0 to 3.6 V)
-   bias ──VBP, VBPC, VBNC, VBN, VBO─────────────────┐
+   PD ── bias ──VBP, VBPC, VBNC, VBN, VBO───────────┐
                          │                          │
  VIP ──[1 kΩ source]── + fc_stage ──X── out_stage ──┬── VOUT ──[10 kΩ ∥ 10 pF]── VSS
                    ┌── −  (folded   )    (CS + Cc,  │
-                   │      (nodes FA,FB)   Rz)       │
+                   │      (nodes FA,FB)   Rz, PD)   │
                    │        ▲   ▲                   │
    TRIM5..0 ── trim_dac ────┘   ┘                   │
                    │                                │
-                   └── VFB ── fb_divider ───────────┘
-                                 │  (30 kΩ VOUT-VFB, 10 kΩ VFB-VREF, gate across 30 kΩ)
+                   └── SENSE ── fb_divider ─────────┘
+                                 │  30 kΩ ∥ C_F from VOUT to VFB, 10 kΩ from VFB to VREF;
+                                 │  SENSE to VFB, or to VOUT with UNITY high
    UNITY ────────────────────────┘
    VREF (1.5 V) ── fb_divider bottom
 ```
@@ -92,14 +93,14 @@ Outside CI:
 |---|---|---|---|
 | VDD | supply | 3.0 to 3.6 V | analog supply |
 | VSS | supply | 0 V | ground and substrate |
-| VREF | input | 1.5 V, source ≤ 10 Ω to 100 kHz | bottom of the feedback divider, which draws ±25 µA from it at full swing |
+| VREF | input | 1.5 V, source ≤ 10 Ω to 100 kHz | bottom of the feedback divider, which draws ±25 µA from it at full swing at tt (±38 µA at ff_hot), and 23 to 42 µA with PD high |
 | VIP | input | 1.25 to 1.75 V | signal from the front end, 1 kΩ source |
 | VOUT | output | 0.5 to 2.5 V | to the SAR input |
 | UNITY | input | 0 or VDD | high sets unity gain (test and trim) |
 | TRIM5 to TRIM0 | input | 0 or VDD | trim code, offset binary, MSB first; a higher code moves the offset up |
 | PD | input | 0 or VDD | high powers Rinola down: every branch is off and VOUT is left on the divider from VREF |
 
-VOUT = VREF + 4 (VIP − VREF) in normal mode and VOUT = VIP in unity mode. The gain is 1 + R_F/(R_G + Z_ref), so VREF must be driven from a low impedance (3.980 at 67 Ω).
+VOUT = VREF + 4 (VIP − VREF) in normal mode and VOUT = VIP in unity mode, within the offset. The gain is 1 + R_F/(R_G + Z_ref), so VREF must be driven from a low impedance (3.980 at 67 Ω).
 
 ## Documents
 
