@@ -5,7 +5,7 @@ xmp out x vdd vdd sg13_hv_pmos w=850.11u l=0.5u ng=86 $ 500 uA, gm2 5.80 ms for 
 xmn out vbo vss vss sg13_hv_nmos w=175u l=1u ng=35 $ 17.5 x the 20 uA vbo diode, same finger width, 350 uA
 
 * miller compensation
-xrz x zc vss rppd w=4u l=4.73u $ 319 ohm, zero on p2 where gm2 rz is lowest
+xrz x zc vss rppd w=4u l=6.975u $ 464 ohm, zero at 3 f_u and below p2, sized at ff_hot
 xcc1 zc out cap_cmim w=63.685u l=63.685u $ half of 12.30 pf for f_u of 12 mhz at ss_cold, 4056 um2 within mim.g
 xcc2 zc out cap_cmim w=63.685u l=63.685u $ same as xcc1
 

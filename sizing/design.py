@@ -26,6 +26,9 @@ UNITY_HZ = 12e6
 UNITY_ERROR = 12.00 / 10.78
 POLE_RATIO = 4.0
 POLE_RATIO_LOW_OUTPUT = 2.5
+# rz puts the miller zero at this multiple of f_u, below p2, as a lead for the unity-mode loop,
+# whose 1 kohm source into the pair's input capacitance costs about 11 deg at ff_hot
+ZERO_OVER_UNITY = 3.0
 PHASE_MARGIN_DEG = 62.0
 NOISE_10K = 18e-9
 FLICKER_1HZ = 0.75e-6
@@ -853,8 +856,8 @@ def role_sizes(values, bias, predicted, passives, tables, fold, mirror_drop):
     sizes["bias_n_degeneration"] = degeneration(SINK_DEGENERATION, I_REF, DEGENERATION_WIDTH["bias_n"])
     sizes["bias_nb_degeneration"] = degeneration(SINK_DEGENERATION, branch, DEGENERATION_WIDTH["bias_n"])
 
-    # compensation, zero placed where gm2 Rz is lowest
-    rz = min(p["rz_for_zero_on_p2_ohm"] / predicted_rppd(c) for c, p in predicted.items())
+    # compensation
+    rz = miller_resistance(predicted, {c: predicted_rppd(c) for c in predicted})
     sizes["rz"] = dict(model="rppd", w=RZ_WIDTH, l=round(round_grid(resistor_length(rz, RZ_WIDTH, "rppd", sheet)), 3),
                        resistance_ohm=rz)
     side = round(round_grid(math.sqrt(values["cc"] / CC_UNITS / (sheet["cmim_area"] * 1e3))), 3)
@@ -876,6 +879,16 @@ def role_sizes(values, bias, predicted, passives, tables, fold, mirror_drop):
     for role, fixed in FIXED.items():
         sizes[role] = dict(fixed, w_finger=fixed["w"] / fixed["ng"])
     return sizes
+
+
+def miller_resistance(predicted, rppd):
+    """Rz at tt, ohm. Rz = 1/gm2 + 1/(k gm1) puts the zero at k f_u, and the corner that needs the
+    most sets it, so the zero lies at or below k f_u everywhere. It must never lie above p2."""
+    rz = max((1e6 / p["gm2_us"] + 1e6 / (ZERO_OVER_UNITY * p["gm1_us"])) / rppd[c] for c, p in predicted.items())
+    above = [c for c, p in predicted.items() if rz * rppd[c] < p["rz_for_zero_on_p2_ohm"]]
+    if above:
+        raise SystemExit(f"design: the miller zero lies above p2 at {', '.join(above)}")
+    return rz
 
 
 def predicted_rppd(corner):

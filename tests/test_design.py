@@ -1,6 +1,7 @@
 import pytest
 
-from sizing.design import CurrentSumError, check_current_sums, current_nodes, load_share_search
+from sizing.design import (ZERO_OVER_UNITY, CurrentSumError, check_current_sums, current_nodes, load_share_search,
+                           miller_resistance)
 from sizing.gp import Infeasible, Problem, equal, greater_equal, less_equal, monomial, variable
 
 # common-source stage: PMOS driver with gm = c sqrt(I W), NMOS sink mirrored 15:1 from a bias
@@ -96,3 +97,23 @@ def test_doctored_design_solution_fails():
     doctored = dict(values, i_driver=440.0)
     with pytest.raises(CurrentSumError, match="VOUT driver"):
         check_current_sums(current_nodes(doctored, corners))
+
+
+def test_miller_zero_at_its_multiple_of_f_u():
+    predicted = {
+        "tt": dict(gm1_us=1200.0, gm2_us=5800.0, rz_for_zero_on_p2_ohm=350.0),
+        "ff_hot": dict(gm1_us=1300.0, gm2_us=6100.0, rz_for_zero_on_p2_ohm=360.0),
+    }
+    rppd = {"tt": 1.0, "ff_hot": 0.9}
+    rz = miller_resistance(predicted, rppd)
+    hot = 1e6 / 6100.0 + 1e6 / (ZERO_OVER_UNITY * 1300.0)
+    assert rz == pytest.approx(hot / 0.9)
+    # the zero's distance from 1/gm2 against 1/(k gm1): exactly k f_u at ff_hot, lower at tt
+    assert (rz * 0.9 - 1e6 / 6100.0) * ZERO_OVER_UNITY * 1300.0 == pytest.approx(1e6)
+    assert (rz - 1e6 / 5800.0) * ZERO_OVER_UNITY * 1200.0 > 1e6
+
+
+def test_miller_zero_above_p2_fails():
+    predicted = {"tt": dict(gm1_us=1200.0, gm2_us=5800.0, rz_for_zero_on_p2_ohm=900.0)}
+    with pytest.raises(SystemExit, match="above p2 at tt"):
+        miller_resistance(predicted, {"tt": 1.0})
