@@ -18,8 +18,13 @@ UNITS = {"gm1": "S", "gm1_a1": "1/V", "gm1_a2": "1/V2", "imax": "A", "r1": "ohm"
          "r1_a2": "1/V2", "vx0": "V", "c1": "F", "rz": "ohm", "cc": "F", "vg0": "V", "p0": "A",
          "p1": "S", "p2": "A/V2", "p3": "A/V3", "go": "S", "go2": "A/V2", "go3": "A/V3", "gou": "A/V2",
          "vo0": "V", "co": "F", "rdiv": "ohm", "k1": "", "k2": "1/V", "k3": "1/V2", "cin": "F",
+         "cin_inn": "F", "rtap": "ohm", "cf": "F", "vt0": "V", "tspan": "V", "ctap": "F",
+         "ron_tap": "ohm", "ron_out": "ohm",
          "lsb": "V", "code0": "", "vos0": "V", "vcm0": "V", "iq": "A", "fp1": "Hz", "uspan": "V", "wspan": "V",
          "tnom": "C"}
+UNITS.update({f"{name}_a{order}": "1/V" if order == 1 else f"1/V{order}"
+              for name, top in (("ctap", fit.TAP_ORDER), ("ron_tap", fit.GATE_ORDER), ("ron_out", fit.GATE_ORDER))
+              for order in range(1, top + 1)})
 SLEW_LOW, SLEW_HIGH = 1.35, 1.65
 
 
@@ -187,7 +192,10 @@ def main():
     first, first_errors, diagnostics = fit.first_stage(folder, vx)
     second, second_errors, output_diagnostics = fit.output_stage(folder, vx, vref)
     tap, tap_errors = fit.divider(folder, vref)
-    for part, part_errors in ((first, first_errors), (second, second_errors), (tap, tap_errors)):
+    load, load_errors, tap_diagnostics = fit.tap(decks.points(logs["divider"], "tap_point", 6), vref)
+    gates, gate_errors = fit.sense_gates(folder, vref, load["tspan"], blocks.SWEEP_W)
+    for part, part_errors in ((first, first_errors), (second, second_errors), (tap, tap_errors),
+                              (load, load_errors), (gates, gate_errors)):
         params.update(part)
         errors.update(part_errors)
     params.update(fit.capacitances(core, out, fit.wire_loads()))
@@ -198,15 +206,21 @@ def main():
     params["tnom"] = float(env.get("SIGNOFF_TEMP", 27))
     params = {name: float(value) for name, value in params.items()}
     diagnostics.update(output_diagnostics)
+    diagnostics.update(tap_diagnostics)
 
     # the current limit from the transistors' slew, since the stage slews past its dc limit
-    first_rates = decks.figures(decks.run(folder, "model_slew_dc", model_slew_deck(header, params)),
-                                ["slew_rise_vus", "slew_fall_vus"])
-    transistor_rate = (slew["slew_rise_vus"] + slew["slew_fall_vus"]) / 2
-    model_rate = (first_rates["slew_rise_vus"] + first_rates["slew_fall_vus"]) / 2
     diagnostics["imax_dc_ua"] = params["imax"] * 1e6
-    params["imax"] *= transistor_rate / model_rate
-    errors["imax"] = abs(first_rates["slew_rise_vus"] - first_rates["slew_fall_vus"]) / (2 * model_rate)
+    transistor_rate = (slew["slew_rise_vus"] + slew["slew_fall_vus"]) / 2
+
+    def model_rate(imax, step):
+        deck = model_slew_deck(header, dict(params, imax=imax))
+        rates = decks.figures(decks.run(folder, f"model_slew_{step}", deck), ["slew_rise_vus", "slew_fall_vus"])
+        return (rates["slew_rise_vus"] + rates["slew_fall_vus"]) / 2, rates
+
+    params["imax"], rates, steps = fit.match_slew(model_rate, params["imax"], transistor_rate)
+    mean = (rates["slew_rise_vus"] + rates["slew_fall_vus"]) / 2
+    errors["imax"] = abs(mean - transistor_rate) / transistor_rate
+    diagnostics["slew_match_runs"] = steps
 
     (folder / "model_params.json").write_text(json.dumps({
         "corner": env.get("SIGNOFF_CORNER"), "temp": params["tnom"], "vdd": float(env["SIGNOFF_VDD"]),

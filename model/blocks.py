@@ -15,6 +15,8 @@ STEP_W = 0.05
 CODES = (0, 16, 31, 32, 33, 48, 63)
 LARGE_VD = 0.4
 BIAS_NETS = ("vbp", "vbpc", "vbnc", "vbn", "vbo")
+GATE_CURRENT = 0.5e-6
+TAP_FREQUENCY = 100e3
 
 
 def trim_sources(code, vdd):
@@ -183,21 +185,70 @@ wrdata grid.txt i(vo)
 
 
 def divider_deck(env):
-    """fb_divider in gain 4 with its output forced and its reference held: the tap and the
-    current against the output."""
+    """fb_divider with its output forced and its reference held: the tap against the output
+    in gain 4, each sense gate's on-resistance, and the tap's admittance against its level."""
     vdd = float(env["SIGNOFF_VDD"])
     vref = float(env.get("SIGNOFF_VREF", 1.5))
+    sweep = f"vo {vref - SWEEP_W} {vref + SWEEP_W + STEP_W / 20} {STEP_W / 10}"
+    gate_sweep = f"vo {vref - SWEEP_W} {vref + SWEEP_W + STEP_W / 2} {STEP_W}"
+    levels = " ".join(f"{level:.4f}" for level in vref + np.arange(-SWEEP_W, SWEEP_W + STEP_W / 2, STEP_W))
+    omega = 2 * np.pi * TAP_FREQUENCY
     return f"""fb_divider characterisation
 {decks.header(env['SIGNOFF_HEADER'])}
 .include {env['SIGNOFF_NETLIST']}
 vsup vdd 0 {vdd}
-xfb vdd 0 out ref 0 fb fb_divider
-vo out 0 {vref}
+xfb vdd 0 out ref unity sense fb_divider
+vo out 0 {vref} ac 0
 vr ref 0 {vref}
+vunity unity 0 0
+isense 0 sense dc 0 ac 0
 .options reltol=1e-9 abstol=1e-16 vntol=1e-12
 .control
-dc vo {vref - SWEEP_W} {vref + SWEEP_W + STEP_W / 20} {STEP_W / 10}
-wrdata divider.txt v(fb) i(vr)
+dc {sweep}
+wrdata divider.txt v(sense) i(vr)
+destroy all
+
+* each gate from the difference of two opposite currents into sense
+alter isense dc={GATE_CURRENT}
+dc {gate_sweep}
+wrdata gate_tap_plus.txt v(xfb.fb) v(sense)
+destroy all
+alter isense dc={-GATE_CURRENT}
+dc {gate_sweep}
+wrdata gate_tap_minus.txt v(xfb.fb) v(sense)
+destroy all
+alter vunity dc={vdd}
+alter isense dc={GATE_CURRENT}
+dc {gate_sweep}
+wrdata gate_out_plus.txt v(out) v(sense)
+destroy all
+alter isense dc={-GATE_CURRENT}
+dc {gate_sweep}
+wrdata gate_out_minus.txt v(out) v(sense)
+destroy all
+alter vunity dc=0
+alter isense dc=0
+
+* the tap's admittance with the output held, and its transfer from the output
+foreach level {levels}
+  alter vo dc=$level
+  op
+  let tap_dc = v(xfb.fb)
+  alter isense acmag=1
+  ac lin 1 {TAP_FREQUENCY} {TAP_FREQUENCY}
+  let admittance = 1/v(xfb.fb)
+  let c_total = imag(admittance)/{omega}
+  let g_total = real(admittance)
+  alter isense acmag=0
+  alter vo acmag=1
+  ac lin 1 {TAP_FREQUENCY} {TAP_FREQUENCY}
+  let forward = v(xfb.fb)*ac1.admittance
+  let c_forward = imag(forward)/{omega}
+  let g_forward = real(forward)
+  alter vo acmag=0
+  echo "tap_point $level $&op1.tap_dc $&ac1.c_total $&ac1.g_total $&c_forward $&g_forward"
+  destroy all
+end
 .endc
 .end
 """

@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RINOLA = ROOT / "netlist" / "rinola.spice"
+DIVIDER = ROOT / "netlist" / "fb_divider.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 PINS = ROOT / "benches" / "pins.spice"
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!|"
@@ -83,3 +84,22 @@ def figures(log, names):
         except ValueError:
             raise SimulationError(f"garbled figure {name} = {found[name]}") from None
     return values
+
+
+def points(log, name, columns):
+    """The rows of 'name v1 v2 ...' lines of a log as a table; none, or a garbled one, raises."""
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] != name:
+            continue
+        try:
+            row = [float(word) for word in words[1:]]
+        except ValueError:
+            raise SimulationError(f"garbled {name} line: {line.strip()}") from None
+        if len(row) != columns:
+            raise SimulationError(f"{name} line has {len(row)} numbers, expected {columns}")
+        rows.append(row)
+    if not rows:
+        raise SimulationError(f"log lacks {name} lines")
+    return rows

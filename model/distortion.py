@@ -3,6 +3,7 @@ replaced by a linear stand-in of the same small-signal values, fitted in the sam
 The harmonics are phasors, so the difference from the whole circuit is the removed block's share."""
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -56,6 +57,33 @@ r4 sense ref {unit:.6e}
 """
 
 
+def divider_variant(suffix, drop=(), add=(), bars=None):
+    """fb_divider under its own name with some devices taken out, some added, and its rhigh
+    bars as plain resistors of the given value if bars is set."""
+    lines, dropped = [], set()
+    for line in decks.DIVIDER.read_text().splitlines():
+        words = line.split()
+        device = words[0].lower() if words else ""
+        if device in drop:
+            dropped.add(device)
+            continue
+        if bars is not None and re.fullmatch(r"x(rf|rg)\d+", device):
+            line = f"r{device[1:]} {words[1]} {words[2]} {bars:.6e}"
+        if device == ".ends":
+            lines.extend(add)
+        lines.append(line)
+    if dropped != set(drop):
+        raise decks.SimulationError(f"fb_divider lacks {', '.join(sorted(set(drop) - dropped))}")
+    text = "\n".join(lines) + "\n"
+    return re.sub(r"\bfb_divider\b", f"fb_divider_{suffix}", text)
+
+
+def divider_line(suffix):
+    return f"xfb vdd vss vout vref unity sense fb_divider_{suffix}"
+
+
+GATES = ("xsfn", "xsfp", "xson", "xsop")
+
 VARIANTS = {
     "whole": {},
     "linear_divider": {"divider": "xfb vdd vss vout vref unity sense divider_linear"},
@@ -63,17 +91,44 @@ VARIANTS = {
     "linear_output_stage": {"output": "xout vdd vss x vout vbo out_linear"},
     "output_stage_alone": {"core": "xcore vdd vss vip inn x vbp vbpc vbnc vbn trim5 trim4 trim3 trim2 trim1 trim0 core_linear",
                            "divider": "xfb vdd vss vout vref unity sense divider_linear"},
+
+    # parts of fb_divider
+    "gate_short": {"divider": divider_line("gate_short")},
+    "tap_gate_short": {"divider": divider_line("tap_gate_short")},
+    "tap_gate_shunted": {"divider": divider_line("tap_gate_shunted")},
+    "no_out_gate": {"divider": divider_line("no_out_gate")},
+    "no_cf": {"divider": divider_line("no_cf")},
+    "plain_bars": {"divider": divider_line("plain_bars")},
+
+    # the whole circuit at half the time step, for the simulator's share
+    "whole_step_5n": {"step": "5n"},
 }
 
 
+def divider_variants(params):
+    """The copies of fb_divider that split the divider's share. A shunted gate keeps its own
+    charge on the tap but has an ideal short across, so it shows the on-resistance alone."""
+    unit = params["rdiv"] / 16
+    return (divider_variant("gate_short", drop=GATES, add=["vgate sense fb 0"])
+            + divider_variant("tap_gate_short", drop=GATES[:2], add=["vgate sense fb 0"])
+            + divider_variant("no_out_gate", drop=GATES[2:])
+            + divider_variant("tap_gate_shunted", add=["vgate sense fb 0"])
+            + divider_variant("no_cf", drop=("xcf",))
+            + divider_variant("plain_bars", bars=unit))
+
+
 def variant_deck(env, header, name, params):
-    swaps = VARIANTS[name]
+    swaps = dict(VARIANTS[name])
+    step = swaps.pop("step", "10n")
     top = decks.top_level(**swaps)
-    stand_ins = linear_core(params) + linear_output(params) + linear_divider(params)
+    stand_ins = linear_core(params) + linear_output(params) + linear_divider(params) + divider_variants(params)
     text = (decks.ROOT / "benches" / "thd.sp").read_text()
     text = text.replace(".include dut.spice", top + stand_ins + decks.fixture())
     text = text.replace(".include pins.spice", f".include {decks.PINS}")
     text = text.replace("thd_wave.txt", f"{name}_wave.txt")
+    text, count = re.subn(r"(?m)^tran 10n (\S+) 0 10n uic$", rf"tran {step} \1 0 {step} uic", text)
+    if count != 1:
+        raise decks.SimulationError(f"thd.sp has {count} tran lines of the expected form")
     body = "\n".join(text.splitlines()[1:])
     return f"rinola thd, {name.replace('_', ' ')}\n{header}\n.include {env['SIGNOFF_NETLIST']}\n{body}\n"
 
@@ -137,6 +192,14 @@ def main():
     for block, name in shares.items():
         for k in (2, 3):
             print(f"{block}_hd{k}_dbc = {db(whole[k] - results[name][k]):.2f}")
+    print("share of each part of fb_divider (whole minus the run without it)")
+    parts = {"gates": "gate_short", "tap_gate": "tap_gate_short", "tap_gate_resistance": "tap_gate_shunted",
+             "out_gate": "no_out_gate", "cf": "no_cf", "bars": "plain_bars"}
+    for part, name in parts.items():
+        for k in (2, 3):
+            print(f"divider_{part}_hd{k}_dbc = {db(whole[k] - results[name][k]):.2f}")
+    for k in (2, 3):
+        print(f"step_halved_change_hd{k}_dbc = {db(whole[k] - results['whole_step_5n'][k]):.2f}")
     for k in (2, 3):
         print(f"whole_hd{k}_dbc = {db(whole[k]):.2f}")
         print(f"output_stage_alone_hd{k}_dbc = {db(results['output_stage_alone'][k]):.2f}")

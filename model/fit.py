@@ -13,6 +13,10 @@ OUTPUT_NAMES = ("p0", "p1", "p2", "p3", "go", "go2", "go3", "gou")
 OUTPUT_SIGNS = (1, 1, 1, 1, -1, -1, -1, -1)
 U_SPAN = 0.04
 DIVIDER_ORDER = 3
+GATE_ORDER = 3
+TAP_ORDER = 7
+SLEW_RUNS = 4
+SLEW_TOLERANCE = 0.005
 
 
 class FitError(RuntimeError):
@@ -164,6 +168,101 @@ def divider(folder, vref):
     return params, errs
 
 
+def gate_polynomial(level, resistance, span, name):
+    """One sense gate's on-resistance as a cubic in its level, relative to its value at the centre."""
+    if np.any(resistance <= 0):
+        raise FitError(f"{name}: the gate's voltage falls with the current into sense")
+    inside = np.abs(level) <= span + 1e-9
+    if inside.sum() < 2 * (GATE_ORDER + 1):
+        raise FitError(f"{name}: too few points within {span} V of the centre")
+    coefficients = np.polynomial.polynomial.polyfit(level[inside], resistance[inside], GATE_ORDER)
+    fitted = np.polynomial.polynomial.polyval(level[inside], coefficients)
+    if np.any(fitted <= 0):
+        raise FitError(f"{name}: the fitted on-resistance is not positive over its span")
+    r0 = coefficients[0]
+    params = {name: r0}
+    params.update({f"{name}_a{order}": coefficients[order] / r0 for order in range(1, GATE_ORDER + 1)})
+    errors = {name: float(np.max(np.abs(fitted - resistance[inside])) / r0)}
+    return params, errors
+
+
+def sense_gates(folder, vref, tspan, wspan):
+    """The tap gate's on-resistance in gain 4 and the output gate's in unity mode, each from
+    two opposite currents into sense."""
+    current = 2 * blocks.GATE_CURRENT
+    plus, minus = table(folder / "gate_tap_plus.txt", 4), table(folder / "gate_tap_minus.txt", 4)
+    if plus.shape != minus.shape:
+        raise FitError("the tap gate's two sweeps differ in length")
+    level = (plus[:, 1] + minus[:, 1]) / 2 - vref
+    resistance = ((plus[:, 3] - minus[:, 3]) - (plus[:, 1] - minus[:, 1])) / current
+    params, errors = gate_polynomial(level, resistance, tspan, "ron_tap")
+
+    plus, minus = table(folder / "gate_out_plus.txt", 4), table(folder / "gate_out_minus.txt", 4)
+    if plus.shape != minus.shape:
+        raise FitError("the output gate's two sweeps differ in length")
+    level = (plus[:, 1] + minus[:, 1]) / 2 - vref
+    resistance = ((plus[:, 3] - minus[:, 3]) - (plus[:, 1] - minus[:, 1])) / current
+    out_params, out_errors = gate_polynomial(level, resistance, wspan, "ron_out")
+    params.update(out_params)
+    errors.update(out_errors)
+    return params, errors
+
+
+def tap(rows, vref):
+    """The tap's norton resistance, C_F as seen from the tap, and the rest of the tap's
+    capacitance as a polynomial in its level, from its admittance at each output level."""
+    data = np.asarray(rows, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 6 or data.shape[0] < 2 * (TAP_ORDER + 1):
+        raise FitError("too few tap points")
+    if not np.all(np.isfinite(data)):
+        raise FitError("a tap point is not a number")
+    level = data[:, 1] - vref
+    c_total, g_total, c_forward, g_forward = data[:, 2], data[:, 3], data[:, 4], data[:, 5]
+    if np.any(g_total <= 0) or np.any(c_forward <= 0):
+        raise FitError("the tap's conductance or C_F is not positive")
+    c_tap = c_total - c_forward
+    coefficients = np.polynomial.polynomial.polyfit(level, c_tap, TAP_ORDER)
+    residual = np.polynomial.polynomial.polyval(level, coefficients) - c_tap
+    c0 = coefficients[0]
+    if c0 <= 0 or np.any(c_tap <= 0):
+        raise FitError("the tap's capacitance to ground is not positive")
+    span = float(min(level.max(), -level.min()))
+    if span <= 0:
+        raise FitError("the tap points do not straddle the centre")
+    params = {"rtap": 1 / np.mean(g_total), "cf": np.mean(c_forward), "ctap": c0, "vt0": vref, "tspan": span}
+    params.update({f"ctap_a{order}": coefficients[order] / c0 for order in range(1, TAP_ORDER + 1)})
+    errors = {"rtap": float(np.std(g_total) / np.mean(g_total)),
+              "cf": float(np.std(c_forward) / np.mean(c_forward)),
+              "ctap": float(np.max(np.abs(residual)) / c0)}
+    diagnostics = {"tap_k1_ac": float(np.mean(g_forward / g_total)),
+                   "tap_fit_max_af": float(np.max(np.abs(residual)) * 1e18),
+                   "ctap_span_ff": float((c_tap.max() - c_tap.min()) * 1e15)}
+    return params, errors, diagnostics
+
+
+def match_slew(rate_of, imax, target):
+    """The current limit whose slew rate meets target: one proportional step from the dc limit,
+    then secant steps, at most SLEW_RUNS runs. Returns the closest run's limit, its rates and
+    the number of runs."""
+    tried = []
+    for step in range(SLEW_RUNS):
+        rate, rates = rate_of(imax, step)
+        if not rate > 0:
+            raise FitError(f"the model slews at {rate} V/us with imax = {imax:.4g} A")
+        tried.append((abs(rate / target - 1), imax, rate, rates))
+        if tried[-1][0] <= SLEW_TOLERANCE:
+            break
+        if len(tried) == 1 or tried[-1][2] == tried[-2][2]:
+            imax *= target / rate
+        else:
+            (_, previous, previous_rate, _), (_, latest, latest_rate, _) = tried[-2], tried[-1]
+            imax = latest + (target - latest_rate) * (latest - previous) / (latest_rate - previous_rate)
+        if imax <= 0:
+            raise FitError("the slew match drove imax below zero")
+    _, best, _, rates = min(tried, key=lambda entry: entry[0])
+    return best, rates, len(tried)
+
+
 def stage_pole(core):
     """The first stage's poles past the dominant one, lumped into one from its phase lag at 10 MHz."""
     lag = core["core_lag_10meg_deg"]
@@ -176,17 +275,18 @@ def capacitances(core, out, wires):
     """x, vout and input capacitances from the block admittances, with the top level's wires."""
     cc = out["out_cxo"]
     params = {"cc": cc, "rz": out["out_rz"], "c1": core["core_cx"] + out["out_cx"] - cc + wires["x"],
-              "co": out["out_cout"] - cc + wires["vout"], "cin": core["core_cin"]}
-    for name in ("cc", "c1", "co", "cin"):
+              "co": out["out_cout"] - cc + wires["vout"], "cin": core["core_cin"],
+              "cin_inn": core["core_cin"] + wires["inn"]}
+    for name in ("cc", "c1", "co", "cin", "cin_inn"):
         if params[name] <= 0:
             raise FitError(f"{name} came out at {params[name]:.3e} F")
     return params
 
 
 def wire_loads():
-    """The wire loads that rinola.spice hangs on x and vout."""
+    """The wire loads that rinola.spice hangs on x, vout and inn."""
     loads = {}
-    for node in ("x", "vout"):
+    for node in ("x", "vout", "inn"):
         pattern = rf"(?m)^xcw_{node}\s+{node}\s+\S+\s+cparasitic\s+c=([0-9.]+)f"
         found = [float(value) * 1e-15 for value in re.findall(pattern, decks.RINOLA.read_text())]
         if len(found) != 1:

@@ -4,7 +4,7 @@
 module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0, pd);
     inout vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0, pd;
     electrical vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, trim1, trim0, pd;
-    electrical x, zc, y;
+    electrical x, zc, y, fb, inn;
 
     // first stage
     parameter real gm1 = 1.2e-3 from (0:inf);
@@ -43,10 +43,33 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
     parameter real k1 = 0.25;
     parameter real k2 = 0;
     parameter real k3 = 0;
+    parameter real rtap = 7.5e3 from (0:inf);
+    parameter real cf = 0 from [0:inf);
+    parameter real vt0 = 1.5;
+    parameter real tspan = 0.275 from (0:inf);
+    parameter real ctap = 0 from [0:inf);
+    parameter real ctap_a1 = 0;
+    parameter real ctap_a2 = 0;
+    parameter real ctap_a3 = 0;
+    parameter real ctap_a4 = 0;
+    parameter real ctap_a5 = 0;
+    parameter real ctap_a6 = 0;
+    parameter real ctap_a7 = 0;
+
+    // sense switch
+    parameter real ron_tap = 250 from (0:inf);
+    parameter real ron_tap_a1 = 0;
+    parameter real ron_tap_a2 = 0;
+    parameter real ron_tap_a3 = 0;
+    parameter real ron_out = 250 from (0:inf);
+    parameter real ron_out_a1 = 0;
+    parameter real ron_out_a2 = 0;
+    parameter real ron_out_a3 = 0;
     parameter real vlogic = 0.05 from (0:inf);
 
-    // input
+    // inputs
     parameter real cin = 3e-12 from [0:inf);
+    parameter real cin_inn = 3e-12 from [0:inf);
 
     // offset and trim
     parameter real vos0 = 0;
@@ -63,13 +86,36 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
     (* desc = "trim code", units = "" *) real code;
     (* desc = "input-referred offset", units = "V" *) real vos;
 
-    real threshold, delta, s, on, w, fb_div, fb, d, gm, ve, u, ul, wo, wol, ux, uxl, ir;
+    real threshold, delta, s, on, w, fb_div, d, gm, ve, u, ul, wo, wol, ux, uxl, ir;
 
     // a logic level as a smooth 0 to 1, because a hard threshold stalls newton at the edge
     analog function real level;
         input v, middle, width;
         real v, middle, width;
         level = 0.5 * (1 + tanh((v - middle) / width));
+    endfunction
+
+    // charge of a capacitance polynomial in v within span, on the edge's capacitance beyond
+    analog function real charge;
+        input v, span, c0, a1, a2, a3, a4, a5, a6, a7;
+        real v, span, c0, a1, a2, a3, a4, a5, a6, a7, vl, inside, outside;
+        begin
+            vl = min(max(v, -span), span);
+            inside = vl * (1 + vl * (a1 / 2 + vl * (a2 / 3 + vl * (a3 / 4 + vl * (a4 / 5
+                     + vl * (a5 / 6 + vl * (a6 / 7 + vl * a7 / 8)))))));
+            outside = 1 + vl * (a1 + vl * (a2 + vl * (a3 + vl * (a4 + vl * (a5 + vl * (a6 + vl * a7))))));
+            charge = c0 * (inside + outside * (v - vl));
+        end
+    endfunction
+
+    // a gate's on-resistance, a cubic in v within span and held at the edge beyond
+    analog function real resistance;
+        input v, span, r0, a1, a2, a3;
+        real v, span, r0, a1, a2, a3, vl;
+        begin
+            vl = min(max(v, -span), span);
+            resistance = r0 * (1 + vl * (a1 + vl * (a2 + vl * a3)));
+        end
     endfunction
 
     analog begin
@@ -83,17 +129,27 @@ module rinola_va(vdd, vss, vref, vip, vout, unity, trim5, trim4, trim3, trim2, t
         delta = $temperature - `P_CELSIUS0 - tnom;
         vos = vos0 + vos_tc * delta + lsb * (1 + lsb_tc * delta) * (code - code0);
 
-        // feedback divider and tap
+        // feedback divider, the tap as its norton source with the tap's own capacitance
         w = V(vout) - V(vref);
         I(vout, vref) <+ w / rdiv;
         fb_div = V(vref) + k1 * w + k2 * w * w + k3 * w * w * w;
+        I(fb, vref) <+ (V(fb) - fb_div) / rtap;
+        I(vout, fb) <+ ddt(cf * V(vout, fb));
+        I(fb, vss) <+ ddt(charge(V(fb) - vt0, tspan, ctap, ctap_a1, ctap_a2, ctap_a3, ctap_a4, ctap_a5,
+                                 ctap_a6, ctap_a7));
+
+        // sense switch into the inverting input, which carries only the input's capacitance
         s = level(V(unity, vss), threshold, vlogic);
-        fb = s * V(vout) + (1 - s) * fb_div;
+        I(fb, inn) <+ (1 - s) * V(fb, inn)
+                      / resistance(V(fb) - vt0, tspan, ron_tap, ron_tap_a1, ron_tap_a2, ron_tap_a3);
+        I(vout, inn) <+ s * V(vout, inn)
+                        / resistance(V(vout) - vo0, wspan, ron_out, ron_out_a1, ron_out_a2, ron_out_a3);
+        I(inn, vss) <+ ddt(cin_inn * V(inn, vss));
 
         // first stage into x
         d = V(vip) - vcm0;
         gm = gm1 * (1 + gm1_a1 * d + gm1_a2 * d * d);
-        ve = V(vip) + vos - fb;
+        ve = V(vip) + vos - V(inn);
 
         // the stage's own poles lumped into one at fp1, on the error voltage
         I(y, vss) <+ V(y, vss) - ve;

@@ -14,7 +14,9 @@ OSDI = ROOT / "build" / "model" / "rinola.osdi"
 CONFIG = "signoff/rinola.toml"
 SOURCE = ROOT / "model" / "rinola.va"
 FITTED = ("gm1", "vcm0", "gm1_a1", "gm1_a2", "imax", "r1", "vx0", "c1", "rz", "cc", "vg0", "p0", "p1",
-          "p2", "p3", "go", "vo0", "co", "rdiv", "k1", "k2", "k3", "cin", "lsb", "code0", "tnom", "iq")
+          "p2", "p3", "go", "vo0", "co", "rdiv", "k1", "k2", "k3", "cin", "lsb", "code0", "tnom", "iq",
+          "rtap", "cf", "vt0", "tspan", "ctap", "ctap_a1", "ctap_a2", "ctap_a3", "ron_tap", "ron_tap_a1",
+          "ron_out", "ron_out_a1", "cin_inn")
 MISMATCH_SET = ("vos0", "vos_tc", "lsb_tc")
 PORTS = "vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 pd"
 VREF = 1.5

@@ -144,3 +144,20 @@ def test_power_down(osdi):
     assert found["idd_on"] > 0.5e-3
     assert found["vout_on"] == pytest.approx(1.5, abs=5e-3)
     assert found["vout_woken"] == pytest.approx(found["vout_on"], abs=1e-4)
+
+
+def test_hd2_from_the_tap_and_its_gate(osdi):
+    simulate(osdi, "model_tap.sp")
+    waves = thd.load_wrdata(osdi.parent / "model_tap.txt")
+    assert len(waves) == 3
+    flat, tap, gate = (thd.distortion(time, value, F0, 2) for time, value in waves)
+
+    # a charge c0 (v + a1 v^2 / 2) on the tap draws c0 a1 a^2 w / 2 at 2 f0 through rtap, and the
+    # loop puts that drop on the output over k1, so hd2 is rtap c0 a1 a w / 2 with a = 0.25 V
+    amplitude, omega = 0.25, 2 * math.pi * F0
+    assert tap["hd2_dbc"] == pytest.approx(20 * math.log10(7.5e3 * 1e-12 * amplitude * omega / 2), abs=1)
+
+    # the gate carries cin_inn's current, so its drop at 2 f0 is ron a1 cin_inn a^2 w / 2
+    assert gate["hd2_dbc"] == pytest.approx(20 * math.log10(2e3 * 3e-12 * amplitude * omega / 2), abs=1)
+    assert flat["hd2_dbc"] < -130
+    assert flat["fundamental_v"] == pytest.approx(1.0, rel=0.01)
