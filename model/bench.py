@@ -229,13 +229,20 @@ def main():
 
     # the model against the transistors
     without_cm = dict(params, gm1_a1=0.0, gm1_a2=0.0)
+    linear_tap = dict(params, **{f"ctap_a{order}": 0.0 for order in range(1, fit.TAP_ORDER + 1)})
+    linear_gates = dict(params, **{f"{gate}_a{order}": 0.0 for gate in ("ron_tap", "ron_out")
+                                   for order in range(1, fit.GATE_ORDER + 1)})
     with ThreadPoolExecutor(PARALLEL) as pool:
         model_thd = pool.submit(run_model_thd, folder, header, params, "model_thd")
         model_nocm = pool.submit(run_model_thd, folder, header, without_cm, "model_thd_nocm")
+        model_tap = pool.submit(run_model_thd, folder, header, linear_tap, "model_thd_linear_tap")
+        model_gates = pool.submit(run_model_thd, folder, header, linear_gates, "model_thd_linear_gates")
         model_open = pool.submit(decks.run, folder, "model_openloop", model_openloop_deck(header, params))
         model_slew = pool.submit(decks.run, folder, "model_slew", model_slew_deck(header, params))
         model = model_thd.result()
         nocm = model_nocm.result()
+        flat_tap = model_tap.result()
+        flat_gates = model_gates.result()
         model_loop = decks.figures(model_open.result(), ["dc_gain_db", "ugf_mhz", "pm_deg"])
         model_rates = decks.figures(model_slew.result(), ["slew_rise_vus", "slew_fall_vus"])
 
@@ -253,6 +260,7 @@ def main():
         "thd_transistors_dbc": transistors["thd_dbc"], "hd2_transistors_dbc": transistors["hd2_dbc"],
         "hd3_transistors_dbc": transistors["hd3_dbc"], "gain_transistors_vv": transistors["gain_vv"],
         "thd_nocm_dbc": nocm["thd_dbc"], "thd_error_nocm_db": abs(nocm["thd_dbc"] - transistors["thd_dbc"]),
+        "thd_linear_tap_dbc": flat_tap["thd_dbc"], "thd_linear_gates_dbc": flat_gates["thd_dbc"],
         "dc_gain_db": model_loop["dc_gain_db"], "dc_gain_transistors_db": openloop["dc_gain_db"],
         "ugf_mhz": model_loop["ugf_mhz"], "ugf_transistors_mhz": openloop["ugf_mhz"],
         "pm_deg": model_loop["pm_deg"], "pm_transistors_deg": openloop["pm_deg"],
