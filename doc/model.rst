@@ -7,24 +7,44 @@ bench can put it where the transistors were. ``make model`` compiles it to
 build/model/rinola.osdi, which signoff loads into every simulation through ``[spice] osdi``
 of signoff/rinola.toml. The long records (spectra at 100 Hz and 1 kHz, trim statistics over
 200 samples) run on the model, because they are too long for the transistors. A 420 us
-transient at 10 ns steps takes about 0.3 s on the model and 45 s on the transistors.
+transient at 10 ns steps takes about 0.5 s on the model and 45 s on the transistors.
 
 Equations
 ---------
 
 The model follows the transistors stage by stage. The error voltage is
 
-   ve = V(vip) + vos − fb
+   ve = V(vip) + vos − V(inn)
 
-with the feedback tap fb = V(vref) + k1·w + k2·w² + k3·w³ and w = V(vout) − V(vref). In
-unity mode (UNITY high) the tap is V(vout). On the transistors the sense switch connects the
-pair's inverting input to the divider's tap, or to VOUT in unity mode, and carries only the
-pair's gate current, so its on-resistance enters neither gain. The model therefore has no
-element for the switch, and the gain is set by the divider alone in both modes. The divider
-stays connected in unity mode, and in both modes a current w/rdiv flows from VOUT into
-VREF, so the reference's source impedance sets the gain as it does on the transistors. The
-logic pins are read as smooth steps about VDD/2 (width vlogic), because a hard threshold
-stops Newton iterations at an edge.
+where inn is the pair's inverting input. The divider's tap is a node fb, driven as a Norton
+source: a current (V(fb) − fb_div)/rtap flows from fb to VREF, where
+
+   fb_div = V(vref) + k1·w + k2·w² + k3·w³,  w = V(vout) − V(vref)
+
+is the unloaded tap. cf runs from VOUT to fb, and the rest of the tap's capacitance runs from
+fb to VSS as a charge whose capacitance is
+
+   ctap·(1 + ctap_a1·t + ctap_a2·t² + … + ctap_a7·t⁷),  t = V(fb) − vt0
+
+within tspan of vt0. Beyond tspan the capacitance stays at its value at the edge, because the
+polynomial is only fitted over the tap's range and the tap starts from 0 V. The sense switch is
+two gates into inn, as on the transistors: one from fb with the on-resistance
+
+   ron_tap·(1 + ron_tap_a1·t + ron_tap_a2·t² + ron_tap_a3·t³)
+
+weighted by 1 − level(UNITY), and one from VOUT with ron_out and the same cubic in
+wo = V(vout) − vo0 (within wspan), weighted by level(UNITY). Both resistances are held at the
+edge value beyond their spans. inn has cin_inn to VSS and nothing else, so no DC current flows
+through either gate, and the gain is set by the divider alone in both modes. The divider stays
+connected in unity mode, and in both modes a current w/rdiv flows from VOUT into VREF, so the
+reference's source impedance sets the gain as it does on the transistors. The logic pins are
+read as smooth steps about VDD/2 (width vlogic), because a hard threshold stops Newton
+iterations at an edge.
+
+tests/test_model_va.py checks both of the tap's mechanisms on the compiled model with 1 pF
+of tap capacitance and a sine of a = 0.25 V on the tap. ctap_a1 = 1 /V must give an HD2 of
+rtap·ctap·ctap_a1·a·ω/2, and ron_tap = 2 kΩ with ron_tap_a1 = 1 /V must give
+ron_tap·ron_tap_a1·cin_inn·a·ω/2, each within 1 dB.
 
 The first stage is a transconductance into the Miller node X:
 
@@ -89,15 +109,16 @@ the bias cell lost its state in a sweep that steers the pair fully at ss_cold.
      - cubic in X over ±40 mV (uspan), vx0 is X at rest
    * - imax
      - rinola_core swept to ±0.4 V, then the transistors' slew in gain 4 (1.2 V step)
-     - tanh fit to the dc limit, scaled so that the model's 20 to 80 % slew rate equals the
-       transistors' mean of rise and fall
+     - tanh fit to the dc limit, then scaled until the model's mean 20 to 80 % slew rate is
+       within 0.5 % of the transistors' mean of rise and fall: one proportional step, then
+       secant steps, at most four runs of the model (doc/failures/model-slew-match.rst)
    * - fp1
      - rinola_core's transconductance in ac, phase lag at 10 MHz against 10 kHz
      - one pole with the same lag
-   * - c1, cin
+   * - c1, cin, cin_inn
      - ac admittance of rinola_core at X and at its inputs (common mode), with out_stage's
-       gate and the top level's wire load on X
-     - at 1 MHz
+       gate and the top level's wire loads on X and inn
+     - at 1 MHz, cin_inn is cin with the wire load on inn
    * - cc, rz, co
      - out_stage in ac with VOUT driven and X held
      - impedance from VOUT to X, and the admittance at VOUT, at 1 MHz
@@ -105,8 +126,23 @@ the bias cell lost its state in a sweep that steers the pair fully at ss_cold.
      - out_stage on a grid of X (±80 mV about rest, 2 mV steps) and VOUT (0.4 to 2.6 V)
      - least squares over ±40 mV of X (uspan)
    * - k1, k2, k3, rdiv
-     - fb_divider in gain 4 with VOUT swept from 0.4 to 2.6 V and VREF held
+     - fb_divider in gain 4 with VOUT swept from 0.4 to 2.6 V and VREF held, read at sense
      - cubic in w, and the slope of the current
+   * - rtap, cf, ctap, ctap_a1 to ctap_a7, vt0, tspan
+     - fb_divider in gain 4 at 45 levels of VOUT from 0.4 to 2.6 V, VREF held: in ac at
+       100 kHz, the tap's admittance (at its net fb) for a current into sense, and the tap's
+       response to VOUT
+     - rtap from the admittance's real part, cf as the imaginary part of response times
+       admittance, and the rest of the capacitance as a polynomial of order 7 in the tap's
+       level. vt0 is VREF, tspan the half-span of the levels (0.275 V)
+   * - ron_tap, ron_tap_a1 to ron_tap_a3
+     - fb_divider in gain 4 with +0.5 and −0.5 uA forced into sense, VOUT from 0.4 to 2.6 V
+       in 50 mV steps
+     - drop from sense to fb over the difference of the currents, cubic in the tap's level
+       over ±tspan
+   * - ron_out, ron_out_a1 to ron_out_a3
+     - the same with UNITY high
+     - drop from sense to VOUT, cubic in wo over ±wspan
    * - iq, tnom
      - the amplifier at rest
      - supply current less the load's, and the run's temperature
@@ -120,11 +156,24 @@ the bias cell lost its state in a sweep that steers the pair fully at ss_cold.
      - none in the model bench, which has no mismatch
      - set by ``make trim-stats`` from its own mismatch simulations
 
-At tt (run below) the fits give gm1 = 1.213 mS, gm1_a1 = −0.0025 /V, imax = 104 uA
-(81 uA at dc), r1 = 13.8 MΩ with r1_a1 = 0.93 /V, fp1 = 68 MHz, cc = 12.32 pF, rz = 317 Ω, c1 = 1.38 pF,
-p1 = −6.11 mS, go = 50.8 uS, gou = −0.19 mA/V², lsb = 0.424 mV and k1 = 0.25000. The
-printed fit errors are below 0.1 % for gm1, r1, lsb, p0, p1, go and k1, 1.5 % for r1_a2,
-2.1 % for gm1_a2 and 3.5 % for p3. At ff_hot r1 falls to 3.4 MΩ with r1_a1 = 7.0 /V.
+At tt (run below) the fits give gm1 = 1.213 mS, gm1_a1 = −0.0025 /V, imax = 125 uA
+(81 uA at dc), r1 = 13.8 MΩ with r1_a1 = 0.93 /V, fp1 = 68 MHz, cc = 12.33 pF, rz = 317 Ω,
+c1 = 1.38 pF, p1 = −6.11 mS, go = 50.8 uS, gou = −0.19 mA/V², lsb = 0.424 mV, k1 = 0.25000,
+rtap = 7.25 kΩ, cf = 706 fF (754 fF drawn), ctap = 279 fF, cin_inn = 143 fF and
+ron_tap = 237 Ω. The printed fit errors are below 0.1 % for gm1, r1, lsb, p0, p1, go, k1, rtap,
+cf, ctap and ron_tap, 1.5 % for r1_a2, 2.1 % for gm1_a2 and 3.5 % for p3. At ff_hot r1 falls
+to 3.4 MΩ with r1_a1 = 7.0 /V.
+
+The tap's capacitance to VSS rises by 31.5 fF over the tap's range at tt (26.5 fF at ff_hot,
+32.2 fF at ss_cold), most steeply at the low end. That is where the tap gate's PMOS, whose
+bulk is at VDD, is likely closest to its threshold. At ss_cold the capacitance also falls at
+the top end. A cubic left up to 1.5 fF of error at tt, so the polynomial has order 7, which
+leaves 0.16 fF (0.48 fF at ss_cold, the diagnostic tap_fit_max_af).
+
+The output gate's on-resistance peaks near VOUT = 2.3 V (689 Ω at tt), and a cubic over
+±1.1 V misses it by up to 48 % of ron_out at tt and ss_cold (6.4 % at ff_hot). It carries only
+the current of cin_inn, in unity mode, and with cin_inn it makes a pole above 1 GHz, so the
+error does not show in the model's open-loop figures.
 
 Where the distortion comes from
 -------------------------------
@@ -222,43 +271,197 @@ calculation, left 3.1 uA rms of error against
 The sense switch
 ~~~~~~~~~~~~~~~~
 
-The split was run again at tt after the sense switch replaced the gate across R_F
-(``signoff sim signoff/rinola.toml distortion --corner tt`` on the extracted core, on top of
-commit 201821e). The linear stand-in replaces fb_divider as a whole, so the divider's share
-now includes the switch.
+The split was run again at tt after the sense switch replaced the gate across R_F (on top of
+commit 201821e). Its linear stand-in replaces fb_divider as a whole, and the divider's share,
+with the switch, rose from −124.61 to −111.71 dBc of HD2. The whole circuit's HD2 rose from
+−102.99 to −100.36 dBc.
+
+To find the mechanism, the split gained copies of fb_divider with one part changed, built
+from netlist/fb_divider.spice by model/distortion.py, and a run of the whole circuit at half
+the time step. Run: ``signoff sim signoff/rinola.toml distortion --corner tt --out
+/tmp/model_split`` on the extracted core at commit d800c2f.
 
 .. list-table::
    :header-rows: 1
 
-   * - share
+   * - run
+     - change
+     - HD2 (dBc)
+     - HD2 phase (deg)
+     - HD3 (dBc)
+     - HD3 phase (deg)
+   * - whole
+     - none
+     - −100.37
+     - 80.2
+     - −108.62
+     - −91.3
+   * - linear_divider
+     - fb_divider as four equal resistors
+     - −103.06
+     - 81.8
+     - −112.10
+     - −91.6
+   * - linear_first_stage
+     - rinola_core as its stand-in, no capacitance at inn
+     - −99.90
+     - 85.1
+     - −108.72
+     - −91.2
+   * - linear_output_stage
+     - out_stage as its stand-in
+     - −113.31
+     - 50.6
+     - −117.78
+     - −90.6
+   * - output_stage_alone
+     - rinola_core and fb_divider as stand-ins
+     - −102.18
+     - 88.2
+     - −112.34
+     - −91.4
+   * - gate_short
+     - both gates removed, sense tied to fb
+     - −102.94
+     - 77.0
+     - −112.10
+     - −91.7
+   * - tap_gate_short
+     - tap gate removed, sense tied to fb
+     - −102.96
+     - 76.9
+     - −112.10
+     - −91.7
+   * - tap_gate_shunted
+     - tap gate kept, sense also tied to fb
+     - −100.70
+     - 79.9
+     - −108.56
+     - −91.3
+   * - no_out_gate
+     - output gate removed
+     - −100.37
+     - 80.2
+     - −108.62
+     - −91.3
+   * - no_cf
+     - C_F removed
+     - −100.37
+     - 80.3
+     - −108.62
+     - −91.2
+   * - plain_bars
+     - rhigh bars as plain resistors of rdiv/16
+     - −100.44
+     - 83.7
+     - −108.62
+     - −91.3
+   * - whole_step_5n
+     - none, time step 5 ns
+     - −100.37
+     - 80.2
+     - −108.62
+     - −91.3
+
+.. list-table::
+   :header-rows: 1
+
+   * - share (whole less the run)
      - HD2 (dBc)
      - HD3 (dBc)
    * - output stage inside its Miller loop
-     - −102.23
-     - −112.38
+     - −102.18
+     - −112.35
    * - first stage
-     - −120.11
-     - −147.30
-   * - divider with the sense switch
-     - −111.71
-     - −118.13
-   * - whole circuit
-     - −100.36
-     - −108.60
+     - −120.03
+     - −147.27
+   * - fb_divider with the sense switch
+     - −111.81
+     - −118.26
+   * - both gates
+     - −112.05
+     - −118.26
+   * - tap gate
+     - −111.98
+     - −118.25
+   * - tap gate's on-resistance (tap_gate_shunted)
+     - −128.88
+     - −151.63
+   * - output gate
+     - −168.11
+     - −168.77
+   * - C_F
+     - −156.77
+     - −161.70
+   * - rhigh bars against plain resistors
+     - −124.62
+     - −181.92
+   * - half the time step
+     - −193.93
+     - −186.23
 
-The divider's share rose from −124.61 to −111.71 dBc of HD2, and the whole circuit's HD2 from
-−102.99 to −100.36 dBc. The likely mechanism is the switch's on-resistance, which moves with
-the signal and carries the displacement current of the pair's input capacitance. That path
-lies outside the loop's correction, as the divider does. It was not split further. The model
-has neither the switch nor a capacitance at the inverting input, so its THD stays at
-−102.35 dBc and the gap to the transistors grows (below).
+The tap gate makes the divider's share. Without it, HD2 and HD3 fall back to those of the
+linear divider. Its on-resistance is a small part. With an ideal short across the gate, which
+leaves the gate's charge on the tap but takes the current off its resistance, the share falls
+to −128.88 dBc. The first stage's stand-in has no capacitance at inn, yet with it the divider
+still adds −112.48 dBc of HD2 (linear_first_stage less output_stage_alone). In closed loop the
+pair's inverting input follows VIP, so the gate carries the current of the pair's common-mode
+capacitance only, not of the 2.2 pF that the openloop bench reads with the loop open. A probe
+run, a hand-edited copy of the split's whole deck with a 0 V source in series with the tap
+gate (in /tmp/model_probe, not kept in the project), read 2.54 nA at 10 kHz through the gate
+(about 160 fF), 0.77 uV across it, and 0.09 uV of that at 20 kHz, −129 dBc of the tap's 0.25 V.
+
+The mechanism is the tap gate's own capacitance, which changes with the tap's level and is
+charged through the divider's Thevenin resistance (7.25 kΩ at tt). Both shares lie in
+quadrature with the fundamental (89.5° for HD2, −90.5° for HD3), as a charge current does,
+while the rhigh bars' share lies at 0°, as a static ratio error does. The bars' −124.62 dBc
+is the static share that the split found before the switch. C_F, the output gate and the time
+step add nothing above −156 dBc.
+
+One more run, with the first stage's stand-in and the tap gate shorted (run /tmp/model_split3,
+an earlier state of the same code), stopped at 0.23 us with "timestep too small" at X. With
+neither the pair nor the gate, inn carried only its wire loads. The run was dropped from the
+split.
+
+The model carries the mechanism as the transistors do: the tap as a node with its own
+capacitance, and the gate's on-resistance between the tap and inn (Equations). The model
+bench also runs the model's THD with ctap_a1 to ctap_a7 set to zero and with the gates'
+resistances held at ron_tap and ron_out (run below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - THD at 10 kHz (dBc)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - transistors
+     - −99.71
+     - −97.35
+     - −100.19
+   * - model
+     - −99.65
+     - −97.55
+     - −100.22
+   * - model, tap capacitance linear
+     - −102.08
+     - −100.79
+     - −101.24
+   * - model, gate resistance linear
+     - −99.82
+     - −97.97
+     - −100.30
+
+Before the tap was modelled (commit be1db32, ``signoff sim signoff/rinola.toml model --corner
+tt --out /tmp/model_base``), the model read −102.31 dBc at tt against the transistors'
+−99.71 dBc, 2.60 dB apart.
 
 Agreement with the transistors
 ------------------------------
 
-Run: ``signoff sim signoff/rinola.toml model --corner tt,ss_cold,ff_hot -j 3`` on the
-extracted core, commit ee00549, 2026-12-25. The model_thd row and the project's own rows
-model_gain and model_thd_own judge tt only. The other corners are printed for reference.
+Run: ``signoff sim signoff/rinola.toml model --corner tt,ss_cold,ff_hot -j 3 --out
+/tmp/model_X`` on the extracted core, commit b5d45a4. The model_thd row and the project's own
+rows model_gain and model_thd_own judge tt only. The other corners are printed for reference.
 
 .. list-table::
    :header-rows: 1
@@ -271,91 +474,84 @@ model_gain and model_thd_own judge tt only. The other corners are printed for re
      - ff_hot model
      - ff_hot transistors
    * - THD at 10 kHz, 2 Vpp (dBc)
-     - −102.35
-     - −102.47
-     - −101.48
-     - −101.22
-     - −101.38
-     - −101.33
+     - −99.65
+     - −99.71
+     - −97.55
+     - −97.35
+     - −100.22
+     - −100.19
    * - HD2 (dBc)
-     - −102.80
-     - −102.99
-     - −102.12
-     - −101.98
-     - −101.76
-     - −101.73
+     - −100.24
+     - −100.37
+     - −98.33
+     - −98.20
+     - −100.66
+     - −100.66
    * - HD3 (dBc)
-     - −112.52
-     - −112.13
-     - −110.19
-     - −109.27
-     - −112.15
-     - −112.38
+     - −108.87
+     - −108.62
+     - −105.75
+     - −105.19
+     - −110.45
+     - −110.64
    * - THD difference (dB)
-     - 0.11
+     - 0.06
      -
-     - 0.26
+     - 0.19
      -
-     - 0.04
+     - 0.02
      -
    * - gain (V/V)
+     - 3.9968
      - 3.9969
-     - 3.9969
-     - 3.9978
-     - 3.9978
+     - 3.9977
+     - 3.9977
      - 3.9952
      - 3.9952
    * - DC open-loop gain (dB)
-     - 115.24
-     - 115.23
-     - 117.24
-     - 117.24
-     - 103.84
-     - 103.78
+     - 115.22
+     - 115.21
+     - 117.23
+     - 117.22
+     - 103.81
+     - 103.76
    * - f_u (MHz)
-     - 14.93
-     - 15.02
-     - 12.37
-     - 12.42
-     - 18.18
-     - 18.33
+     - 14.92
+     - 14.90
+     - 12.38
+     - 12.32
+     - 18.15
+     - 18.19
    * - phase margin (deg)
-     - 76.7
-     - 75.5
-     - 79.4
-     - 78.3
-     - 73.4
-     - 72.0
+     - 76.1
+     - 74.8
+     - 78.8
+     - 77.7
+     - 72.8
+     - 71.3
    * - slew rate, rise / fall (V/us)
-     - 7.30 / 7.27
-     - 8.13 / 7.25
-     - 5.32 / 5.29
-     - 5.87 / 5.23
-     - 10.30 / 10.28
-     - 11.61 / 10.39
+     - 7.47 / 7.47
+     - 7.83 / 7.15
+     - 5.38 / 5.37
+     - 5.64 / 5.14
+     - 10.69 / 10.75
+     - 11.23 / 10.33
 
-The model slews symmetrically, while the transistors rise 11 to 12 % faster than they fall.
-The open-loop figures of the transistors come from the openloop deck (at that commit, loop
-opened at the divider's tap, and since the sense switch, between the switch and the pair's
-inverting input), those of the model from its own gain in unity mode. Before the first
-stage's output conductance became a polynomial (commit fcc3e82), the model read −102.86 dBc
-at ff_hot, 1.53 dB better than the transistors, and agreed at tt within 0.10 dB.
-
-After the PD pin was added (``signoff sim signoff/rinola.toml model --corner tt`` on the
-same netlists as the split above), the model read −102.35 dBc of THD and a gain of
-3.9969, and the transistors −99.70 dBc and 3.9969. model.thd_error_db is 2.65 dB against
-the 3 dB limit of model_thd, and most of it is the sense switch's share, which the model
-does not carry. The open-loop and slew figures of both moved by less than 0.2 % from the
-table.
+The gain is 3.99685 on the model and 3.99686 on the transistors at tt, which the table rounds
+apart. The model slews symmetrically, while the transistors rise about 9 % faster than they
+fall. The open-loop figures of the transistors come from the openloop deck, with the loop
+opened between the sense switch and the pair's inverting input, those of the model from its
+own gain in unity mode. Before the first stage's output conductance became a polynomial (commit
+fcc3e82), the model read −102.86 dBc at ff_hot, 1.53 dB better than the transistors.
 
 The common-mode term
 ~~~~~~~~~~~~~~~~~~~~
 
-The model bench also runs the model's THD with gm1_a1 and gm1_a2 set to zero. At tt the
-difference from the transistors grows from 0.11 to 0.92 dB (THD −101.54 dBc), at ss_cold
-from 0.26 to 1.38 dB and at ff_hot from 0.04 to 0.14 dB. The term is small (−119 dBc alone
-at tt), but its second harmonic lies close in phase to the output stage's, so it moves the
-sum by up to 1.4 dB.
+The model bench also runs the model's THD with gm1_a1 and gm1_a2 set to zero. In the run
+above the difference from the transistors grows from 0.06 to 0.66 dB at tt (THD −99.05 dBc),
+from 0.19 to 0.86 dB at ss_cold and from 0.02 to 0.14 dB at ff_hot. The term is small (−119
+dBc alone at tt), but its second harmonic lies close in phase to the output stage's, so it
+moves the sum by up to 0.9 dB.
 
 The planted circuit fault
 -------------------------
