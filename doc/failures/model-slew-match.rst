@@ -5,10 +5,10 @@ The model bench scaled imax once, by the ratio of the transistors' mean slew rat
 model's at the dc limit. That left the model within 5 % while the tap was a function of VOUT.
 Once the tap became a node with C_F and its own capacitance, a run at tt of the new model with
 the old scaling, before commit d800c2f (``signoff sim signoff/rinola.toml model --corner tt
---out /tmp/model_try1``), scaled imax from 80.7 to
-105.2 uA, by 1.303, but the model's rate rose only from 5.75 to 6.83 V/us, by 1.188. The model
-printed 6.84 and 6.82 V/us against the transistors' 7.83 and 7.15 V/us, probably because the
-20 to 80 % window holds part of the linear settling, which does not scale with imax.
+--out /tmp/model_try1``), scaled imax from 80.7 to 105.2 uA, by 1.303, but the model's rate
+rose only from 5.75 to 6.83 V/us, by 1.188. The model printed 6.84 and 6.82 V/us against the
+transistors' 7.83 and 7.15 V/us, probably because the 20 to 80 % window holds part of the
+linear settling, which does not scale with imax.
 
 Fix: fit.match_slew takes one proportional step and then secant steps, at most four runs of
 the model, and keeps the run closest to the transistors' mean. At tt the fourth run met the
