@@ -18,8 +18,13 @@ UNITS = {"gm1": "S", "gm1_a1": "1/V", "gm1_a2": "1/V2", "imax": "A", "r1": "ohm"
          "r1_a2": "1/V2", "vx0": "V", "c1": "F", "rz": "ohm", "cc": "F", "vg0": "V", "p0": "A",
          "p1": "S", "p2": "A/V2", "p3": "A/V3", "go": "S", "go2": "A/V2", "go3": "A/V3", "gou": "A/V2",
          "vo0": "V", "co": "F", "rdiv": "ohm", "k1": "", "k2": "1/V", "k3": "1/V2", "cin": "F",
+         "cin_inn": "F", "rtap": "ohm", "cf": "F", "vt0": "V", "tspan": "V", "ctap": "F",
+         "ron_tap": "ohm", "ron_out": "ohm",
          "lsb": "V", "code0": "", "vos0": "V", "vcm0": "V", "iq": "A", "fp1": "Hz", "uspan": "V", "wspan": "V",
          "tnom": "C"}
+UNITS.update({f"{name}_a{order}": "1/V" if order == 1 else f"1/V{order}"
+              for name, top in (("ctap", fit.TAP_ORDER), ("ron_tap", fit.GATE_ORDER), ("ron_out", fit.GATE_ORDER))
+              for order in range(1, top + 1)})
 SLEW_LOW, SLEW_HIGH = 1.35, 1.65
 
 
@@ -187,7 +192,10 @@ def main():
     first, first_errors, diagnostics = fit.first_stage(folder, vx)
     second, second_errors, output_diagnostics = fit.output_stage(folder, vx, vref)
     tap, tap_errors = fit.divider(folder, vref)
-    for part, part_errors in ((first, first_errors), (second, second_errors), (tap, tap_errors)):
+    load, load_errors, tap_diagnostics = fit.tap(decks.points(logs["divider"], "tap_point", 6), vref)
+    gates, gate_errors = fit.sense_gates(folder, vref, load["tspan"], blocks.SWEEP_W)
+    for part, part_errors in ((first, first_errors), (second, second_errors), (tap, tap_errors),
+                              (load, load_errors), (gates, gate_errors)):
         params.update(part)
         errors.update(part_errors)
     params.update(fit.capacitances(core, out, fit.wire_loads()))
@@ -198,15 +206,21 @@ def main():
     params["tnom"] = float(env.get("SIGNOFF_TEMP", 27))
     params = {name: float(value) for name, value in params.items()}
     diagnostics.update(output_diagnostics)
+    diagnostics.update(tap_diagnostics)
 
     # the current limit from the transistors' slew, since the stage slews past its dc limit
-    first_rates = decks.figures(decks.run(folder, "model_slew_dc", model_slew_deck(header, params)),
-                                ["slew_rise_vus", "slew_fall_vus"])
-    transistor_rate = (slew["slew_rise_vus"] + slew["slew_fall_vus"]) / 2
-    model_rate = (first_rates["slew_rise_vus"] + first_rates["slew_fall_vus"]) / 2
     diagnostics["imax_dc_ua"] = params["imax"] * 1e6
-    params["imax"] *= transistor_rate / model_rate
-    errors["imax"] = abs(first_rates["slew_rise_vus"] - first_rates["slew_fall_vus"]) / (2 * model_rate)
+    transistor_rate = (slew["slew_rise_vus"] + slew["slew_fall_vus"]) / 2
+
+    def model_rate(imax, step):
+        deck = model_slew_deck(header, dict(params, imax=imax))
+        rates = decks.figures(decks.run(folder, f"model_slew_{step}", deck), ["slew_rise_vus", "slew_fall_vus"])
+        return (rates["slew_rise_vus"] + rates["slew_fall_vus"]) / 2, rates
+
+    params["imax"], rates, steps = fit.match_slew(model_rate, params["imax"], transistor_rate)
+    mean = (rates["slew_rise_vus"] + rates["slew_fall_vus"]) / 2
+    errors["imax"] = abs(mean - transistor_rate) / transistor_rate
+    diagnostics["slew_match_runs"] = steps
 
     (folder / "model_params.json").write_text(json.dumps({
         "corner": env.get("SIGNOFF_CORNER"), "temp": params["tnom"], "vdd": float(env["SIGNOFF_VDD"]),
@@ -215,13 +229,20 @@ def main():
 
     # the model against the transistors
     without_cm = dict(params, gm1_a1=0.0, gm1_a2=0.0)
+    linear_tap = dict(params, **{f"ctap_a{order}": 0.0 for order in range(1, fit.TAP_ORDER + 1)})
+    linear_gates = dict(params, **{f"{gate}_a{order}": 0.0 for gate in ("ron_tap", "ron_out")
+                                   for order in range(1, fit.GATE_ORDER + 1)})
     with ThreadPoolExecutor(PARALLEL) as pool:
         model_thd = pool.submit(run_model_thd, folder, header, params, "model_thd")
         model_nocm = pool.submit(run_model_thd, folder, header, without_cm, "model_thd_nocm")
+        model_tap = pool.submit(run_model_thd, folder, header, linear_tap, "model_thd_linear_tap")
+        model_gates = pool.submit(run_model_thd, folder, header, linear_gates, "model_thd_linear_gates")
         model_open = pool.submit(decks.run, folder, "model_openloop", model_openloop_deck(header, params))
         model_slew = pool.submit(decks.run, folder, "model_slew", model_slew_deck(header, params))
         model = model_thd.result()
         nocm = model_nocm.result()
+        flat_tap = model_tap.result()
+        flat_gates = model_gates.result()
         model_loop = decks.figures(model_open.result(), ["dc_gain_db", "ugf_mhz", "pm_deg"])
         model_rates = decks.figures(model_slew.result(), ["slew_rise_vus", "slew_fall_vus"])
 
@@ -239,6 +260,7 @@ def main():
         "thd_transistors_dbc": transistors["thd_dbc"], "hd2_transistors_dbc": transistors["hd2_dbc"],
         "hd3_transistors_dbc": transistors["hd3_dbc"], "gain_transistors_vv": transistors["gain_vv"],
         "thd_nocm_dbc": nocm["thd_dbc"], "thd_error_nocm_db": abs(nocm["thd_dbc"] - transistors["thd_dbc"]),
+        "thd_linear_tap_dbc": flat_tap["thd_dbc"], "thd_linear_gates_dbc": flat_gates["thd_dbc"],
         "dc_gain_db": model_loop["dc_gain_db"], "dc_gain_transistors_db": openloop["dc_gain_db"],
         "ugf_mhz": model_loop["ugf_mhz"], "ugf_transistors_mhz": openloop["ugf_mhz"],
         "pm_deg": model_loop["pm_deg"], "pm_transistors_deg": openloop["pm_deg"],
