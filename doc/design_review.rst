@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed against the requirements before design work started, and again
-before the core was drawn. Each finding below names a failing case worked through the
-plan, and the test or run that now covers it. "Full run" is the CI run of
+The plan was reviewed against the requirements before design work started, again
+before the core was drawn, and a third time after every row was signed off. Each finding
+below names a failing case worked through the plan, and the test or run that now covers
+it. "Full run" is the CI run of
 ``signoff run signoff/rinola.toml`` and ``signoff run signoff/rinola_core.toml`` on a clean
 clone of commit 3dd6a7b, with rinola_core simulated from its merged extraction and the
 other blocks from their schematics. Figures are given at tt, ss_cold and ff_hot in that
@@ -37,7 +38,10 @@ order.
        −103.56, −109.07 and −124.86 at ff_hot, where the first stage's output conductance
        bends with X. model_thd at tt (model bench, commit ee00549): 0.11 dB with the
        common-mode term, 0.92 dB without it (ss_cold 0.26 and 1.38, ff_hot 0.04 and
-       0.14, printed, not judged).
+       0.14, printed, not judged). With the sense switch (third run, below) THD reads
+       −99.71, −97.35, −100.19 dBc. The tap gate's capacitance, which moves with the tap
+       voltage and is charged through the divider's 7.25 kΩ, adds an HD2 share of about
+       −112 dBc at tt. The model carries it, and model_thd reads 0.06 dB (doc/model.rst).
    * - DR2
      - VREF's source impedance enters the gain, 1 + R_F/(R_G + Z_ref)
      - likely to miss gain_tt, gain
@@ -60,8 +64,10 @@ order.
        lowering the unity-mode loop gain
      - risk to ugf, phase_margin
      - constraints at all three corners with one set of sizes: f_u at ss_cold (see
-       DR16), p2 ≥ 4 f_u at ff_hot, the zero on p2 where gm2 Rz is lowest, the fold pole
-       ≥ 5 f_u and the mirror's pole-zero doublet ≥ 4 f_u, gate ≤ 1 kΩ at ss_cold
+       DR16), p2 ≥ 4 f_u at ff_hot, the fold pole ≥ 5 f_u and the mirror's pole-zero
+       doublet ≥ 4 f_u, gate ≤ 1 kΩ at ss_cold. The zero first sat on p2 where gm2 Rz is
+       lowest. Since the third review Rz = 1/gm2 + 1/(3 gm1) puts it at three times f_u
+       as a lead, never above p2 (DR22).
      - Full run: f_u 15.02, 12.42, 18.32 MHz, margin 75.5, 78.3, 72.0°, gain-4 margin
        64.2, 63.6, 65.2°, gate on-resistance 640, 641, 517 Ω. Crossings (doc/crossings.rst):
        least f_u 12.07 MHz at ss, 3.0 V, 85 °C, least gain-4 margin 61.1° at ff, 3.6 V,
@@ -140,7 +146,8 @@ drawn.
      - with the fault on a copy of 54e3fd2, the model bench at tt printed a model gain of
        4.0768 (model_gain missed) and a transistor gain of 4.0769, THD −102.00 dBc on the
        transistors and −101.93 dBc on the model, and model_thd 0.07 dB (met). CI runs the
-       fault in every ``signoff run``.
+       fault in every ``signoff run``. In the third run the sixteen-bar patch fails
+       model_gain as expected.
    * - DR11
      - the pair's bulk is cs, and an ABBA array needs a finger count that the program
        did not give
@@ -208,6 +215,138 @@ drawn.
        unity mode, judged by the project's own row startup_unity
      - Full run: start-up 10.01 to 10.02 us in gain 4 and 6.03 to 7.59 us in unity mode
        at every corner, hot and cold. Crossings: at most 10.03 and 7.59 us.
+
+The third review measured the signed-off circuit with runs that its benches did not make
+(the divider's ratio over mismatch, settling, supply rejection, overload, the unity-mode
+loop, the kit's MIM rule) and then read the revised plan for power-down, the sense switch
+and the other leaves. "Third run" is the CI run of ``signoff run signoff/rinola.toml`` on
+a clean clone of commit b0b3e79, with rinola_core extracted and bias, out_stage and
+fb_divider as schematics. "Crossings" is ``make crossings`` on commit 5bb3366
+(doc/crossings.rst). Figures are given at tt, ss_cold and ff_hot in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, result
+   * - DR19
+     - the divider's four 2 by 13.7 um units gave a gain of 3.917 to 4.062 over 30
+       mismatch samples (σ 0.83 %), so about half of all parts would miss gain_tt
+     - gain rows fail on about half of all parts
+     - sixteen equal rhigh bars of 11.12 by 19.49 um, twelve in R_F and four in R_G,
+       sized by the program for σ(G)/G ≤ 0.15 % from the kit's r3_cmc mismatch terms
+       (rsh, W and L). The program prints σ(G) beside the offset σ.
+     - own row gain_mismatch, 30 fixed-seed samples at tt (static_gain bench): third run
+       3.9837 to 4.0060, σ 0.14 %. The drawn divider's own row comes with its layout.
+   * - DR20
+     - Cc was one cap_cmim of 8,112 um², beyond the kit's MIM.g limit of 5,625 um²
+     - out_stage cannot pass DRC as netlisted
+     - Cc is two equal cap_cmim units of 63.685 um square (4,056 um², 6.15 pF each), top
+       plates on zc, bottom plates on VOUT with 74 fF of plate parasitic as a wire load.
+       The program sizes Cc as equal units and stops if a unit breaks MIM.g or 8 pF.
+     - ``python3 -m sizing.compare`` in CI. openloop and thd at every corner after the
+       split (third run). DRC of the drawn out_stage comes with its layout.
+   * - DR21
+     - the unity gate across R_F stayed in the feedback path, so unity mode read a gain
+       of 1.044 to 1.047 at ss_cold and 85 °C and the trim picked up part of the input's
+       rest level
+     - unity mode is not unity
+     - a two-way sense switch at a new fb_divider port SENSE: one gate from the tap, one
+       from VOUT, in opposite phase on UNITY, each carrying only the pair's gate current.
+       The openloop bench sweeps each gate's R_on over its whole range.
+     - own row unity_gain (unity bench, the slope from VIP = 1.25 to 1.75 V): third run
+       0.9999986, 0.9999994, 0.9999934. Largest R_on, out gate 725, 993, 517 Ω, tap gate 306, 624, 240 Ω.
+   * - DR22
+     - the unity-mode loop had the least margin of the design (57.2° at ff_hot) and no
+       row. After the sense switch it read 55.2° at ff_hot and 53.9° at two crossings.
+     - the trim mode's loop has the least margin
+     - Rz = 1/gm2 + 1/(3 gm1) puts the Miller zero at three times f_u as a lead, sized at
+       ff_hot and never above p2 (doc/failures/unity-margin-source.rst). The 1 kΩ source
+       into the pair's input capacitance costs about 11° of this loop.
+     - own row stability_unity (openloop in unity mode): third run 68.7, 73.1, 62.5°. Crossings:
+       least 61.0° at ff, 3.0 V, 85 °C.
+   * - DR23
+     - after a 1 V step a slow tail on the bias lines held settling to ±0.24 mV at 0.59,
+       0.74 and 0.44 us
+     - settling set by the bias, not the loop
+     - the tail came from vbp, kicked by the tail current source through cs, on a line
+       that the constant-gm loop makes about three times more resistive than its diode.
+       20 pF on vbn, vbnc or vbpc did not help. A 200 by 10 um PMOS gate capacitor
+       (about 10 pF) on vbp removes it (doc/failures/settling-bias-tail.rst).
+     - own rows settling (≤ 0.6 us) and overload_recovery (≤ 1.5 us), steps bench:
+       third run 0.352, 0.533, 0.244 us and 0.550, 0.819, 0.488 us. Crossings: at most 0.533 and 0.859 us.
+   * - DR24
+     - supply rejection reaches 0 dB near 4 MHz because the driver's source is on VDD
+       while Cc ties X to VOUT
+     - an integrator with a switching supply must know
+     - PSRR at 10 kHz is an own row, and the bench prints 100 Hz to 10 MHz and writes the
+       curve. Cc returned to a cascode node is a later change of architecture.
+     - own row psrr (≥ 45 dB): third run 52.2, 50.6, 54.0 dB. Crossings: least 50.27 dB at ss,
+       3.0 V, 85 °C.
+   * - DR25
+     - the specification asks for LU.b and the wide-metal spacing to be measured by a
+       script of the project's own as well
+     - a requirement not built, by decision
+     - the script is not built. signoff's DRC runs the kit's deck, which holds both
+       rules, and the project writes no check that its sign-off makes (doc/layout.rst).
+     - signoff/pending keeps own_rule_check, printed by CI. The DRC log of commit 201821e
+       shows LU.b, M1.e, M1.f, M2.e, M2.f and the TopMetal2 rules executed on the core.
+   * - DR26
+     - the datasheet gave the supply current at tt only (835 uA), while ff_hot draws
+       1,099 uA
+     - no maximum supply current
+     - the datasheet's supply line gives the figure at every corner from a named run
+     - the powerdown bench prints the supply current before PD rises at every corner:
+       third run 835, 661 and 1,099 uA. The datasheet's table of every corner comes with
+       its next pages.
+   * - DR27
+     - with VFB wired straight to the inverting input, the sense switch would have been
+       shorted out and unity mode would have read 1.011 to 1.104 again
+     - the sense switch shorted out as first drawn
+     - SENSE is a port of fb_divider. rinola_open breaks the loop between SENSE and the
+       pair's inverting input, VFB stays inside fb_divider, and both loop benches break
+       there with the pair's input capacitance on the return side.
+     - unity_gain at every corner (above), openloop in both modes with the gates inside
+       the measured loop (third run).
+   * - DR28
+     - the sense gate's R_on in series with the divider's Thevenin resistance and 3 to
+       4 pF of input capacitance put the feedback pole at 3.5 to 4 MHz, below f_u
+     - settling misses its row, stability_gain4 near 55°
+     - C_F of 754 fF cap_cmim across R_F, sized by the program at ss_cold with rhigh at
+       wcs (C_F·R_F ≥ C_in·R_G, C_in counting the pair through the gate, the gates, the
+       wires and the bars' substrate capacitance)
+     - openloop: stability_gain4 83.0, 86.3, 79.5° in the third run (63 to 64° before C_F). settling
+       as in DR23.
+   * - DR29
+     - with PD high VOUT rests on the divider's 40 kΩ from VREF into the load and VREF
+       sources current
+     - VOUT and VREF with PD high
+     - the pin table and the datasheet give the levels and the VREF load. The powerdown
+       bench starts its wake-up from that state.
+     - own rows pd_current (≤ 1 uA) and wakeup (≤ 20 us), powerdown bench: third run
+       0.14, 0.009, 14.8 nA and 3.04, 3.31, 2.69 us, VOUT 0.308, 0.235, 0.424 V and VREF current 30.8, 23.5, 42.4 uA with PD high.
+       VOUT goes at most 9.6 mV beyond a rail on either PD edge. The planted fault
+       startup_ungated fails pd_current.
+   * - DR30
+     - out_stage's suggested leaf row (a transfer driven at X) cannot see C_X, and bias's
+       (vbp within 1 %) watched the wrong line
+     - two leaf rows that cannot catch their faults
+     - out_stage's row is the gain-4 margin with its extraction in place, and bias's
+       judges the vbp and vbn branch currents within 1 % with the core and out_stage as
+       load
+     - the leaf configurations come with the drawn leaves (signoff/pending,
+       layout_leaves).
+   * - DR31
+     - the current budget left out the DAC's 15 uA
+     - bookkeeping
+     - the budget counts the DAC, and power-down and the resized divider add no
+       quiescent current
+     - supply_current at tt in the third run: 835.1 uA, unchanged from the run of
+       79633e4.
 
 Operating point against the program
 -----------------------------------

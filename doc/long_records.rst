@@ -20,12 +20,12 @@ log and keeps the same lines in its run folder under build/records/.
      - model bench at tt, ss_cold and ff_hot, noise bench at the same corners,
        12 model transients
      - build/records/spectra
-     - 7 min 57 s
+     - 5 min 50 s
    * - ``make trim-stats``
      - model bench at tt, mismatch bench with 30 samples at tt,
        1841 model operating points
      - build/records/trim
-     - 8 min 4 s
+     - 6 min 43 s
 
 The model bench fits the model at its corner and writes model_params.json in its run
 folder. The spectra take every parameter from that file. The trim statistics replace its
@@ -87,22 +87,22 @@ noise does not leak between bins either.
      - white w (nV/rtHz)
      - flicker falls as f^-x, x
    * - tt
-     - 14.51
+     - 14.59
      - 1250.4
      - 2.599
-     - 12.99
+     - 13.08
      - 0.572
    * - ss_cold
-     - 14.87
+     - 14.97
      - 1153.1
      - 2.398
-     - 13.63
+     - 13.73
      - 0.572
    * - ff_hot
-     - 14.08
-     - 1379.2
+     - 14.18
+     - 1379.1
      - 2.866
-     - 12.14
+     - 12.25
      - 0.571
 
 The figures are defined as follows. All are relative to the fundamental's power (dBc).
@@ -124,7 +124,7 @@ The figures are defined as follows. All are relative to the fundamental's power 
    * - noise
      - the integrated floor in uVrms at the output
 
-Results of ``make spectra`` at commit ee00549, 2026-12-25 15:27 UTC (run folder
+Results of ``make spectra`` at commit b0b3e79, 2026-12-25 19:16 UTC (run folder
 build/records/spectra). The fundamental is 0.9992 V at tt, 0.9994 V at ss_cold and
 0.9988 V at ff_hot.
 
@@ -142,27 +142,27 @@ build/records/spectra). The fundamental is 0.9992 V at tt, 0.9994 V at ss_cold a
    * - tt
      - model
      - -119.7
-     - 119.8
+     - 119.7
      - 200 (HD2)
-     - -183.0
-     - -137.8
-     - 0.09
+     - -182.2
+     - -137.0
+     - 0.10
    * - ss_cold
      - model
-     - -121.1
+     - -121.0
      - 121.1
      - 200 (HD2)
-     - -183.2
-     - -138.1
+     - -182.8
+     - -137.6
      - 0.09
    * - ff_hot
      - model
-     - -106.1
-     - 106.2
+     - -106.0
+     - 106.1
      - 200 (HD2)
-     - -181.7
-     - -136.5
-     - 0.11
+     - -182.5
+     - -137.4
+     - 0.10
    * - tt
      - noise
      - -118.4
@@ -170,23 +170,23 @@ build/records/spectra). The fundamental is 0.9992 V at tt, 0.9994 V at ss_cold a
      - 3.2
      - -136.1
      - -90.9
-     - 20.05
+     - 20.11
    * - ss_cold
      - noise
      - -116.5
      - 102.7
      - 3.2
-     - -135.9
+     - -135.8
      - -90.7
-     - 20.61
+     - 20.66
    * - ff_hot
      - noise
-     - -106.2
+     - -106.1
      - 101.8
      - 3.2
      - -136.0
-     - -90.9
-     - 20.21
+     - -90.8
+     - 20.30
 
 .. list-table:: 1 kHz
    :header-rows: 1
@@ -201,70 +201,72 @@ build/records/spectra). The fundamental is 0.9992 V at tt, 0.9994 V at ss_cold a
      - noise (uVrms)
    * - tt
      - model
-     - -117.9
-     - 118.1
+     - -116.7
+     - 117.0
      - 2000 (HD2)
-     - -163.3
-     - -118.2
-     - 0.87
-   * - ss_cold
-     - model
-     - -118.3
-     - 118.6
-     - 2000 (HD2)
-     - -164.5
-     - -119.3
-     - 0.77
-   * - ff_hot
-     - model
-     - -106.0
-     - 106.1
-     - 2000 (HD2)
-     - -163.7
+     - -163.8
      - -118.6
      - 0.83
+   * - ss_cold
+     - model
+     - -116.0
+     - 116.5
+     - 2000 (HD2)
+     - -163.4
+     - -118.3
+     - 0.86
+   * - ff_hot
+     - model
+     - -105.9
+     - 106.0
+     - 2000 (HD2)
+     - -162.3
+     - -117.1
+     - 0.98
    * - tt
      - noise
-     - -116.8
+     - -115.9
      - 107.1
      - 15.1
      - -136.5
      - -91.3
-     - 19.14
+     - 19.19
    * - ss_cold
      - noise
-     - -117.0
+     - -114.9
      - 107.1
      - 3.0
-     - -136.5
+     - -136.4
      - -91.3
-     - 19.22
+     - 19.27
    * - ff_hot
      - noise
-     - -105.8
+     - -105.7
      - 104.8
      - 3.0
      - -136.4
      - -91.2
-     - 19.36
+     - 19.45
 
 In the model records the second harmonic sets both THD and SFDR at every corner. At ff_hot
-it is 12 to 15 dB higher than at the other corners, and only 5 dB below its 10 kHz figure
-(−101.4 dBc), because there the first stage's output conductance bends with X
+it is 10 to 15 dB higher than at the other corners, and only 6 dB below its 10 kHz figure
+(−100.2 dBc), because there the first stage's output conductance bends with X
 (doc/model.rst). The error current it makes must be matched by the first stage at any
 frequency, while the output stage's share falls with frequency along the Miller loop. Per bin
 the numerical floor lies 45 dB or more below it, but summed over the Nyquist band it
-reaches -118 dBc at 1 kHz, where the record has ten times as many periods. In the noise
+reaches -117 to -119 dBc at 1 kHz, where the record has ten times as many periods. In the noise
 records the largest spur is a flicker-noise bin within a few hertz of DC, and the THD
 figure includes the noise that falls in the harmonic bins. The output noise integrated to
 Nyquist, about 20 uVrms, is 5 uVrms at the input.
 
 The model bench in the same run compares the model with the transistors at 10 kHz
-(THD in dBc, model against transistors): -102.35 against -102.47 at tt, -101.48 against
--101.22 at ss_cold and -101.38 against -101.33 at ff_hot. Its largest relative fit errors
-are 6.3 % (k3) at tt, 5.6 % (gm1_a2) at ss_cold and 8.1 % (p3) at ff_hot. The transistors'
-THD at 100 Hz and 1 kHz was not simulated, so the model's ff_hot figures there rest on the
-block fits and the 10 kHz agreement alone.
+(THD in dBc, model against transistors): -99.65 against -99.71 at tt, -97.55 against
+-97.35 at ss_cold and -100.22 against -100.19 at ff_hot. Its largest relative fit error
+is that of the sense switch's output gate (ron_out, 48 % at tt and 49 % at ss_cold), whose
+cubic misses the on-resistance's peak. That gate carries only the inverting input's
+charge in unity mode, and the records run in gain 4. At ff_hot the largest is 8.1 % (p3).
+The transistors' THD at 100 Hz and 1 kHz was not simulated, so the model's ff_hot figures
+there rest on the block fits and the 10 kHz agreement alone.
 
 .. figure:: plots/spectra_100hz.png
 
@@ -302,8 +304,9 @@ unity gain, one operating point per step, and the final code is read at -20 and 
 same search also runs on the model with each of the 30 transistor samples' own terms, for a
 sample-by-sample comparison with the trim bench.
 
-Results of ``make trim-stats`` at commit ee00549, 2026-12-25 15:27 UTC (run folder
-build/records/trim). The log lists every sample's nine readings. The 30 transistor samples
+Results of ``make trim-stats`` at commit b0b3e79, 2026-12-25 19:38 UTC (run folder
+build/records/trim). The tree carried uncommitted changes to documents and their table
+generators only. The log lists every sample's nine readings. The 30 transistor samples
 give the following terms.
 
 .. list-table::
@@ -314,36 +317,36 @@ give the following terms.
      - sigma
      - range
    * - untrimmed offset, code 32 at 27 C (mV)
-     - +0.224
-     - 0.458
-     - -0.862 to +1.253
+     - +0.182
+     - 0.489
+     - -0.890 to +1.241
    * - lsb at 27 C (uV per code)
-     - 434.1
-     - 3.7
-     - 425.7 to 440.5
+     - 423.1
+     - 3.5
+     - 415.6 to 431.4
    * - lsb_tc (ppm/K)
-     - 3056
-     - 25
-     - 3016 to 3107
+     - 2904
+     - 24
+     - 2841 to 2951
    * - drift of the untrimmed offset (uV/K)
-     - +0.72
-     - 1.03
-     - -1.83 to +2.98
+     - +0.61
+     - 1.16
+     - -1.66 to +3.25
    * - vos0 at code0 (mV)
      - 0.000
-     - 0.458
-     - -1.087 to +1.030
+     - 0.489
+     - -1.070 to +1.058
    * - vos_tc at code0 (uV/K)
-     - +0.04
-     - 1.03
-     - -2.51 to +2.30
+     - +0.08
+     - 1.16
+     - -2.19 to +2.72
    * - bow of code 32 off the line through codes 0 and 63 (uV)
-     - -9
-     - 56
-     - -117 to +102
+     - -12
+     - 60
+     - -169 to +87
 
-code0 is 31.485, and the mean drift is zero at code 31.458. vos0 and vos_tc correlate by
-+0.79. The code-32 offset departs from its drift line by at most 12.6 uV. The model
+code0 is 31.569, and the mean drift is zero at code 31.506. vos0 and vos_tc correlate by
++0.75. The code-32 offset departs from its drift line by at most 8.5 uV. The model
 bench's own fit at tt, from a code sweep of the nominal circuit, gives an lsb of 423.6 uV
 and a code0 of 31.490, and the model's own unity-gain offset is +0.001 uV.
 
@@ -359,37 +362,36 @@ and a code0 of 31.490, and the model's own unity-gain offset is +0.001 uV.
      - within 0.4 mV
      - within 1.5 mV
    * - model, 200 drawn
-     - 0.422
+     - 0.450
      - 29 to 35
-     - -0.003, 0.118, -0.240 to +0.245
-     - +0.000, 0.165, -0.312 to +0.279
-     - 0.312 (sample 175, 85 C)
+     - +0.003, 0.114, -0.233 to +0.222
+     - +0.011, 0.158, -0.296 to +0.319
+     - 0.319 (sample 183, 85 C)
      - 100 %
      - 100 %
    * - model, the 30 transistor samples' own terms
-     - 0.458
+     - 0.489
      - 29 to 34
-     - +0.028, 0.129, -0.201 to +0.231
-     - +0.043, 0.132, -0.227 to +0.261
-     - 0.261 (sample 8, 85 C)
+     - +0.007, 0.116, -0.161 to +0.226
+     - +0.019, 0.138, -0.212 to +0.352
+     - 0.352 (sample 19, 85 C)
      - 100 %
      - 100 %
    * - transistors, trim bench
-     - 0.458
+     - 0.489
      - 29 to 34
-     - +0.015, 0.135, -0.231 to +0.210
-     - +0.025, 0.129, -0.204 to +0.278
-     - 0.278 (sample 6, 85 C)
+     - -0.019, 0.123, -0.180 to +0.237
+     - -0.025, 0.151, -0.299 to +0.334
+     - 0.334 (sample 19, 85 C)
      - 100 %
      - 100 %
 
 The transistor row is read by the target from doc/trim_samples.rst, the trim bench's
-table from ``signoff run`` on a clean clone of commit 3dd6a7b, and was not rerun. Its
-untrimmed offsets differ from this run's mismatch bench by at most 0.47 uV, so the samples
-are the same. On the samples' own terms the model lands on the trim bench's code in 27 of
-30 samples. Its trimmed offsets at -20 and 85 C lie within 0.427 mV of the trim bench's.
-The three largest gaps (0.29 to 0.43 mV) are the samples whose codes differ by one, and
-on a common code the gap is at most 0.21 mV.
+table from ``signoff run`` in .ci/run on a clean clone of commit b0b3e79, and was not
+rerun. Its untrimmed offsets differ from this run's mismatch bench by at most 0.50 uV, so
+the samples are the same. On the samples' own terms the model lands on the trim bench's
+code in 26 of 30 samples. Its trimmed offsets at -20 and 85 C lie within 0.419 mV of the
+trim bench's.
 
 .. figure:: plots/trim_offset.png
 

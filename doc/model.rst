@@ -459,9 +459,10 @@ tt --out /tmp/model_base``), the model read −102.31 dBc at tt against the tran
 Agreement with the transistors
 ------------------------------
 
-Run: ``signoff sim signoff/rinola.toml model --corner tt,ss_cold,ff_hot -j 3 --out
-/tmp/model_X`` on the extracted core, commit b5d45a4. The model_thd row and the project's own
-rows model_gain and model_thd_own judge tt only. The other corners are printed for reference.
+Run: the model bench inside ``make spectra`` (``signoff sim signoff/rinola.toml model --corner
+tt,ss_cold,ff_hot``, run folder build/records/spectra/model) on the extracted core, commit
+b0b3e79. The model_thd row and the project's own rows model_gain and model_thd_own judge tt
+only. The other corners are printed for reference.
 
 .. list-table::
    :header-rows: 1
@@ -497,9 +498,9 @@ rows model_gain and model_thd_own judge tt only. The other corners are printed f
    * - THD difference (dB)
      - 0.06
      -
-     - 0.19
+     - 0.20
      -
-     - 0.02
+     - 0.03
      -
    * - gain (V/V)
      - 3.9968
@@ -516,29 +517,28 @@ rows model_gain and model_thd_own judge tt only. The other corners are printed f
      - 103.81
      - 103.76
    * - f_u (MHz)
-     - 14.92
-     - 14.90
-     - 12.38
-     - 12.32
-     - 18.15
-     - 18.19
+     - 15.56
+     - 15.55
+     - 12.96
+     - 12.88
+     - 18.98
+     - 19.04
    * - phase margin (deg)
-     - 76.1
-     - 74.8
-     - 78.8
-     - 77.7
-     - 72.8
-     - 71.3
+     - 84.7
+     - 83.2
+     - 87.4
+     - 86.2
+     - 81.1
+     - 79.5
    * - slew rate, rise / fall (V/us)
-     - 7.47 / 7.47
-     - 7.83 / 7.15
-     - 5.38 / 5.37
-     - 5.64 / 5.14
-     - 10.69 / 10.75
-     - 11.23 / 10.33
+     - 7.44 / 7.45
+     - 7.82 / 7.14
+     - 5.37 / 5.36
+     - 5.63 / 5.13
+     - 10.64 / 10.71
+     - 11.21 / 10.30
 
-The gain is 3.99685 on the model and 3.99686 on the transistors at tt, which the table rounds
-apart. The model slews symmetrically, while the transistors rise about 9 % faster than they
+The model slews symmetrically, while the transistors rise about 9 % faster than they
 fall. The open-loop figures of the transistors come from the openloop deck, with the loop
 opened between the sense switch and the pair's inverting input, those of the model from its
 own gain in unity mode. Before the first stage's output conductance became a polynomial (commit
@@ -548,8 +548,8 @@ The common-mode term
 ~~~~~~~~~~~~~~~~~~~~
 
 The model bench also runs the model's THD with gm1_a1 and gm1_a2 set to zero. In the run
-above the difference from the transistors grows from 0.06 to 0.66 dB at tt (THD −99.05 dBc),
-from 0.19 to 0.86 dB at ss_cold and from 0.02 to 0.14 dB at ff_hot. The term is small (−119
+above the difference from the transistors grows from 0.06 to 0.65 dB at tt (THD −99.06 dBc),
+from 0.20 to 0.85 dB at ss_cold and from 0.03 to 0.14 dB at ff_hot. The term is small (−119
 dBc alone at tt), but its second harmonic lies close in phase to the output stage's, so it
 moves the sum by up to 0.9 dB.
 

@@ -8,6 +8,7 @@ full sign-off runs: the locked rows, then the project's own rows of each configu
 
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -33,6 +34,14 @@ def limit(row):
 def margin(row, value):
     """Distance inside the nearer bound, negative when outside."""
     return min(value - row.get("min", -float("inf")), row.get("max", float("inf")) - value)
+
+
+def digits(row, found):
+    """Significant figures enough to show the worst figure's distance to its limit."""
+    room = abs(margin(row, found["worst"]))
+    if room == 0 or found["worst"] == 0:
+        return 4
+    return max(4, math.ceil(math.log10(abs(found["worst"]) / room)) + 2)
 
 
 def netlist_of(values_path):
@@ -82,8 +91,9 @@ def table(values_paths, run):
         if not found:
             lines.append(f"| {row['name']} | {limit(row)} | not measured | | {row.get('unit', '')} | | | {kind}, open |")
             continue
-        lines.append(f"| {row['name']} | {limit(row)} | {found['worst']:.4g} | {found['least']:.4g} to "
-                     f"{found['greatest']:.4g} | {found['unit']} | {found['where']} | {found['source']} "
+        n = digits(row, found)
+        lines.append(f"| {row['name']} | {limit(row)} | {found['worst']:.{n}g} | {found['least']:.{n}g} to "
+                     f"{found['greatest']:.{n}g} | {found['unit']} | {found['where']} | {found['source']} "
                      f"| {'yes' if found['ok'] else 'no'} ({kind}) |")
     lines.append("")
     lines.append(f"Figures from `{run}`; \"worst at\" names the corner or sample nearest its limit.")
@@ -99,8 +109,9 @@ def rst_table(values_paths, run):
         if not found:
             cells = (row["name"], limit(row), "not measured", "", row.get("unit", ""), "", "", f"{kind}, open")
         else:
-            cells = (row["name"], limit(row), f"{found['worst']:.4g}",
-                     f"{found['least']:.4g} to {found['greatest']:.4g}", found["unit"], found["where"],
+            n = digits(row, found)
+            cells = (row["name"], limit(row), f"{found['worst']:.{n}g}",
+                     f"{found['least']:.{n}g} to {found['greatest']:.{n}g}", found["unit"], found["where"],
                      found["source"], f"{'yes' if found['ok'] else 'no'} ({kind})")
         lines.append("   * - " + cells[0])
         lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]

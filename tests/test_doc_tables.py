@@ -153,3 +153,11 @@ def test_results_name_the_extracted_core_from_the_run_inputs(tmp_path):
     assert "| extracted core |" in rows_of(results.table(spec / "values.csv", "test run"))["thd"]
     (tmp_path / "run" / "report.json").write_text('{"inputs": {"netlist/bias.spice": "0"}}')
     assert "| schematic |" in rows_of(results.table(spec / "values.csv", "test run"))["thd"]
+
+
+def test_a_figure_near_its_limit_keeps_the_digits_that_show_the_gap(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + "unity_gain,tt,0.9999986,V/V,schematic\nunity_gain,ff_hot,0.9999934,V/V,schematic\n")
+    row = rows_of(results.table(path, "test run"))["unity_gain"]
+    assert "| 0.999993 |" in row and "| 0.999993 to 0.999999 |" in row and "ff_hot" in row
+    assert "| 4.035 |" in rows_of(results.table(path, "test run"))["gain"]
