@@ -26,3 +26,10 @@ vbp alone (0.50 us falling at ss_cold), so the single device was kept.
 With xcp the slower edge is the rising one at ss_cold (0.598 us against the 0.6 us
 limit), and that edge is set by the loop's own overshoot of about 190 mV and its
 ringing, not by the bias.
+
+On the final circuit (CI run of commit b0b3e79, extracted core) the slower edge is the
+falling one again: 0.352, 0.533 and 0.244 us at tt, ss_cold and ff_hot, with the larger Rz
+of the unity-mode fix (doc/failures/unity-margin-source.rst). The core's schematic, with its
+estimated wire loads, gives 0.452, 0.671 and 0.248 us (doc/extraction.rst), so the settling
+row has margin only on the extracted core, and the 0.5 us design target is missed at
+ss_cold on both.
