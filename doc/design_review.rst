@@ -280,7 +280,7 @@ fb_divider as schematics. "Crossings" is ``make crossings`` on commit 5bb3366
      - own rows settling (≤ 0.6 us) and overload_recovery (≤ 1.5 us), steps bench:
        third run 0.352, 0.533, 0.244 us and 0.550, 0.819, 0.488 us. Crossings: at most
        0.533 and 0.859 us. The 0.5 us design target is missed at ss_cold. With the core's
-       schematic in place of its extraction the falling edge takes 0.452, 0.671 and
+       schematic in place of its extraction the slower edge takes 0.452, 0.671 and
        0.248 us, so the row would be missed at ss_cold there (doc/extraction.rst). The row
        is judged on the extracted core.
    * - DR24

@@ -27,9 +27,10 @@ With xcp the slower edge is the rising one at ss_cold (0.598 us against the 0.6 
 limit), and that edge is set by the loop's own overshoot of about 190 mV and its
 ringing, not by the bias.
 
-On the final circuit (CI run of commit b0b3e79, extracted core) the slower edge is the
-falling one again: 0.352, 0.533 and 0.244 us at tt, ss_cold and ff_hot, with the larger Rz
-of the unity-mode fix (doc/failures/unity-margin-source.rst). The core's schematic, with its
+On the final circuit (CI run of commit b0b3e79, extracted core, with the larger Rz of the
+unity-mode fix, doc/failures/unity-margin-source.rst) the slower edge takes 0.352, 0.533 and
+0.244 us at tt, ss_cold and ff_hot. It is the falling edge at ss_cold and the rising one at
+the other two corners. The core's schematic, with its
 estimated wire loads, gives 0.452, 0.671 and 0.248 us (doc/extraction.rst), so the settling
 row has margin only on the extracted core, and the 0.5 us design target is missed at
 ss_cold on both.
