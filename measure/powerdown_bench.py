@@ -1,15 +1,14 @@
 """Figures of the powerdown bench from the waveforms its deck writes (vout, vdd, vdd - v(vbp), the
 supply current, the current sourced by VREF and the pd pin)."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure import liveness
 from measure.settling import at, clean, mean, settling
 from measure.thd import MeasureError, load_wrdata
+from measure.post import report
 
 # the current is averaged over the last QUIET before pd falls, at least SETTLE after it rose
 QUIET = 20e-6
@@ -82,18 +81,7 @@ def figures(path):
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "powerdown_wave.txt"
-    try:
-        live, result = figures(path)
-    except (MeasureError, liveness.WindowError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, number in result.items():
-        print(f"{name} = {number:.6g}")
-    if not live:
-        print("dead: output, vbp or supply current out of its live window before pd or at the end, "
-              "no power-down figure")
-    return 0
+    return report("powerdown_wave.txt", figures, "before pd or at the end, no power-down figure")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,9 @@
 """Figures of the static gain bench: closed-loop gain of the whole circuit between two input levels."""
 
-import os
 import sys
-from pathlib import Path
 
-from measure import liveness
 from measure.levels import read_record, slope
-from measure.thd import MeasureError
+from measure.post import report
 
 LIVE_AT = 39.9e-6
 LEVELS = (1.25, 1.75)
@@ -23,17 +20,7 @@ def figures(path):
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "static_gain_wave.txt"
-    try:
-        live, result = figures(path)
-    except (MeasureError, liveness.WindowError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, number in result.items():
-        print(f"{name} = {number:.8g}")
-    if not live:
-        print("dead: output, vbp or supply current out of its live window before the steps, no gain figure")
-    return 0
+    return report("static_gain_wave.txt", figures, "before the steps, no gain figure", digits=8)
 
 
 if __name__ == "__main__":

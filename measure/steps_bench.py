@@ -1,12 +1,11 @@
 """Figures of the steps bench from the waveforms its deck writes (vout, the source, vdd - v(vbp) and the supply current)."""
 
-import os
 import sys
-from pathlib import Path
 
 from measure import liveness
 from measure.settling import at, clean, mean, overshoot, settling, slew
 from measure.thd import MeasureError, load_wrdata
+from measure.post import report
 
 # schedule of benches/steps.sp, s
 LIVENESS_AT = 29e-6
@@ -60,17 +59,7 @@ def figures(path):
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "steps_wave.txt"
-    try:
-        live, result = figures(path)
-    except (MeasureError, liveness.WindowError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, number in result.items():
-        print(f"{name} = {number:.6g}")
-    if not live:
-        print("dead: output, vbp or supply current out of its live window before the steps, no settling figure")
-    return 0
+    return report("steps_wave.txt", figures, "before the steps, no settling figure")
 
 
 if __name__ == "__main__":

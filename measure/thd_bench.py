@@ -1,13 +1,12 @@
 """Figures of the thd bench from the waveforms its deck writes (vout, the source, vdd - v(vbp) and the supply current)."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure import liveness
 from measure.thd import MeasureError, distortion, gain, load_wrdata
+from measure.post import report
 
 F0 = 10e3
 PERIODS = 3
@@ -37,17 +36,7 @@ def figures(path):
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "thd_wave.txt"
-    try:
-        live, result = figures(path)
-    except (MeasureError, liveness.WindowError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, number in result.items():
-        print(f"{name} = {number:.6g}")
-    if not live:
-        print("dead: output, vbp or supply current out of its live window before the sine, no thd figure")
-    return 0
+    return report("thd_wave.txt", figures, "before the sine, no thd figure")
 
 
 if __name__ == "__main__":
