@@ -190,21 +190,16 @@ def sense_gates(folder, vref, tspan, wspan):
     """The tap gate's on-resistance in gain 4 and the output gate's in unity mode, each from
     two opposite currents into sense."""
     current = 2 * blocks.GATE_CURRENT
-    plus, minus = table(folder / "gate_tap_plus.txt", 4), table(folder / "gate_tap_minus.txt", 4)
-    if plus.shape != minus.shape:
-        raise FitError("the tap gate's two sweeps differ in length")
-    level = (plus[:, 1] + minus[:, 1]) / 2 - vref
-    resistance = ((plus[:, 3] - minus[:, 3]) - (plus[:, 1] - minus[:, 1])) / current
-    params, errors = gate_polynomial(level, resistance, tspan, "ron_tap")
-
-    plus, minus = table(folder / "gate_out_plus.txt", 4), table(folder / "gate_out_minus.txt", 4)
-    if plus.shape != minus.shape:
-        raise FitError("the output gate's two sweeps differ in length")
-    level = (plus[:, 1] + minus[:, 1]) / 2 - vref
-    resistance = ((plus[:, 3] - minus[:, 3]) - (plus[:, 1] - minus[:, 1])) / current
-    out_params, out_errors = gate_polynomial(level, resistance, wspan, "ron_out")
-    params.update(out_params)
-    errors.update(out_errors)
+    params, errors = {}, {}
+    for gate, span, name, label in (("tap", tspan, "ron_tap", "tap gate"), ("out", wspan, "ron_out", "output gate")):
+        plus, minus = table(folder / f"gate_{gate}_plus.txt", 4), table(folder / f"gate_{gate}_minus.txt", 4)
+        if plus.shape != minus.shape:
+            raise FitError(f"the {label}'s two sweeps differ in length")
+        level = (plus[:, 1] + minus[:, 1]) / 2 - vref
+        resistance = ((plus[:, 3] - minus[:, 3]) - (plus[:, 1] - minus[:, 1])) / current
+        found, found_errors = gate_polynomial(level, resistance, span, name)
+        params.update(found)
+        errors.update(found_errors)
     return params, errors
 
 
