@@ -282,7 +282,10 @@ fb_divider as schematics. "Crossings" is ``make crossings`` on commit 5bb3366
        0.533 and 0.859 us. The 0.5 us design target is missed at ss_cold. With the core's
        schematic in place of its extraction the slower edge takes 0.452, 0.671 and
        0.248 us, so the row would be missed at ss_cold there (doc/extraction.rst). The row
-       is judged on the extracted core.
+       is judged on the extracted core. The schematic's excess comes from the kit model's
+       estimate of the devices' overlap capacitance (pre_layout), which the extraction
+       replaces. A faster loop with 20 pF on vbp reached 0.467 and 0.487 us but broke the
+       program's p2 ≥ 4 f_u and was not merged (doc/failures/settling-bias-tail.rst).
    * - DR24
      - supply rejection reaches 0 dB near 4 MHz because the driver's source is on VDD
        while Cc ties X to VOUT
