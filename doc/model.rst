@@ -156,8 +156,9 @@ the bias cell lost its state in a sweep that steers the pair fully at ss_cold.
      - none in the model bench, which has no mismatch
      - set by ``make trim-stats`` from its own mismatch simulations
 
-At tt (run below) the fits give gm1 = 1.213 mS, gm1_a1 = −0.0025 /V, imax = 125 uA
-(81 uA at dc), r1 = 13.8 MΩ with r1_a1 = 0.93 /V, fp1 = 68 MHz, cc = 12.33 pF, rz = 317 Ω,
+At tt (the model bench of the CI run of commit b0b3e79) the fits give gm1 = 1.213 mS,
+gm1_a1 = −0.0025 /V, imax = 128 uA (81 uA at dc), r1 = 13.8 MΩ with r1_a1 = 0.93 /V,
+fp1 = 68 MHz, cc = 12.33 pF, rz = 459 Ω,
 c1 = 1.38 pF, p1 = −6.11 mS, go = 50.8 uS, gou = −0.19 mA/V², lsb = 0.424 mV, k1 = 0.25000,
 rtap = 7.25 kΩ, cf = 706 fF (754 fF drawn), ctap = 279 fF, cin_inn = 143 fF and
 ron_tap = 237 Ω. The printed fit errors are below 0.1 % for gm1, r1, lsb, p0, p1, go, k1, rtap,
