@@ -67,7 +67,7 @@ Every figure above comes from transistor netlists in ngspice, apart from the thr
 | `make bench` | the main job: draws and extracts the core, then runs every bench at the typical corner (`CORNER=ss_cold` or `ff_hot` for the others), printing each figure and whether its row is met |
 | `make test` | the unit tests, the sizes and the drawn core rebuilt from source, `signoff run` on every configuration in signoff/, the program against that run, then the open items of signoff/pending |
 
-Both commands install the Python packages of requirements.txt first. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes), the layout (`make gds`) and the merged extraction (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. `.ci/run` installs make and runs `make test`. The whole `.ci/run` took 7 min 10 s on 8 cores on a clean clone of commit b0b3e79 with an empty HOME: the signoff run of signoff/rinola.toml spent 249 s on its benches (the model bench and 30 mismatch samples of the static gain among them) and 98 s on its three faults, and that of the core 27 s on DRC, LVS, extraction, its row and its fault. On the merged extraction one thd run takes 45 s, one trim sample 34 s and the model bench about 60 s (`signoff sim` at tt).
+Both commands install the Python packages of requirements.txt first. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes), the layout (`make gds`) and the merged extraction (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. `.ci/run` installs make and runs `make test`. The whole `.ci/run` took 7 min 10 s on 8 cores on a clean clone of commit b0b3e79 with an empty HOME: the signoff run of signoff/rinola.toml spent 249 s on its benches (the model bench and 30 mismatch samples of the static gain among them) and 98 s on its three faults, and that of the core 27 s on DRC, LVS, extraction, its row and its fault. A last `.ci/run` on a clean clone of commit d9984a7, after the benches' post scripts and the model's gate fit were refactored, passed in 7 min 36 s with both values.csv files identical to those of b0b3e79. On the merged extraction one thd run takes 45 s, one trim sample 34 s and the model bench about 60 s (`signoff sim` at tt).
 
 Outside CI:
 
