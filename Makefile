@@ -9,10 +9,11 @@ KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 EXTRACTED := build/extracted/rinola_core_merged.spice
 CURVES := build/curves
 CURVE_CORNERS ?= tt,ss_cold,ff_hot
-CURVE_AMPLITUDES ?= 0.0625,0.125,0.1875,0.25,0.3125
+CURVE_AMPLITUDES ?= 0.0625,0.125,0.1875,0.25,0.3125,0.34375,0.359375,0.375,0.390625
+CURVE_BENCHES := openloop noise supply unity steps psrr powerdown
 
 .PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds extract layout-png \
-	lvs-klayout shares op model distortion curves curves-openloop curves-thd curves-noise curves-plots \
+	lvs-klayout shares op model distortion curves $(addprefix curves-,$(CURVE_BENCHES) thd static_gain) curves-plots \
 	block-diagram spectra trim-stats clean
 
 all: bench
@@ -123,12 +124,12 @@ shares: $(SETUP)
 op: $(SETUP)
 	signoff sim signoff/rinola.toml op --corner $(CORNER) --schematic
 
-# datasheet curves from fresh runs on the extracted core, one bench after the other so that
-# no more than two ngspice run at once
+# datasheet curves and characteristics from fresh runs on the extracted core, one bench after
+# the other so that no more than two ngspice run at once
 curves: $(SETUP) extract
-	$(MAKE) --no-print-directory curves-openloop
-	$(MAKE) --no-print-directory curves-thd
-	$(MAKE) --no-print-directory curves-noise
+	@for bench in $(CURVE_BENCHES) thd static_gain; do \
+	  $(MAKE) --no-print-directory curves-$$bench || exit 1; \
+	done
 	$(MAKE) --no-print-directory curves-plots
 
 # a missed row also makes signoff sim exit 1, so its status goes into the record and
@@ -145,17 +146,19 @@ define curve_run
 	printf 'date = %s\ncommit = %s\ncommand = %s\nstatus = %s\n' "$$started" "$$commit" "$$command" $$status > $(CURVES)/$(1).run
 endef
 
-curves-openloop:
-	$(call curve_run,openloop)
+$(addprefix curves-,$(CURVE_BENCHES)):
+	$(call curve_run,$(@:curves-%=%))
 
 curves-thd:
 	$(call curve_run,thd, --at amp=$(CURVE_AMPLITUDES))
 
-curves-noise:
-	$(call curve_run,noise)
+# the nominal circuit alone, without the bench's mismatch samples
+curves-static_gain:
+	$(call curve_run,static_gain, --samples 0)
 
 curves-plots: block-diagram
 	$(PYTHON) doc/curves.py $(CURVES) doc/plots
+	$(PYTHON) doc/characteristics.py $(CURVES) doc/datasheet.rst
 
 block-diagram:
 	$(PYTHON) doc/block_diagram.py

@@ -13,11 +13,13 @@ rsrc sig vip 1k
 .options method=gear reltol=1e-4
 
 .control
-save v(vout) v(vip) v(vdd) v(xdut.xa.vbp) i(vsup)
+save v(vout) v(vip) v(vdd) v(xdut.xa.vbp) i(vsup) i(vrefsrc)
 * 5 ns steps through the ramp, where 20 ns stalled on vbp in unity mode at ff_hot
 tran 5n 51u 0 5n uic
 let gap = v(vdd) - v(xdut.xa.vbp)
 let idd = -i(vsup)
 wrdata static_gain_wave.txt v(vout) v(vip) gap idd
+let iref = -i(vrefsrc)
+wrdata static_gain_vref.txt iref
 .endc
 .end

@@ -12,7 +12,9 @@ LIVENESS_AT = 29e-6
 STEPS = (("up", 35e-6, 40e-6, +1), ("down", 40e-6, 45e-6, -1))
 RECOVERIES = (("over", 70e-6, 80e-6), ("under", 100e-6, 110e-6))
 SPAN = 0.5e-6
+# half an lsb and one lsb of a 12-bit sar over 2 v
 BAND = 0.24e-3
+LSB_BAND = 0.49e-3
 # every edge of the schedule moves the source by at least this much
 SOURCE_STEP = 0.1
 
@@ -46,6 +48,7 @@ def figures(path):
         initial = mean(time, vout, start - SPAN, start)
         settle[name], final = settling(time, vout, start, end, BAND, SPAN)
         result[f"settle_{name}_us"] = settle[name] * 1e6
+        result[f"settle_{name}_lsb_us"] = settling(time, vout, start, end, LSB_BAND, SPAN)[0] * 1e6
         result[f"slew_{name}_v_us"] = abs(slew(time, vout, start, end, initial, final)) * 1e-6
         result[f"overshoot_{name}_mv"] = overshoot(time, vout, start, end, final, direction) * 1e3
     recover = {}
