@@ -19,7 +19,14 @@ import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "rinola.limits.toml"
+sys.path.insert(0, str(ROOT))
+
+from measure.settling import clean  # noqa: E402
+from measure.steps_bench import BAND, LSB_BAND, SPAN, STEPS  # noqa: E402
+from measure.thd import MeasureError  # noqa: E402
+from measure.thd import load_wrdata as load_record  # noqa: E402
+
+LIMITS = (ROOT / "signoff" / "rinola.limits.toml", ROOT / "signoff" / "rinola.toml")
 CORNER_COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 SIZE = (6.4, 4.2)
 DPI = 100
@@ -29,6 +36,13 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 UGF_TOLERANCE = 0.02
 PHASE_TOLERANCE_DEG = 1.0
 DENSITY_TOLERANCE = 0.03
+SETTLE_TOLERANCE_US = 0.01
+PSRR_TOLERANCE_DB = 0.1
+PSRR_BAND = (100.0, 10e6)
+# how much of each step and of the power-down record the plots show, s
+STEP_SHOWN = 1.5e-6
+POWERDOWN_SHOWN = (30e-6, 180e-6)
+WAKE_SHOWN = 6e-6
 
 
 class CurveError(Exception):
@@ -194,10 +208,29 @@ class Bench:
         self.folders.append(path)
         return path
 
+    def run_folder(self, corner):
+        """A run's folder for a bench whose rows were not judged in this run (no samples)."""
+        path = self.out / "spec" / self.name / folder_name(corner)
+        if not path.is_dir():
+            raise CurveError(f"{path} is missing, see {self.log}")
+        self.folders.append(path)
+        return path
+
     def note(self):
         if self.record["status"] != "0":
             return f"signoff sim exited {self.record['status']} with every run complete, so a row was missed (see {self.log})"
         return None
+
+
+def waves(path, names):
+    """The vectors of a transient wrdata file, each on its own cleaned time axis."""
+    try:
+        pairs = load_record(path)
+        if len(pairs) != len(names):
+            raise CurveError(f"{path} holds {len(pairs)} vectors, expected {', '.join(names)}")
+        return dict(zip(names, (clean(time, value) for time, value in pairs)))
+    except MeasureError as error:
+        raise CurveError(f"{path}: {error}") from None
 
 
 def crossing(frequency, gain_db):
@@ -225,7 +258,7 @@ def agree(name, read, printed, tolerance, relative=True, where=""):
 
 
 def limit(row, bound):
-    rows = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["spec"]}
+    rows = {entry["name"]: entry for path in LIMITS for entry in tomllib.loads(path.read_text()).get("spec", [])}
     return rows[row][bound]
 
 
@@ -383,10 +416,179 @@ def draw_noise(bench, curves, path):
     save(chart, path)
 
 
+def settled_after(time, value, start, end):
+    """Time since start and the error from the mean over the last SPAN before end."""
+    tail = (time >= end - SPAN) & (time <= end)
+    inside = (time >= start) & (time <= start + STEP_SHOWN)
+    if np.count_nonzero(tail) < 2 or np.count_nonzero(inside) < 2:
+        raise CurveError(f"the record holds too few samples around the step at {start:.6g} s")
+    final = float(np.mean(value[tail]))
+    return time[inside] - start, value[inside] - final, final
+
+
+def band_exit(since, error, band):
+    """Last time the error leaves the band, s."""
+    outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0 or outside[-1] + 1 >= since.size:
+        raise CurveError(f"the step never enters the {band * 1e3:.2f} mV band inside the plot")
+    return float(since[outside[-1] + 1])
+
+
+def read_steps(runs):
+    bench = Bench(runs, "steps", "settling")
+    curves, lines = {}, []
+    for corner in bench.corners:
+        folder = bench.folder(corner)
+        log = folder / "post.log"
+        figures = read_figures(log)
+        time, vout = waves(folder / "steps_wave.txt", ("vout", "sig", "gap", "idd"))["vout"]
+        edges = {}
+        for name, start, end, _ in STEPS:
+            since, error, final = settled_after(time, vout, start, end)
+            printed = figure(figures, f"settle_{name}_us", log)
+            read = band_exit(since, error, BAND) * 1e6
+            agree(f"settling of the {name} edge", read, printed, SETTLE_TOLERANCE_US, relative=False,
+                  where=str(folder))
+            edges[name] = (since, error, final, printed)
+            lines.append(f"steps {corner} {name}: {printed:.3f} us to {BAND * 1e3:.2f} mV, "
+                         f"{figure(figures, f'settle_{name}_lsb_us', log):.3f} us to {LSB_BAND * 1e3:.2f} mV, "
+                         f"slew {figure(figures, f'slew_{name}_v_us', log):.2f} V/us ({folder})")
+        curves[corner] = edges
+    return bench, curves, lines
+
+
+def draw_steps(bench, curves, path):
+    chart, (level, error_axes) = new_figure(2)
+    for corner, edges in curves.items():
+        colour = CORNER_COLOURS.get(corner)
+        for name, style in (("up", "-"), ("down", "--")):
+            since, error, final, settle = edges[name]
+            level.plot(since * 1e6, error + final, style, color=colour, linewidth=1)
+            error_axes.plot(since * 1e6, error * 1e3, style, color=colour, linewidth=1)
+            error_axes.plot(settle, 0, "o", color=colour, markersize=3)
+
+    for sign in (1, -1):
+        error_axes.axhline(sign * BAND * 1e3, color="0.4", linewidth=0.7, linestyle=":")
+    error_axes.set_ylim(-2, 2)
+    level.set_ylabel("VOUT (V)")
+    error_axes.set_ylabel("error (mV)")
+    error_axes.set_xlabel("time after the input step (us)")
+    level.set_title(f"1 V steps in gain 4, settling band ±{BAND * 1e3:.2f} mV", fontsize=10)
+    handles = [Line2D([], [], color=CORNER_COLOURS.get(corner), label=corner) for corner in curves]
+    handles += [Line2D([], [], color="0.3", linestyle=style, label=label)
+                for style, label in (("-", "rising, 1 to 2 V"), ("--", "falling, 2 to 1 V"))]
+    level.legend(handles=handles, fontsize=8, ncol=2, loc="center right")
+    for axes in (level, error_axes):
+        axes.grid(True, linewidth=0.4)
+    chart.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(chart, bench)
+    save(chart, path)
+
+
+def read_psrr(runs):
+    bench = Bench(runs, "psrr", "psrr")
+    curves, lines = {}, []
+    for corner in bench.corners:
+        folder = bench.folder(corner)
+        log = folder / "post.log"
+        figures = read_figures(log)
+        frequency, (rejection_db, _) = load_wrdata(folder / "psrr_curve.txt", 2)
+        spots = {}
+        for at, name in ((100.0, "psrr_100_db"), (10e3, "psrr_10k_db"), (100e3, "psrr_100k_db")):
+            spots[at] = figure(figures, name, log)
+            agree(f"PSRR at {at:g} Hz", interpolate(frequency, rejection_db, at), spots[at],
+                  PSRR_TOLERANCE_DB, relative=False, where=str(folder))
+        shown = (frequency >= PSRR_BAND[0]) & (frequency <= PSRR_BAND[1])
+        curves[corner] = (frequency[shown], rejection_db[shown], spots)
+        lines.append(f"psrr {corner}: " + ", ".join(f"{value:.1f} dB at {at:g} Hz" for at, value in spots.items())
+                     + f" ({folder})")
+    return bench, curves, lines
+
+
+def draw_psrr(bench, curves, path):
+    chart, (axes,) = new_figure()
+    for corner, (frequency, rejection_db, spots) in curves.items():
+        colour = CORNER_COLOURS.get(corner)
+        axes.semilogx(frequency, rejection_db, color=colour,
+                      label=f"{corner}: {spots[10e3]:.1f} dB at 10 kHz")
+        axes.plot(list(spots), list(spots.values()), "o", color=colour, markersize=4)
+
+    bound = limit("psrr", "min")
+    axes.plot(10e3, bound, "k^", markersize=7, markerfacecolor="none")
+    axes.annotate(f"limit {bound:g} dB", (10e3, bound), xytext=(6, -10), textcoords="offset points", fontsize=8)
+    axes.axhline(0, color="0.6", linewidth=0.6)
+    axes.set_xlim(*PSRR_BAND)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("rejection, VDD to VOUT (dB)")
+    axes.set_title("Supply rejection in gain 4", fontsize=10)
+    axes.legend(fontsize=8, loc="upper right")
+    axes.grid(True, which="major", linewidth=0.4)
+    chart.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(chart, bench)
+    save(chart, path)
+
+
+def read_powerdown(runs):
+    bench = Bench(runs, "powerdown", "pd_current")
+    curves, lines = {}, []
+    for corner in bench.corners:
+        folder = bench.folder(corner)
+        log = folder / "post.log"
+        figures = read_figures(log)
+        record = waves(folder / "powerdown_wave.txt", ("vout", "vdd", "gap", "idd", "iref", "pd"))
+        wake, current, level = (figure(figures, name, log) for name in ("wake_us", "idd_pd_na", "vout_pd_v"))
+        curves[corner] = (record["vout"], record["idd"], record["pd"], wake)
+        lines.append(f"powerdown {corner}: {current:.3g} nA and VOUT {level:.3f} V with PD high, "
+                     f"wake-up {wake:.2f} us ({folder})")
+    return bench, curves, lines
+
+
+def draw_powerdown(bench, curves, path):
+    chart, (level, supply, wake_axes) = plt.subplots(3, 1, figsize=(SIZE[0], SIZE[1] * 1.4), dpi=DPI)
+    edges = None
+    for corner, ((time, vout), (current_time, idd), (pd_time, pd), wake) in curves.items():
+        colour = CORNER_COLOURS.get(corner)
+        high = pd > 0.5 * np.max(pd)
+        rising, falling = np.flatnonzero(high[1:] & ~high[:-1]), np.flatnonzero(~high[1:] & high[:-1])
+        if rising.size == 0 or falling.size == 0:
+            raise CurveError(f"{bench.name} {corner}: PD does not rise and fall in the record")
+        edges = (pd_time[rising[0] + 1], pd_time[falling[0] + 1])
+
+        shown = (time >= POWERDOWN_SHOWN[0]) & (time <= POWERDOWN_SHOWN[1])
+        level.plot(time[shown] * 1e6, vout[shown], color=colour, linewidth=1, label=corner)
+        shown = (current_time >= POWERDOWN_SHOWN[0]) & (current_time <= POWERDOWN_SHOWN[1])
+        supply.semilogy(current_time[shown] * 1e6, np.maximum(np.abs(idd[shown]), 1e-12), color=colour, linewidth=1)
+        shown = (time >= edges[1] - 0.5e-6) & (time <= edges[1] + WAKE_SHOWN)
+        wake_axes.plot((time[shown] - edges[1]) * 1e6, vout[shown], color=colour, linewidth=1,
+                       label=f"{corner}: {wake:.2f} us to 0.49 mV")
+        wake_axes.plot(wake, np.interp(edges[1] + wake * 1e-6, time, vout), "o", color=colour, markersize=3)
+
+    for axes in (level, supply):
+        axes.axvspan(edges[0] * 1e6, edges[1] * 1e6, color="0.92")
+        axes.set_xlabel("time (us)")
+    for axes in (level, supply, wake_axes):
+        axes.grid(True, linewidth=0.4)
+    level.text(edges[0] * 1e6 + 2, 2.4, "PD high", fontsize=8)
+    level.set_ylim(0, 3)
+    level.set_ylabel("VOUT (V)")
+    supply.set_ylabel("supply (A)")
+    wake_axes.set_ylabel("VOUT (V)")
+    wake_axes.set_xlabel("time after PD falls (us)")
+    level.set_title("Power-down and wake-up, gain 4, input at VREF", fontsize=10)
+    level.legend(fontsize=8, loc="center right")
+    wake_axes.legend(fontsize=8, loc="lower right")
+    chart.tight_layout(rect=(0, 0.03, 1, 1))
+    footer(chart, bench)
+    save(chart, path)
+
+
 PLOTS = (
     ("openloop.png", "open-loop gain and phase of the amplifier", read_openloop, draw_openloop),
     ("thd_amplitude.png", "THD, HD2 and HD3 against output amplitude", read_thd, draw_thd),
     ("noise_density.png", "input-referred noise density", read_noise, draw_noise),
+    ("steps.png", "1 V step response and its settling", read_steps, draw_steps),
+    ("psrr.png", "supply rejection from 100 Hz to 10 MHz", read_psrr, draw_psrr),
+    ("powerdown.png", "power-down and wake-up", read_powerdown, draw_powerdown),
 )
 
 
