@@ -4,6 +4,7 @@ import numpy as np
 
 from measure import liveness
 from model import decks
+from tester.trim import BITS, check_code
 
 SWEEP_CM = np.round(np.arange(1.125, 1.876, 0.0625), 4)
 SWEEP_VD = 0.04
@@ -19,8 +20,14 @@ GATE_CURRENT = 0.5e-6
 TAP_FREQUENCY = 100e3
 
 
+def trim_levels(code, vdd):
+    """{bit: volts}, lsb first; a code outside 0 to 63 raises rather than wrapping."""
+    code = check_code(code)
+    return {bit: vdd * ((code >> bit) & 1) for bit in range(BITS)}
+
+
 def trim_sources(code, vdd):
-    return "\n".join(f"vt{bit} t{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6))
+    return "\n".join(f"vt{bit} t{bit} 0 {level}" for bit, level in trim_levels(code, vdd).items())
 
 
 def bias_sources(rest):
@@ -77,10 +84,10 @@ def first_stage_deck(env, rest):
                       f"wrdata cm{index}.txt i(vx)\ndestroy all")
     codes = []
     for code in CODES:
-        alters = "\n".join(f"alter vt{bit} dc={vdd * ((code >> bit) & 1)}" for bit in range(6))
+        alters = "\n".join(f"alter vt{bit} dc={level}" for bit, level in trim_levels(code, vdd).items())
         codes.append(f"{alters}\ndc vd {-SWEEP_VD} {SWEEP_VD} {STEP_VD}\nwrdata code{code}.txt i(vx)\n"
                      "destroy all")
-    restore = "\n".join(f"alter vt{bit} dc={vdd * ((32 >> bit) & 1)}" for bit in range(6))
+    restore = "\n".join(f"alter vt{bit} dc={level}" for bit, level in trim_levels(32, vdd).items())
     sweep_lines = "\n".join(sweeps)
     code_lines = "\n".join(codes)
     return f"""rinola_core characterisation

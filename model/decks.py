@@ -4,6 +4,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from tester.trim import check_code
+
 ROOT = Path(__file__).resolve().parent.parent
 RINOLA = ROOT / "netlist" / "rinola.spice"
 DIVIDER = ROOT / "netlist" / "fb_divider.spice"
@@ -43,6 +45,7 @@ def fixture():
 
 def transistors(env, code=32, unity_on=0):
     """The run's models and netlists, the top level in its fixture, and the code and unity pins."""
+    code = check_code(code)
     return f"""{header(env['SIGNOFF_HEADER'])}
 .include {env['SIGNOFF_NETLIST']}
 {top_level()}

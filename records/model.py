@@ -7,7 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from tester.trim import FAILED
+from tester.trim import FAILED, check_code
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "rinola.osdi"
@@ -61,6 +61,7 @@ def card(parameters):
 def deck(title, parameters, temp, vdd, source, control, code=32, unity=0, options=""):
     """The model in the transistors' fixture: sar load, 10 ohm reference and the code and
     unity pins from the supply. source drives node sig, which reaches vip through 1 kohm."""
+    code = check_code(code)
     return f"""{title}
 .temp {temp}
 .param vref={VREF} code={code} unity_on={unity}

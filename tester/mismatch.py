@@ -4,7 +4,7 @@ on the trim bench's deck and liveness checks, for the trim statistics of the mod
 import os
 import sys
 
-from tester.trim import READ_TEMPS, REPEAT_TOLERANCE, TRIM_TEMP, Bench, TrimError
+from tester.trim import READ_TEMPS, REPEAT_TOLERANCE, TRIM_TEMP, Bench, TrimError, arguments
 
 CODES = (0, 32, 63)
 TEMPS = {"cold": READ_TEMPS["cold"], "room": TRIM_TEMP, "hot": READ_TEMPS["hot"]}
@@ -35,6 +35,7 @@ def main():
 
 
 if __name__ == "__main__":
+    arguments(bench="mismatch", description=__doc__)
     try:
         main()
     except (TrimError, KeyError, OSError) as error:

@@ -1,6 +1,8 @@
 """Production trim of Rinola's offset: a six-step successive approximation of the
 trim code from the unity-gain output reading, then the trimmed offset read cold and hot."""
 
+import argparse
+import operator
 import os
 import re
 import subprocess
@@ -17,10 +19,32 @@ EDGE = 10e-9
 SETTLE = 30e-6
 AVERAGE = 2e-6
 REPEAT_TOLERANCE = 1e-6
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+USAGE = """It runs inside signoff as bench {bench}, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR and SIGNOFF_VDD for each corner and sample. For two mismatch samples at the
+typical corner:
+
+  signoff sim signoff/rinola.toml {bench} --corner tt --samples 2 -j 1"""
 
 
 class TrimError(RuntimeError):
     pass
+
+
+class CodeError(TrimError, ValueError):
+    pass
+
+
+def check_code(code):
+    """The code as an int. A code the six pins cannot carry raises rather than wrapping."""
+    top = (1 << BITS) - 1
+    try:
+        whole = operator.index(code)
+    except TypeError:
+        raise CodeError(f"trim code {code!r} is not an integer in 0 to {top}") from None
+    if not 0 <= whole <= top:
+        raise CodeError(f"trim code {whole} is outside 0 to {top}")
+    return whole
 
 
 def search(read):
@@ -42,6 +66,7 @@ def search(read):
 
 
 def pin_levels(code, vdd):
+    code = check_code(code)
     return [vdd * ((code >> bit) & 1) for bit in reversed(range(BITS))]
 
 
@@ -105,18 +130,35 @@ def parse(log):
     return vos
 
 
+def volts(environment, name, default=None):
+    text = environment.get(name, default)
+    try:
+        return float(text)
+    except ValueError:
+        raise TrimError(f"{name}={text} is not a number of volts") from None
+
+
+def missing_environment(environment):
+    return [name for name in ENVIRONMENT if not environment.get(name)]
+
+
 class Bench:
     def __init__(self, environment):
+        missing = missing_environment(environment)
+        if missing:
+            names = ", ".join(missing[:-1]) + " and " + missing[-1] if len(missing) > 1 else missing[0]
+            raise TrimError(f"{names} not set, so this was not started by signoff sim (see --help)")
+        self.vdd = volts(environment, "SIGNOFF_VDD")
+        self.vref = volts(environment, "SIGNOFF_VREF", "1.5")
         self.header = environment["SIGNOFF_HEADER"]
         self.netlist = environment["SIGNOFF_NETLIST"]
         self.folder = Path(environment["SIGNOFF_DIR"])
-        self.vdd = float(environment["SIGNOFF_VDD"])
-        self.vref = float(environment.get("SIGNOFF_VREF", "1.5"))
         self.fixture = Path("benches/dut.spice").resolve()
         self.code = 1 << (BITS - 1)
         self.runs = 0
 
     def read(self, code, temp=TRIM_TEMP):
+        code = check_code(code)
         self.runs += 1
         path = self.folder / f"step{self.runs:02d}.sp"
         path.write_text(deck(self.header, self.netlist, self.fixture, self.vdd, self.vref, self.code, code, temp))
@@ -127,6 +169,13 @@ class Bench:
             raise TrimError(f"ngspice exited {result.returncode} in {path.name}")
         self.code = code
         return parse(log)
+
+
+def arguments(argv=None, bench="trim", description=__doc__):
+    parser = argparse.ArgumentParser(prog=f"python3 -m tester.{bench}", description=description,
+                                     epilog=USAGE.format(bench=bench),
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    return parser.parse_args(argv)
 
 
 def main():
@@ -153,6 +202,7 @@ def main():
 
 
 if __name__ == "__main__":
+    arguments()
     try:
         main()
     except (TrimError, KeyError, OSError) as error:
