@@ -4,38 +4,53 @@ BENCHES := thd openloop noise supply startup unity static_gain steps psrr powerd
 CORNER ?= tt
 SETUP := build/.setup
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib
 PYTHON_EXE ?= /opt/eda/bin/python3
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 EXTRACTED := build/extracted/rinola_core_merged.spice
+BENCH_OUT = build/bench/$(CORNER)
 CURVES := build/curves
 CURVE_CORNERS ?= tt,ss_cold,ff_hot
 CURVE_AMPLITUDES ?= 0.0625,0.125,0.1875,0.25,0.3125
 
 .PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds extract layout-png \
 	lvs-klayout shares op model distortion curves curves-openloop curves-thd curves-noise curves-plots \
-	block-diagram spectra trim-stats clean
+	block-diagram spectra trim-stats clean pdk corner
 
 all: bench
+
+# every target that reads the kit waits on this check, so that a wrong PDK_ROOT stops the
+# build before magic or ngspice start
+pdk:
+	@if [ ! -d "$(PDK_ROOT)" ]; then \
+	  echo "PDK_ROOT=$(PDK_ROOT) does not exist; set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; \
+	elif [ ! -d "$(PDK_ROOT)/ihp-sg13g2" ]; then \
+	  echo "PDK_ROOT=$(PDK_ROOT) has no ihp-sg13g2 folder; set PDK_ROOT to the folder that holds ihp-sg13g2" >&2; exit 1; \
+	elif [ ! -f "$(KIT_MODELS)" ]; then \
+	  echo "PDK_ROOT=$(PDK_ROOT) has no ngspice models in ihp-sg13g2 ($(KIT_MODELS) not found)" >&2; exit 1; \
+	fi
+
+# the corner names the bench's folder, which signoff empties first
+corner:
+	@case "$(CORNER)" in \
+	  "" | *[/\ ]* | .*) echo "CORNER='$(CORNER)' is not a corner name (tt, ss_cold or ff_hot)" >&2; exit 1 ;; \
+	esac
 
 $(SETUP): requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@mkdir -p build && touch $@
 
-# main job: every bench at one corner on the extracted core, then the table of results
-bench: $(SETUP) extract model
+# main job: every bench at one corner on the extracted core, each corner in its own folder,
+# then the table of results
+bench: corner pdk $(SETUP) extract model
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/rinola.toml $$bench --corner $(CORNER) || exit 1; \
+	  signoff sim signoff/rinola.toml $$bench --corner $(CORNER) --out $(BENCH_OUT)/$$bench || exit 1; \
 	done
-	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
-	@echo "|---|---|---|---|---|---|---|---|"
-	@for bench in $(BENCHES); do \
-	  table=build/signoff/rinola.sim.$$bench/spec/table.md; \
-	  [ -f $$table ] || { echo "no table from $$bench"; exit 1; }; \
-	  tail -n +3 $$table; \
-	done
+	@$(PYTHON) benches/table.py $(BENCH_OUT) $(BENCHES)
 
 # sizing method: sweeps, fits, program, then the netlists against its sizes
-sweep: $(SETUP)
+sweep: pdk $(SETUP)
 	$(PYTHON) -m sizing.sweep
 
 fit: sweep
@@ -51,23 +66,23 @@ compare: $(SETUP)
 sizes: design
 
 # short benches at the crossings of the ranges, outside ci
-crossings: $(SETUP)
+crossings: pdk $(SETUP)
 	$(PYTHON) benches/crossings.py
 
 # where the transistors' distortion comes from, outside ci
-distortion: $(SETUP) extract model
+distortion: pdk $(SETUP) extract model
 	signoff sim signoff/rinola.toml distortion --corner $(CORNER)
 
 # tests: unit tests, the sizes and the drawn core rebuilt from source, sign-off of every
 # configuration, the program against that run, then the open items
-test: unit sizes extract model
+test: pdk unit sizes extract model
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory compare || status=1; exit $$status
 
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP)
+signoff: pdk $(SETUP)
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -80,19 +95,19 @@ build/gds/rinola_core.gds: $(SETUP) $(wildcard layout/*.py) sizing/sizes.json
 	$(PYTHON) layout/core.py
 
 # magic's extraction with its fingers merged back into the schematic's devices
-extract: $(EXTRACTED)
+extract: pdk $(EXTRACTED)
 
-$(EXTRACTED): build/gds/rinola_core.gds netlist/rinola_core.spice netlist/fc_stage.spice netlist/trim_dac.spice
+$(EXTRACTED): build/gds/rinola_core.gds netlist/rinola_core.spice netlist/fc_stage.spice netlist/trim_dac.spice | pdk
 	signoff extract signoff/rinola_core.toml rinola_core
 	$(PYTHON) layout/merged.py
 
 # picture of the drawn core for the documents
-layout-png: build/gds/rinola_core.gds
+layout-png: pdk build/gds/rinola_core.gds
 	$(PYTHON_EXE) doc/layout_png.py
 
 # the kit's klayout lvs deck on the core, outside ci. its reader wants cdl, so the
 # hand-written netlists become one file with m and r elements and no comments
-lvs-klayout: build/gds/rinola_core.gds
+lvs-klayout: pdk build/gds/rinola_core.gds
 	@mkdir -p build/lvs_klayout
 	{ echo "* rinola_core for the kit's klayout lvs"; \
 	  cat netlist/fc_stage.spice netlist/trim_dac.spice netlist/rinola_core.spice | grep -v '^\.include' \
@@ -110,22 +125,22 @@ build/model/rinola.osdi: model/rinola.va
 
 # long records on the model, outside ci: the model bench, the noise bench and the mismatch
 # samples that feed them run inside each target
-spectra: $(SETUP) extract model
+spectra: pdk $(SETUP) extract model
 	$(PYTHON) -m records.spectra
 
-trim-stats: $(SETUP) extract model
+trim-stats: pdk $(SETUP) extract model
 	$(PYTHON) -m records.trim_stats
 
 # device internals, schematic only
-shares: $(SETUP)
+shares: pdk $(SETUP)
 	signoff sim signoff/rinola.toml noise_shares --corner $(CORNER) --schematic
 
-op: $(SETUP)
+op: pdk $(SETUP)
 	signoff sim signoff/rinola.toml op --corner $(CORNER) --schematic
 
 # datasheet curves from fresh runs on the extracted core, one bench after the other so that
 # no more than two ngspice run at once
-curves: $(SETUP) extract
+curves: pdk $(SETUP) extract
 	$(MAKE) --no-print-directory curves-openloop
 	$(MAKE) --no-print-directory curves-thd
 	$(MAKE) --no-print-directory curves-noise
@@ -145,13 +160,13 @@ define curve_run
 	printf 'date = %s\ncommit = %s\ncommand = %s\nstatus = %s\n' "$$started" "$$commit" "$$command" $$status > $(CURVES)/$(1).run
 endef
 
-curves-openloop:
+curves-openloop: pdk
 	$(call curve_run,openloop)
 
-curves-thd:
+curves-thd: pdk
 	$(call curve_run,thd, --at amp=$(CURVE_AMPLITUDES))
 
-curves-noise:
+curves-noise: pdk
 	$(call curve_run,noise)
 
 curves-plots: block-diagram
