@@ -9,13 +9,14 @@ from scipy.optimize import brentq
 from sizing import fit as fitting
 from sizing.roles import CC_UNITS, FIXED, INSTANCES, WIRE_LOADS, wire_sum
 from sizing.gp import GPError, Problem, equal, greater_equal, less_equal, monomial, variable
+from sizing.devices import (BOLTZMANN, Corner, Device, evaluate, gm_id_lookup, nmos_mirror_gain, resistor_length,
+                            round_grid, sizes_entry, table_factor, triode_size, use_passives, vgs_lookup)
 from sizing.sweep import CORNERS, TABLES, load_passives, load_table
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizing" / "sizes.json"
 COMMAND = "python3 -m sizing.design"
 
-BOLTZMANN = 1.380649e-23
 KIRCHHOFF_TOLERANCE = 0.01
 
 # targets, at every corner unless a corner is named
@@ -119,9 +120,6 @@ TRIODE_MIN_WIDTH = 1.0
 GATE_LENGTH = 0.5
 GATE_FINGER = 5.0
 
-# flicker exponents of the kit's sg13_hv models (efo)
-FLICKER_EXPONENT = {"nmos": 1.0, "pmos": 1.152}
-
 # grids of the node voltages and the load share of the driver current
 FOLD_VOLTAGES = (0.60, 0.70, 0.80)
 MIRROR_VOLTAGES = (0.30, 0.35, 0.40)
@@ -130,8 +128,6 @@ REFINE_ROUNDS = 4
 
 AREA_WEIGHT = 1e-4
 
-GRID_NM = 5
-FINGER_MAX = 10.0
 # finger counts that the layout's patterns need: the pair's four rows of abba over baab in
 # 2-finger groups take a multiple of eight, every interdigitated pair an even count
 FINGER_MULTIPLE = {"pair": 8, "sink": 2, "ncas": 2, "pcas": 2, "mirror": 2}
@@ -191,149 +187,23 @@ def load_share_search(solve, shares=LOAD_SHARES, rounds=REFINE_ROUNDS):
     return share, result, len(tried)
 
 
-# device models built from the fits
-
-class Corner:
-    def __init__(self, name, fits, passives, tt_passives, factor):
-        self.name = name
-        self.fits = fits
-        self.vdd = CORNERS[name]["vdd"]
-        self.kelvin = CORNERS[name]["temp"] + 273.15
-        self.rppd = passives["rppd_sheet"] / tt_passives["rppd_sheet"]
-        self.rhigh = passives["rhigh_sheet"] / tt_passives["rhigh_sheet"]
-        self.cmim = passives["cmim_area"] / tt_passives["cmim_area"]
-        self.cmim_density = passives["cmim_area"] * 1e3
-        self.rhigh_square = passives["rhigh_square"]
-        self.rhigh_substrate = passives["rhigh_substrate_ff_um2"]
-        self.rhigh_edge = passives["rhigh_edge_ff_um"]
-        self.gate_cap_w10 = passives["gate_cap_w10_ff"]
-        self.current = factor
-        node = np.array(passives["gate_node"])
-        ron = np.array(passives["gate_ron_w10"])
-        # the gate sees the output over its whole swing, as the openloop bench reads it
-        keep = (node >= VOUT_MIN - 1e-9) & (node <= VOUT_MAX + 1e-9)
-        self.gate_ron_w10 = float(ron[keep].max())
-
-    def fit(self, region, quantity):
-        return self.fits[f"{self.name}/{region}/{quantity}"]
-
-
-def region_for(kind, vds, cascode=False):
-    prefix = "n" if kind == "nmos" else "p"
-    if cascode:
-        return f"{prefix}_cas"
-    return f"{prefix}_low" if vds <= 0.55 else f"{prefix}_high"
-
-
-def clamp_vds(region, vds):
-    low, high = fitting.REGIONS[region]["vds"]
-    return min(max(vds, low), high)
-
-
-class Device:
-    """One role at one corner: current (uA), W and L (um) as GP expressions, VDS fixed."""
-
-    def __init__(self, corner, kind, current, width, length, vds, cascode=False):
-        self.corner = corner
-        self.kind = kind
-        self.current = current
-        self.width = width
-        self.length = length
-        self.region = region_for(kind, vds, cascode)
-        self.vds = clamp_vds(self.region, vds)
-
-    def model(self, quantity):
-        f = self.corner.fit(self.region, quantity)
-        density = self.current / self.width
-        total = None
-        for c, (a_j, a_l, a_v) in zip(f.coefficients, f.exponents):
-            term = (c * self.vds ** a_v) * density ** a_j * self.length ** a_l
-            total = term if total is None else total + term
-        return total
-
-    def gm(self):
-        return self.current * self.model("gm_id")
-
-    def gm_id(self):
-        return self.model("gm_id")
-
-    def gds(self):
-        return self.current * self.model("gds_id")
-
-    def vgs(self):
-        return self.model("vgs")
-
-    def vdsat(self):
-        return self.model("vdsat")
-
-    def cgg(self):
-        return self.width * self.model("cgg_w")
-
-    def cgd(self):
-        return self.width * self.model("cgd_w")
-
-    def cdb(self):
-        return self.width * self.model("cdb_w")
-
-    def thermal(self):
-        """drain noise over gm squared, in V^2/Hz per uS of gm"""
-        return 4 * BOLTZMANN * self.corner.kelvin * 1e6 * self.model("gamma")
-
-    def flicker(self, frequency):
-        """gate-referred flicker density, V^2/Hz"""
-        return self.model("kf") / (self.width * self.length) / frequency ** FLICKER_EXPONENT[self.kind]
-
-
 # bias core solved on the tables
-
-def _vgs_lookup(table, length, vds=0.7):
-    keep = (table["l"] == length) & (table["vds"] == vds)
-    curves = {}
-    for vsb in sorted(set(table["vsb"][keep])):
-        mask = keep & (table["vsb"] == vsb)
-        order = np.argsort(table["id_w"][mask])
-        curves[vsb] = (np.log(table["id_w"][mask][order]), table["vgs"][mask][order])
-    levels = sorted(curves)
-
-    def vgs(density, vsb):
-        values = [np.interp(math.log(density), *curves[v]) for v in levels]
-        return float(np.interp(vsb, levels, values))
-    return vgs
-
-
-def gm_id_lookup(table, length, gm_id, vds=0.7):
-    keep = (table["l"] == length) & (table["vds"] == vds) & (table["vsb"] == 0)
-    order = np.argsort(table["gm_id"][keep])
-    return float(np.exp(np.interp(gm_id, table["gm_id"][keep][order],
-                                  np.log(table["id_w"][keep][order]))))
-
-
-def nmos_mirror_gain(table, density=BIAS_N_DENSITY, length=BIAS_N_LENGTH):
-    """drain current of xn2 (drain at vbp) over xn1 (diode) at equal gate voltage"""
-    keep = (table["l"] == length) & (table["vsb"] == 0)
-    low = keep & (table["vds"] == 0.7)
-    high = keep & (table["vds"] == 2.0)
-    order = np.argsort(table["id_w"][low])
-    vgs = np.interp(math.log(density), np.log(table["id_w"][low][order]), table["vgs"][low][order])
-    order_high = np.argsort(table["vgs"][high])
-    return float(np.interp(vgs, table["vgs"][high][order_high], table["id_w"][high][order_high])) / density
-
 
 def bias_core(tables, nmos_tables):
     """pmos tables by corner; the diode and the K device both sit at VSB = 0, the K device at a high VSD"""
     pmos_tt = tables["tt"]
     density = gm_id_lookup(pmos_tt, BIAS_LENGTH, BIAS_GM_ID)
     width = round_grid(I_REF / density)
-    diode_tt = _vgs_lookup(pmos_tt, BIAS_LENGTH, 0.7)
-    k_device_tt = _vgs_lookup(pmos_tt, BIAS_LENGTH, 2.0)
-    gain_tt = nmos_mirror_gain(nmos_tables["tt"])
+    diode_tt = vgs_lookup(pmos_tt, BIAS_LENGTH, 0.7)
+    k_device_tt = vgs_lookup(pmos_tt, BIAS_LENGTH, 2.0)
+    gain_tt = nmos_mirror_gain(nmos_tables["tt"], BIAS_N_DENSITY, BIAS_N_LENGTH)
     k_current = I_REF / gain_tt
     resistance = (diode_tt(I_REF / width, 0.0) - k_device_tt(k_current / (BIAS_K * width), 0.0)) / k_current
     currents = {}
     for corner, table in tables.items():
-        diode = _vgs_lookup(table, BIAS_LENGTH, 0.7)
-        k_device = _vgs_lookup(table, BIAS_LENGTH, 2.0)
-        gain = nmos_mirror_gain(nmos_tables[corner])
+        diode = vgs_lookup(table, BIAS_LENGTH, 0.7)
+        k_device = vgs_lookup(table, BIAS_LENGTH, 2.0)
+        gain = nmos_mirror_gain(nmos_tables[corner], BIAS_N_DENSITY, BIAS_N_LENGTH)
         r = resistance * table_factor(corner)
 
         def balance(current):
@@ -341,23 +211,6 @@ def bias_core(tables, nmos_tables):
         currents[corner] = gain * brentq(balance, 0.3 * I_REF, 3.0 * I_REF, xtol=1e-9)
     return dict(width=width, length=BIAS_LENGTH, resistance_megohm=resistance,
                 vgs=diode_tt(I_REF / width, 0.0), currents=currents)
-
-
-def resistor_length(resistance, width, kind, passives):
-    """drawn length for a resistance at tt, with the head resistance of both contacts"""
-    return (resistance - passives[f"{kind}_end_um"] / width) * width / passives[f"{kind}_square"]
-
-
-_PASSIVES = {}
-
-
-def table_factor(corner):
-    return _PASSIVES[corner]["rppd_sheet"] / _PASSIVES["tt"]["rppd_sheet"]
-
-
-def round_grid(value, grid_nm=GRID_NM):
-    step = grid_nm * 1e-3
-    return round(max(value, step) / step) * step
 
 
 # the program
@@ -648,10 +501,6 @@ def divider_noise(corner):
 
 # evaluation at the optimum
 
-def evaluate(expression, values):
-    return float(expression(values)) if hasattr(expression, "terms") else float(expression)
-
-
 def predictions(corners, devices, values, bias):
     result = {}
     for name, corner in corners.items():
@@ -774,36 +623,6 @@ def fit_errors_at_optimum(corners, devices, values, tables):
     return rows
 
 
-def sizes_entry(width, length, current=None, model=None, finger_max=FINGER_MAX, multiple=1):
-    count = max(1, math.ceil(width / finger_max - 1e-9))
-    count = multiple * math.ceil(count / multiple)
-    finger = round_grid(width / count)
-    entry = dict(w=round(finger * count, 3), l=round(round_grid(length), 3), ng=count, w_finger=finger)
-    if model is not None:
-        entry["model"] = model
-    if current is not None:
-        entry["current_ua"] = current
-    return entry
-
-
-def triode_size(table, vgs, vds, current):
-    """W and L of a triode foot carrying current at the given VGS and VDS, from the L = 4 um curves"""
-    keep = (table["l"] == TRIODE_LENGTH) & (table["vsb"] == 0)
-    levels = sorted(set(table["vds"][keep]))
-    density = []
-    for level in levels:
-        mask = keep & (table["vds"] == level)
-        order = np.argsort(table["vgs"][mask])
-        density.append(np.interp(vgs, table["vgs"][mask][order], np.log(table["id_w"][mask][order])))
-    width = current / float(np.exp(np.interp(vds, levels, density)))
-    length = TRIODE_LENGTH
-    # a narrow foot is made longer instead, with the triode current taken as W/L
-    if width < TRIODE_MIN_WIDTH:
-        length = TRIODE_LENGTH * TRIODE_MIN_WIDTH / width
-        width = TRIODE_MIN_WIDTH
-    return width, length
-
-
 def role_sizes(values, bias, predicted, passives, tables, fold, mirror_drop):
     values = dict(values, l_bias_n=BIAS_N_LENGTH)
     tt = predicted["tt"]
@@ -833,10 +652,12 @@ def role_sizes(values, bias, predicted, passives, tables, fold, mirror_drop):
     cascode_share = branch / values["i_cas"]
     sizes["ncas_replica"] = sizes_entry(cascode_share * values["w_ncas"], values["l_ncas"], branch, "sg13_hv_nmos")
     sizes["pcas_replica"] = sizes_entry(cascode_share * values["w_pcas"], values["l_pcas"], branch, "sg13_hv_pmos")
-    foot_n = triode_size(tables[("nmos", "tt")], fold + tt["devices"]["ncas"]["vgs"], fold, branch)
+    foot_n = triode_size(tables[("nmos", "tt")], fold + tt["devices"]["ncas"]["vgs"], fold, branch,
+                         TRIODE_LENGTH, TRIODE_MIN_WIDTH)
     # the replica holds the mirror's source resistor and its vsd together
     held = mirror_drop + MIRROR_DEGENERATION
-    foot_p = triode_size(tables[("pmos", "tt")], held + tt["devices"]["pcas"]["vgs"], held, branch)
+    foot_p = triode_size(tables[("pmos", "tt")], held + tt["devices"]["pcas"]["vgs"], held, branch,
+                         TRIODE_LENGTH, TRIODE_MIN_WIDTH)
     sizes["ncas_foot"] = sizes_entry(*foot_n, branch, "sg13_hv_nmos")
     sizes["pcas_foot"] = sizes_entry(*foot_p, branch, "sg13_hv_pmos")
     resistance = bias["resistance_megohm"] * 1e6
@@ -946,10 +767,10 @@ def main():
         raise SystemExit("design: no fits, run python3 -m sizing.fit first")
     fits = fitting.load()
     passives = load_passives()
-    _PASSIVES.update(passives)
+    use_passives(passives)
     tables = {(kind, c): load_table(kind, c) for kind in ("nmos", "pmos") for c in CORNERS}
     bias = bias_core({c: tables[("pmos", c)] for c in CORNERS}, {c: tables[("nmos", c)] for c in CORNERS})
-    corners = {c: Corner(c, fits, passives[c], passives["tt"], bias["currents"][c] / I_REF)
+    corners = {c: Corner(c, fits, passives[c], passives["tt"], bias["currents"][c] / I_REF, (VOUT_MIN, VOUT_MAX))
                for c in CORNERS}
 
     print("corners: " + ", ".join(f"{c} (current factor {corners[c].current:.3f}, rppd {corners[c].rppd:.3f}, "
