@@ -48,7 +48,12 @@ design: fit
 compare: $(SETUP)
 	$(PYTHON) -m sizing.compare
 
+# the program's output must be the committed sizing/sizes.json, byte for byte
 sizes: design
+	@mkdir -p build/sizing
+	@git show HEAD:sizing/sizes.json > build/sizing/sizes.committed.json || \
+	  { echo "sizes: the committed sizing/sizes.json cannot be read from git" >&2; exit 1; }
+	$(PYTHON) -m sizing.unchanged build/sizing/sizes.committed.json sizing/sizes.json
 
 # short benches at the crossings of the ranges, outside ci
 crossings: $(SETUP)
