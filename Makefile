@@ -10,10 +10,11 @@ EXTRACTED := build/extracted/rinola_core_merged.spice
 CURVES := build/curves
 CURVE_CORNERS ?= tt,ss_cold,ff_hot
 CURVE_AMPLITUDES ?= 0.0625,0.125,0.1875,0.25,0.3125
+XSCHEM_OUT ?= build/xschem
 
 .PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds extract layout-png \
 	lvs-klayout shares op model distortion curves curves-openloop curves-thd curves-noise curves-plots \
-	block-diagram spectra trim-stats clean
+	block-diagram spectra trim-stats xschem clean
 
 all: bench
 
@@ -60,14 +61,14 @@ distortion: $(SETUP) extract model
 
 # tests: unit tests, the sizes and the drawn core rebuilt from source, sign-off of every
 # configuration, the program against that run, then the open items
-test: unit sizes extract model
+test: unit sizes extract model xschem
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory compare || status=1; exit $$status
 
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(SETUP)
+signoff: $(SETUP) xschem
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -100,6 +101,18 @@ lvs-klayout: build/gds/rinola_core.gds
 	  | sed -E 's/^x(\S+) (\S+) (\S+) (\S+) rppd /R\1 \2 \3 \4 rppd /'; } > build/lvs_klayout/rinola_core.cdl
 	$(PYTHON_EXE) $(KIT_LVS) --layout=build/gds/rinola_core.gds --netlist=build/lvs_klayout/rinola_core.cdl \
 	  --topcell=rinola_core --run_dir=build/lvs_klayout --combine_devices
+
+# the xschem testbench netlisted in batch mode. xschem keeps its own files under HOME, so it
+# gets one in the output folder and never reads the user's
+xschem: $(XSCHEM_OUT)/rinola_tb.spice
+
+$(XSCHEM_OUT)/rinola_tb.spice: xschem/rinola_tb.sch xschem/rinola.sym xschem/xschemrc
+	@command -v xschem >/dev/null || { echo "xschem not found: it is needed to netlist xschem/rinola_tb.sch"; exit 1; }
+	@mkdir -p $(XSCHEM_OUT)/home && rm -f $@
+	HOME=$(abspath $(XSCHEM_OUT))/home PDK_ROOT=$(PDK_ROOT) \
+	  xschem -r -n -s -q -x --rcfile xschem/xschemrc -o $(XSCHEM_OUT) xschem/rinola_tb.sch
+	@grep -q '^xdut .* rinola$$' $@ || { echo "xschem wrote no rinola instance to $@"; rm -f $@; exit 1; }
+	@! grep 'IS MISSING' $@ || { echo "xschem could not find a symbol of xschem/rinola_tb.sch"; rm -f $@; exit 1; }
 
 # behavioural model for the long records
 model: build/model/rinola.osdi
