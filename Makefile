@@ -53,6 +53,11 @@ bench: corner pdk $(SETUP) extract model
 	$(PYTHON) benches/table.py $(BENCH_OUT) $(BENCHES) || status=1; exit $$status
 
 # sizing method: sweeps, fits, program, then the netlists against its sizes
+# one blas thread, because the multi-start fits carry a thread count's last digits into the sizes
+sweep fit design: export OPENBLAS_NUM_THREADS = 1
+sweep fit design: export OMP_NUM_THREADS = 1
+sweep fit design: export MKL_NUM_THREADS = 1
+
 sweep: pdk $(SETUP)
 	$(PYTHON) -m sizing.sweep
 
