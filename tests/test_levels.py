@@ -99,10 +99,21 @@ def test_dead_record_gives_no_figure(tmp_path):
 def test_gain_record_with_known_gain(tmp_path):
     vip = staircase(40e-6, static_gain_bench.LEVELS, 5e-6)
     path = record(tmp_path / "static_gain_wave.txt", 51e-6, vip, lambda v: 1.5 + 3.99 * (v - 1.5) - 4e-3)
+    time = uneven_time(51e-6)
+    np.savetxt(tmp_path / "static_gain_vref.txt", np.column_stack([time, (1.5 - vip[0](time) * 4 + 4.5) / 40e3]))
     live, result = static_gain_bench.figures(path)
     assert live
     assert result["gain_vv"] == pytest.approx(3.99, abs=1e-6)
     assert result["vout_low_v"] == pytest.approx(1.5 - 3.99 * 0.25 - 4e-3, abs=1e-6)
+    assert result["vref_low_ua"] == pytest.approx(25, abs=1e-3)
+    assert result["vref_high_ua"] == pytest.approx(-25, abs=1e-3)
+
+
+def test_gain_record_without_the_reference_current_fails(tmp_path):
+    vip = staircase(40e-6, static_gain_bench.LEVELS, 5e-6)
+    path = record(tmp_path / "static_gain_wave.txt", 51e-6, vip, lambda v: 4 * v - 4.5)
+    with pytest.raises(MeasureError, match="static_gain_vref.txt"):
+        static_gain_bench.figures(path)
 
 
 def test_levels_in_the_wrong_order_fail(tmp_path):

@@ -129,6 +129,8 @@ def test_steps_worst_edge_either_order(tmp_path, taus):
     assert result["settle_us"] == pytest.approx(90e-3 * math.log(1.0 / BAND), rel=0.01)
     assert result["settle_up_us"] == pytest.approx(taus[0] * 1e6 * math.log(1.0 / BAND), rel=0.01)
     assert result["settle_down_us"] == pytest.approx(taus[1] * 1e6 * math.log(1.0 / BAND), rel=0.01)
+    assert result["settle_up_lsb_us"] == pytest.approx(taus[0] * 1e6 * math.log(1.0 / steps_bench.LSB_BAND), rel=0.01)
+    assert result["settle_down_lsb_us"] == pytest.approx(taus[1] * 1e6 * math.log(1.0 / steps_bench.LSB_BAND), rel=0.01)
 
 
 @pytest.mark.parametrize("recovery", [(100e-9, 200e-9), (200e-9, 100e-9)])
