@@ -83,8 +83,8 @@ crossings: pdk $(SETUP)
 	$(PYTHON) benches/crossings.py
 
 # where the transistors' distortion comes from, outside ci
-distortion: pdk $(SETUP) extract model
-	signoff sim signoff/rinola.toml distortion --corner $(CORNER)
+distortion: corner pdk $(SETUP) extract model
+	signoff sim signoff/rinola.toml distortion --corner $(CORNER) --out $(BENCH_OUT)/distortion
 
 # tests: unit tests, the sizes and the drawn core rebuilt from source, sign-off of every
 # configuration, the program against that run, then the open items
@@ -157,11 +157,11 @@ trim-stats: pdk $(SETUP) extract model
 	$(PYTHON) -m records.trim_stats
 
 # device internals, schematic only
-shares: pdk $(SETUP)
-	signoff sim signoff/rinola.toml noise_shares --corner $(CORNER) --schematic
+shares: corner pdk $(SETUP)
+	signoff sim signoff/rinola.toml noise_shares --corner $(CORNER) --schematic --out $(BENCH_OUT)/noise_shares
 
-op: pdk $(SETUP)
-	signoff sim signoff/rinola.toml op --corner $(CORNER) --schematic
+op: corner pdk $(SETUP)
+	signoff sim signoff/rinola.toml op --corner $(CORNER) --schematic --out $(BENCH_OUT)/op
 
 # datasheet curves and characteristics from fresh runs on the extracted core, one bench after
 # the other so that no more than two ngspice run at once

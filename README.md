@@ -64,10 +64,14 @@ Every figure above comes from transistor netlists in ngspice, apart from the thr
 
 | command | what it does |
 |---|---|
-| `make bench` | the main job: draws and extracts the core, then runs every bench at the typical corner (`CORNER=ss_cold` or `ff_hot` for the others), printing each figure and whether its row is met |
-| `make test` | the unit tests, the sizes and the drawn core rebuilt from source, `signoff run` on every configuration in signoff/, the program against that run, then the open items of signoff/pending |
+| `make bench` | the main job: draws and extracts the core, then runs every bench at the typical corner (`CORNER=ss_cold` or `ff_hot` for the others) into build/bench/CORNER/, and prints the table of rows by name with each figure and whether it is met |
+| `make test` | the unit tests, the sizes and the drawn core rebuilt from source, the xschem testbench netlisted, `signoff run` on every configuration in signoff/, the program against that run, then the open items of signoff/pending |
 
-Both commands install the Python packages of requirements.txt first. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes), the layout (`make gds`) and the merged extraction (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. `.ci/run` installs make and runs `make test`. The whole `.ci/run` took 7 min 10 s on 8 cores on a clean clone of commit b0b3e79 with an empty HOME: the signoff run of signoff/rinola.toml spent 249 s on its benches (the model bench and 30 mismatch samples of the static gain among them) and 98 s on its three faults, and that of the core 27 s on DRC, LVS, extraction, its row and its fault. A last `.ci/run` on a clean clone of commit d9984a7, after the benches' post scripts and the model's gate fit were refactored, passed in 7 min 36 s with both values.csv files identical to those of b0b3e79. On the merged extraction one thd run takes 45 s, one trim sample 34 s and the model bench about 60 s (`signoff sim` at tt).
+Both commands install the Python packages of requirements.txt first, and both check first that $PDK_ROOT/ihp-sg13g2 holds the kit's ngspice models, stopping with a message that names PDK_ROOT if it does not. Each corner of `make bench` keeps its own folder, so runs at several corners stand side by side, and a missed row fails the job only after the whole table is printed. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes on one BLAS thread), which must write the committed sizing/sizes.json byte for byte, so a change of sizes is committed with the change that causes it. It then rebuilds the layout (`make gds`) and the merged extraction (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. A missing, empty or damaged sizes.json, report.json or values.csv, or a figure without a measurement, stops it with one line naming the file and its fault. `.ci/run` installs make, git and (when missing) xschem, and runs `make test`. CI_TIME_PLACEHOLDER
+
+A trim code given with `--at code=` must be an integer from 0 to 63. Any other value stops the deck with a message that names the code, and the bench's rows are left unmeasured. The trim tester runs as the bench trim: `signoff sim signoff/rinola.toml trim --corner tt --samples 2 -j 1` trims two mismatch samples in about 45 s and judges the three trim rows, and `--samples 0` trims the nominal circuit alone (about 22 s) and judges none. signoff's `--samples` takes 0, or 2 or more. `python3 -m tester.trim --help` prints the same.
+
+rinola_core is simulated from its layout, and the layout is drawn from sizing/sizes.json, not from the netlists. An edit to a device of netlist/fc_stage.spice or netlist/trim_dac.spice therefore changes nothing in a run on the extracted core, and LVS fails on it. Such an edit is tried with `--schematic`, or made in the program and carried through a new layout. signoff reports a row as "met on the schematic" whenever any block of the run is a schematic, which stays so while bias, out_stage and fb_divider are not drawn, even though the core in that run is its extraction. The value's netlist column and the results table's "from" column say which.
 
 Outside CI:
 
@@ -80,7 +84,9 @@ Outside CI:
 | `make lvs-klayout` | the kit's KLayout LVS deck on the drawn core, which reports a match (doc/layout.rst) |
 | `make model` | compiles model/rinola.va with OpenVAF to build/model/rinola.osdi (also part of `make test` and `make bench`) |
 | `make distortion` | the transistors' HD2 and HD3 split by block at one corner (doc/model.rst) |
-| `make curves` | fresh runs for the datasheet's open-loop, THD and noise curves, and the block diagram (doc/plots/) |
+| `make curves` | fresh runs at the three corners for the datasheet's curves (open-loop gain, THD against amplitude, noise, step response, supply rejection, power-down and wake-up) and its table of characteristics at every corner, about 35 minutes on two cores |
+| `make xschem` | netlists the xschem testbench xschem/rinola_tb.sch (with the symbol xschem/rinola.sym) to build/xschem/rinola_tb.spice, which `signoff sim signoff/rinola.toml xschem_tb --corner tt` runs |
+| `signoff sim signoff/rinola.toml trim --corner tt --samples 2 -j 1` | the trim tester on two mismatch samples |
 | `make spectra` | 64k-point spectra of the model at 100 Hz and 1 kHz at three corners (doc/long_records.rst) |
 | `make trim-stats` | 30 mismatch samples of the transistors, then the trim search on 200 model samples (doc/long_records.rst) |
 
@@ -94,6 +100,7 @@ Outside CI:
 | Python 3.11 | numpy, scipy and pytest for the sizing method, the measurements, the model's fits and the trim tester, gdstk for the layout, matplotlib for the plots (requirements.txt) |
 | OpenVAF | compiles the Verilog-A model for ngspice |
 | KLayout | the layout picture and the kit's LVS deck, outside CI, through $PYTHON_EXE |
+| xschem 3.4 | the symbol and testbench schematic, netlisted in batch mode |
 
 ## Pins
 
@@ -101,7 +108,7 @@ Outside CI:
 |---|---|---|---|
 | VDD | supply | 3.0 to 3.6 V | analog supply |
 | VSS | supply | 0 V | ground and substrate |
-| VREF | input | 1.5 V, source ≤ 10 Ω to 100 kHz | bottom of the feedback divider, which draws ±25 µA from it at full swing at tt (±38 µA at ff_hot), and 23 to 42 µA with PD high |
+| VREF | input | 1.5 V, source ≤ 10 Ω to 100 kHz | bottom of the feedback divider, which draws ±26 µA from it at full swing at tt (±19 µA at ss_cold, ±39 µA at ff_hot), and 24 to 42 µA with PD high |
 | VIP | input | 1.25 to 1.75 V | signal from the front end, 1 kΩ source |
 | VOUT | output | 0.5 to 2.5 V | to the SAR input |
 | UNITY | input | 0 or VDD | high sets unity gain (test and trim) |
@@ -114,7 +121,7 @@ VOUT = VREF + 4 (VIP − VREF) in normal mode and VOUT = VIP in unity mode, with
 
 | document | contents |
 |---|---|
-| doc/datasheet.rst | the datasheet: pins, operating conditions, every row with its worst figure, the main curves and the operating notes |
+| doc/datasheet.rst | the datasheet: pins, operating conditions, every row with its worst figure, the characteristics at every corner, the curves and the operating notes |
 | doc/model.rst | the Verilog-A model, its fits, where the transistors' distortion comes from, and the model against the transistors |
 | doc/long_records.rst | the 64k-point spectra and the 200-sample trim statistics on the model |
 | doc/design_review.rst | the findings of the plan's three reviews, each with its fix and the run that covers it |
@@ -132,11 +139,12 @@ VOUT = VREF + 4 (VIP − VREF) in normal mode and VOUT = VIP in unity mode, with
 |---|---|
 | netlist/ | one hand-written subcircuit a block, and the top level rinola.spice |
 | layout/ | the gdstk script of the core (core.py), its pieces (pair, fold, dac), the device primitives, and the merge of the extraction |
-| sizing/ | sweeps, fits, the GP solver and Rinola's program; sizes.json is its output |
+| sizing/ | sweeps, fits, the device model (devices.py), the GP solver and Rinola's program (design.py); sizes.json is its output |
 | benches/ | ngspice decks, one a bench, and their shared fixture and live window |
 | measure/ | THD, noise-share and live-window measurements used by the benches |
 | tester/ | the production trim procedure (trim bench) |
 | model/ | the Verilog-A model (rinola.va), its bench (block simulations, fits, the model against the transistors) and the distortion split |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | doc/ | datasheet, model, design review, layout, extraction and noise notes, failure notes, the plots and their generators |
+| xschem/ | the symbol of rinola, its testbench schematic and the xschemrc that netlists it |
 | tests/ | unit tests; tests/cases holds the inputs written here, tests/faults the planted faults |
