@@ -18,7 +18,7 @@ XSCHEM_OUT ?= build/xschem
 
 .PHONY: all bench test unit sizes compare signoff sweep fit design crossings gds extract layout-png \
 	lvs-klayout shares op model distortion curves $(addprefix curves-,$(CURVE_BENCHES) thd static_gain) curves-plots \
-	block-diagram spectra trim-stats xschem clean pdk corner
+	block-diagram spectra trim-stats xschem xschem-run xschem-check clean pdk corner
 
 all: bench
 
@@ -88,7 +88,7 @@ distortion: corner pdk $(SETUP) extract model
 
 # tests: unit tests, the sizes and the drawn core rebuilt from source, sign-off of every
 # configuration, the program against that run, then the open items
-test: pdk unit sizes extract model xschem
+test: pdk unit sizes extract model xschem-run
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory compare || status=1; exit $$status
 
@@ -140,6 +140,26 @@ $(XSCHEM_OUT)/rinola_tb.spice: xschem/rinola_tb.sch xschem/rinola.sym xschem/xsc
 	  xschem -r -n -s -q -x --rcfile xschem/xschemrc -o $(XSCHEM_OUT) xschem/rinola_tb.sch
 	@grep -q '^xdut .* rinola$$' $@ || { echo "xschem wrote no rinola instance to $@"; rm -f $@; exit 1; }
 	@! grep 'IS MISSING' $@ || { echo "xschem could not find a symbol of xschem/rinola_tb.sch"; rm -f $@; exit 1; }
+
+# the netlisted testbench run once at tt. it has no row, so signoff sim exits 0 even when
+# ngspice stops, and the printed level and current are held to the benches' live window
+# (benches/liveness.spice) here instead
+XSCHEM_LOG = $(XSCHEM_OUT)/sim.log
+
+xschem-run: xschem model
+	signoff sim signoff/rinola.toml xschem_tb --corner tt -j 1 --out $(XSCHEM_OUT)/sim > $(XSCHEM_LOG) 2>&1; \
+	  status=$$?; cat $(XSCHEM_LOG); exit $$status
+	@$(MAKE) --no-print-directory xschem-check
+
+xschem-check:
+	@[ -f $(XSCHEM_LOG) ] || { echo "xschem_tb left no log $(XSCHEM_LOG)"; exit 1; }
+	@awk '/^xschem_tb tt: / { found = 1; \
+	    if (match($$0, /vout_v=[-0-9.e+]+/)) vout = substr($$0, RSTART + 7, RLENGTH - 7); else vout = ""; \
+	    if (match($$0, /idd_ua=[-0-9.e+]+/)) idd = substr($$0, RSTART + 7, RLENGTH - 7); else idd = "" } \
+	  END { if (!found || vout == "" || idd == "") { print "xschem_tb printed no vout_v and idd_ua in $(XSCHEM_LOG)"; exit 1 } \
+	    if (vout + 0 < 1.4 || vout + 0 > 1.6 || idd + 0 < 450 || idd + 0 > 1400) { \
+	      print "xschem_tb is not live: VOUT " vout " V, supply " idd " uA in $(XSCHEM_LOG)"; exit 1 } \
+	    print "xschem_tb: VOUT " vout " V, supply " idd " uA" }' $(XSCHEM_LOG)
 
 # behavioural model for the long records
 model: build/model/rinola.osdi

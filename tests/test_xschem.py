@@ -3,8 +3,10 @@ import re
 import shutil
 import subprocess
 from pathlib import Path
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 SYMBOL = ROOT / "xschem" / "rinola.sym"
 NETLIST = ROOT / "netlist" / "rinola.spice"
 SWAPPED_PINS = ROOT / "tests" / "cases" / "rinola_sym_swapped_pins.patch"
@@ -143,3 +145,16 @@ def test_missing_xschem_fails_the_target(tmp_path):
     assert result.returncode != 0
     assert "xschem not found" in result.stdout + result.stderr
     assert not (tmp_path / "rinola_tb.spice").exists()
+
+
+@pytest.mark.parametrize("log, status, message", [
+    ("live.log", 0, "xschem_tb: VOUT 1.5009 V, supply 835.07 uA"),
+    ("failed.log", 2, "xschem_tb printed no vout_v and idd_ua"),
+    ("dead.log", 2, "xschem_tb is not live: VOUT 0.30829 V, supply 0.21 uA"),
+    ("absent.log", 2, "xschem_tb left no log"),
+])
+def test_run_of_the_netlisted_testbench_is_judged_by_its_figures(log, status, message):
+    result = subprocess.run([shutil.which("make"), "--no-print-directory", "-C", str(ROOT), "xschem-check",
+                             f"XSCHEM_LOG={CASES / 'xschem_run' / log}"], capture_output=True, text=True)
+    assert result.returncode == status
+    assert message in result.stdout + result.stderr
