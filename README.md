@@ -53,7 +53,7 @@ Rinola is a single-ended, gain-of-4 ADC driver for a wearable biopotential chip 
 | model_thd_own | ≤ -70 | -99.65 | -99.65 to -99.65 | dBc | tt | model fitted to the extracted core | yes (project's own) |
 | core_excess_phase | ≤ 14 | 9.668 | 8.142 to 9.668 | deg | ss_cold | extracted core | yes (project's own) |
 
-Figures from `signoff run signoff/rinola.toml and signoff run signoff/rinola_core.toml in .ci/run on a clean clone of commit b0b3e79, 2026-12-25`; "worst at" names the corner or sample nearest its limit.
+Figures from `signoff run signoff/rinola.toml and signoff run signoff/rinola_core.toml in .ci/run on a clean clone of commit 05c0e2d, 2026-12-25`; "worst at" names the corner or sample nearest its limit.
 <!-- end of results -->
 
 Every figure above comes from transistor netlists in ngspice, apart from the three model rows, which come from the Verilog-A model with its parameters fitted in the same run to the same netlists (doc/model.rst). "extracted core" means that rinola_core, the first stage with the trim DAC, is simulated from Magic's extraction of build/gds/rinola_core.gds with its fingers merged back into the schematic's devices (layout/merged.py), while bias, out_stage and fb_divider stay hand-written schematics with junction areas and estimated wire loads. doc/extraction.rst sets every row's figure on the extracted core beside its figure on the schematic. The last row is the core's own, judged by signoff/rinola_core.toml. In that run both configurations end SIGNOFF PASS: signoff/rinola_core.toml with DRC, LVS, extraction, its row and its planted layout fault, and signoff/rinola.toml with every row and its three planted circuit faults (the start-up removed, the start-up left running in power-down, and a divider bar typed wrong). The stretch row noise_lf_stretch is missed, which gates nothing, and stays in signoff/pending with its best figure, beside the project's own rule-check script (not built, by decision, doc/layout.rst), the leaves not yet drawn and three faults of `signoff sim` met here, each with its stand-in. doc/datasheet.rst carries the same table with the main curves and the operating notes.
@@ -67,7 +67,7 @@ Every figure above comes from transistor netlists in ngspice, apart from the thr
 | `make bench` | the main job: draws and extracts the core, then runs every bench at the typical corner (`CORNER=ss_cold` or `ff_hot` for the others) into build/bench/CORNER/, and prints the table of rows by name with each figure and whether it is met |
 | `make test` | the unit tests, the sizes and the drawn core rebuilt from source, the xschem testbench netlisted and run once at tt, `signoff run` on every configuration in signoff/, the program against that run, then the open items of signoff/pending |
 
-Both commands install the Python packages of requirements.txt first, and both check first that $PDK_ROOT/ihp-sg13g2 holds the kit's ngspice models, stopping with a message that names PDK_ROOT if it does not. Each corner of `make bench` keeps its own folder, so runs at several corners stand side by side, and a missed row fails the job only after the whole table is printed. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes on one BLAS thread), which must write the committed sizing/sizes.json byte for byte, so a change of sizes is committed with the change that causes it. It then rebuilds the layout (`make gds`) and the merged extraction (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. A missing, empty or damaged sizes.json, report.json or values.csv, or a figure without a measurement, stops it with one line naming the file and its fault. `.ci/run` installs make, git and (when missing) xschem, and runs `make test`. CI_TIME_PLACEHOLDER
+Both commands install the Python packages of requirements.txt first, and both check first that $PDK_ROOT/ihp-sg13g2 holds the kit's ngspice models, stopping with a message that names PDK_ROOT if it does not. Each corner of `make bench` keeps its own folder, so runs at several corners stand side by side, and a missed row fails the job only after the whole table is printed. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes on one BLAS thread), which must write the committed sizing/sizes.json byte for byte, so a change of sizes is committed with the change that causes it. It then rebuilds the layout (`make gds`) and the merged extraction (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. A missing, empty or damaged sizes.json, report.json or values.csv, or a figure without a measurement, stops it with one line naming the file and its fault. `.ci/run` installs make, git and (when missing) xschem, and runs `make test`. The whole `.ci/run` took 6 min 52 s on 8 cores on a clean clone of commit 05c0e2d with an empty HOME: the signoff run of signoff/rinola.toml spent 229 s on its benches (the model bench and 30 mismatch samples of the static gain among them) and 90 s on its three faults, and that of the core 28 s on DRC, LVS, extraction, its row and its fault. The results table printed from that run is the same, figure for figure, as the one from the run of commit b0b3e79.
 
 A trim code given with `--at code=` must be an integer from 0 to 63. Any other value stops the deck with a message that names the code, and the bench's rows are left unmeasured. The trim tester runs as the bench trim: `signoff sim signoff/rinola.toml trim --corner tt --samples 2 -j 1` trims two mismatch samples in about 45 s and judges the three trim rows, and `--samples 0` trims the nominal circuit alone (about 22 s) and judges none. signoff's `--samples` takes 0, or 2 or more. `python3 -m tester.trim --help` prints the same.
 
