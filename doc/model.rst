@@ -279,8 +279,7 @@ with the switch, rose from −124.61 to −111.71 dBc of HD2. The whole circuit'
 
 To find the mechanism, the split gained copies of fb_divider with one part changed, built
 from netlist/fb_divider.spice by model/distortion.py, and a run of the whole circuit at half
-the time step. Run: ``signoff sim signoff/rinola.toml distortion --corner tt --out
-/tmp/model_split`` on the extracted core at commit d800c2f.
+the time step. Run: ``signoff sim signoff/rinola.toml distortion --corner tt`` on the extracted core at commit d800c2f.
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +408,7 @@ still adds −112.48 dBc of HD2 (linear_first_stage less output_stage_alone). In
 pair's inverting input follows VIP, so the gate carries the current of the pair's common-mode
 capacitance only, not of the 2.2 pF that the openloop bench reads with the loop open. A probe
 run, a hand-edited copy of the split's whole deck with a 0 V source in series with the tap
-gate (in /tmp/model_probe, not kept in the project), read 2.54 nA at 10 kHz through the gate
+gate (run by hand with ngspice, not kept in the project), read 2.54 nA at 10 kHz through the gate
 (about 160 fF), 0.77 uV across it, and 0.09 uV of that at 20 kHz, −129 dBc of the tap's 0.25 V.
 
 The mechanism is the tap gate's own capacitance, which changes with the tap's level and is
@@ -419,8 +418,8 @@ while the rhigh bars' share lies at 0°, as a static ratio error does. The bars'
 is the static share that the split found before the switch. C_F, the output gate and the time
 step add nothing above −156 dBc.
 
-One more run, with the first stage's stand-in and the tap gate shorted (run /tmp/model_split3,
-an earlier state of the same code), stopped at 0.23 us with "timestep too small" at X. With
+One more run, with the first stage's stand-in and the tap gate shorted (an earlier state of the
+same code, run with the same command), stopped at 0.23 us with "timestep too small" at X. With
 neither the pair nor the gate, inn carried only its wire loads. The run was dropped from the
 split.
 
@@ -454,7 +453,7 @@ resistances held at ron_tap and ron_out (run below).
      - −100.30
 
 Before the tap was modelled (commit be1db32, ``signoff sim signoff/rinola.toml model --corner
-tt --out /tmp/model_base``), the model read −102.31 dBc at tt against the transistors'
+tt``), the model read −102.31 dBc at tt against the transistors'
 −99.71 dBc, 2.60 dB apart.
 
 Agreement with the transistors

@@ -138,8 +138,7 @@ below the program's own ratio of 4, and the measured margins below are what hold
 Results of the third attempt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Runs with ``signoff sim`` at tt, ss_cold and ff_hot on the extracted core (run folders
-/tmp/settle_final_BENCH), and steps on the schematic core (/tmp/settle_final_steps_sch):
+Runs with ``signoff sim`` at tt, ss_cold and ff_hot on the extracted core, and steps on the schematic core (``--schematic``):
 
 .. list-table::
    :header-rows: 1
@@ -221,14 +220,12 @@ The slower edge at tt and ff_hot takes 0.329 and 0.229 us on the extracted core 
 0.230 us on the schematic. noise_lf_stretch stays at 2.87 uVrms (ff_hot) as on its pending
 row. The model, trim and distortion benches were not run with this change.
 
-At the six crossings of the crossings configuration (openloop and steps on the extracted core,
-/tmp/settle_cross_openloop and /tmp/settle_cross_steps) the slower edge takes at most 0.418 us
+At the six crossings of the crossings configuration (openloop and steps on the extracted core) the slower edge takes at most 0.418 us
 (tt with wcs passives) and overload recovery at most 0.718 us. The unity-mode loop falls to
 59.77° at ff, 3.0 V, 85 °C with bcs passives and to 59.83° at ss, 3.0 V, −20 °C with bcs
 passives (61.03° and 61.10° before), above the 55° row but below the 60° design target.
 ugf is at least 14.18 MHz there.
-At the crossings (openloop and steps, run folders /tmp/settle_cross_openloop and
-/tmp/settle_cross_steps) settling was at most 0.418 us, and the unity-mode margin fell to
+At the crossings (openloop and steps) settling was at most 0.418 us, and the unity-mode margin fell to
 59.77° at ff, 3.0 V, 85 °C and 59.83° at ss, −20 °C with bcs passives (61.03 and 61.10°
 before).
 
