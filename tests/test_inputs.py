@@ -11,6 +11,7 @@ import pytest
 from model import blocks, decks
 from records import model as records_model
 from tester.trim import Bench, CodeError, check_code, pin_levels
+from onpath import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -20,13 +21,6 @@ ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"
 spec = importlib.util.spec_from_file_location("bench_table", ROOT / "benches" / "table.py")
 bench_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench_table)
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 @pytest.fixture(scope="module")

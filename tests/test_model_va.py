@@ -1,12 +1,12 @@
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
 from measure import thd
+from onpath import tool
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "rinola.va"
@@ -23,13 +23,6 @@ F0 = 10e3
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 OFFSET = re.compile(r"^offset code (\d+) temp (\S+) = (\S+) vos = (\S+)\s*$")
 TROUBLE = re.compile(r"error|failed|unrecognized|warning|not available|no such", re.IGNORECASE)
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 @pytest.fixture(scope="module")
