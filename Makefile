@@ -57,6 +57,8 @@ bench: corner pdk $(SETUP) extract model
 sweep fit design: export OPENBLAS_NUM_THREADS = 1
 sweep fit design: export OMP_NUM_THREADS = 1
 sweep fit design: export MKL_NUM_THREADS = 1
+# and one openblas kernel, which otherwise follows the host's cpu
+sweep fit design: export OPENBLAS_CORETYPE = Haswell
 
 sweep: pdk $(SETUP)
 	$(PYTHON) -m sizing.sweep
