@@ -103,11 +103,20 @@ signoff: pdk $(SETUP) xschem
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# drawn core, from the layout scripts and the sizes
-gds: build/gds/rinola_core.gds
+# drawn leaves, from the layout scripts and the sizes
+gds: build/gds/rinola_core.gds build/gds/bias.gds build/gds/out_stage.gds build/gds/fb_divider.gds
 
-build/gds/rinola_core.gds: $(SETUP) $(wildcard layout/*.py) sizing/sizes.json
+build/gds/rinola_core.gds: $(SETUP) layout/core.py layout/pair.py layout/fold.py layout/dac.py layout/devices.py sizing/sizes.json
 	$(PYTHON) layout/core.py
+
+build/gds/bias.gds: $(SETUP) layout/bias.py layout/devices.py sizing/sizes.json
+	$(PYTHON) layout/bias.py
+
+build/gds/out_stage.gds: $(SETUP) layout/out_stage.py layout/devices.py sizing/sizes.json
+	$(PYTHON) layout/out_stage.py
+
+build/gds/fb_divider.gds: $(SETUP) layout/divider.py layout/devices.py sizing/sizes.json
+	$(PYTHON) layout/divider.py
 
 # magic's extraction with its fingers merged back into the schematic's devices
 extract: pdk $(EXTRACTED)

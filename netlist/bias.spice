@@ -53,11 +53,4 @@ xon2 vbn pd vss vss sg13_hv_nmos w=1u l=0.5u
 xon3 vbnc pd vss vss sg13_hv_nmos w=1u l=0.5u
 xon4 vbo pd vss vss sg13_hv_nmos w=1u l=0.5u
 
-* wire loads
-xc1 vbp vss cparasitic c=5f
-xc2 vbpc vss cparasitic c=5f
-xc3 vbnc vss cparasitic c=5f
-xc4 vbn vss cparasitic c=5f
-xc5 vbo vss cparasitic c=5f
-xc6 nb vss cparasitic c=3f
 .ends bias

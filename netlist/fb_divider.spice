@@ -33,10 +33,4 @@ xsop out unity_b sense vdd sg13_hv_pmos w=13.86u l=0.5u ng=3 $ same gate as from
 xmin unity_b unity vss vss sg13_hv_nmos w=1u l=0.5u $ drives gate load only
 xmip unity_b unity vdd vdd sg13_hv_pmos w=2u l=0.5u $ drives gate load only
 
-* wire loads
-xcwo out vss cparasitic c=10f
-xcwf fb vss cparasitic c=10f
-xcws sense vss cparasitic c=10f
-xcwu unity_b vss cparasitic c=3f
-
 .ends fb_divider

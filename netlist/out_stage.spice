@@ -14,12 +14,4 @@ xpdn pdb pd vss vss sg13_hv_nmos w=1u l=0.5u $ drives gate load only
 xpdp pdb pd vdd vdd sg13_hv_pmos w=2u l=0.5u
 xpx x pdb vdd vdd sg13_hv_pmos w=1u l=0.5u $ holds x at vdd against leakage only, about 2 ff on x
 
-* wire loads
-xcwx x vss cparasitic c=20f
-xcwz zc vss cparasitic c=10f
-xcwo out vss cparasitic c=50f
-* bottom plates (metal5) to substrate: two 64.9 um squares with 0.6 um enclosure at the kit's
-* 7.1 af/um2 and 27.5 af/um (magic extraction deck, typical), 74 ff
-xcwb out vss cparasitic c=74f
-
 .ends out_stage

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from sizing import fit as fitting
-from sizing.roles import CC_UNITS, FIXED, INSTANCES, WIRE_LOADS, wire_sum
+from sizing.roles import CC_UNITS, FIXED, INSTANCES, LEAF_WIRING, WIRE_LOADS, wire_sum
 from sizing.gp import GPError, Problem, equal, greater_equal, less_equal, monomial, variable
 from sizing.devices import (BOLTZMANN, Corner, Device, evaluate, gm_id_lookup, nmos_mirror_gain, resistor_length,
                             round_grid, sizes_entry, table_factor, triode_size, use_passives, vgs_lookup)
@@ -95,11 +95,11 @@ CORE_WIRE_FOLD = 280.0
 CORE_WIRE_X = 16.0
 CORE_WIRE_MIRROR = 20.0
 WIRE_FOLD = CORE_WIRE_FOLD
-WIRE_X = CORE_WIRE_X + wire_sum("out_stage", "xcwx") + wire_sum("rinola", "xcw_x")
+WIRE_X = CORE_WIRE_X + LEAF_WIRING["out_stage"]["x"] + wire_sum("rinola", "xcw_x")
 WIRE_MIRROR = CORE_WIRE_MIRROR
-# cc's bottom plates (out_stage xcwb, 74 fF) are left out of the output load. They are 0.7 % of
+# cc's bottom plates (74 fF by hand) are left out of the output load. They are 0.7 % of
 # it, and with them the program lands on another grid point that would resize the drawn core
-WIRE_OUT = wire_sum("out_stage", "xcwo") + wire_sum("rinola", "xcw_vout")
+WIRE_OUT = LEAF_WIRING["out_stage"]["out"] + wire_sum("rinola", "xcw_vout")
 
 RZ_WIDTH = 4.0
 # the kit's largest mim device (rule mim.g) and the largest value its pcell draws
@@ -353,7 +353,7 @@ def tap_capacitance(corner, pair, w_gate, w_bar, l_bar):
     bars_top = DIVIDER_TOP / DIVIDER_UNIT * DIVIDER_SEGMENTS
     bars_bottom = DIVIDER_BOTTOM / DIVIDER_UNIT * DIVIDER_SEGMENTS
     bar = corner.rhigh_substrate * w_bar * l_bar + corner.rhigh_edge * 2 * (w_bar + l_bar)
-    wires = wire_sum("fb_divider", "xcwf", "xcws") + wire_sum("rinola", "xcw_inn")
+    wires = LEAF_WIRING["fb_divider"]["tap"] + LEAF_WIRING["fb_divider"]["sense"] + wire_sum("rinola", "xcw_inn")
     return ((pair.cgg() + pair.cgd()) / 2 + corner.gate_cap_w10 * w_gate / 10.0 + wires
             + (bars_top + bars_bottom / 3) * bar)
 

@@ -29,12 +29,18 @@ FIXED = {
                      reason="holds x at vdd against leakage, about 2 fF on x so that p2 does not move"),
 }
 
-# estimated wire loads of the blocks still simulated as schematics, fF
+# estimated wire loads between the blocks, in rinola.spice until the macro is drawn, fF
 WIRE_LOADS = {
-    "bias": {"xc1": 5.0, "xc2": 5.0, "xc3": 5.0, "xc4": 5.0, "xc5": 5.0, "xc6": 3.0},
-    "out_stage": {"xcwx": 20.0, "xcwz": 10.0, "xcwo": 50.0, "xcwb": 74.0},
-    "fb_divider": {"xcwo": 10.0, "xcwf": 10.0, "xcws": 10.0, "xcwu": 3.0},
     "rinola": {"xcw_inn": 20.0, "xcw_x": 15.0, "xcw_vout": 40.0, "xcw_vref": 20.0},
+}
+
+# the program's allowance for the wiring inside the drawn leaves on x, vout and the tap, fF.
+# the leaves are simulated from their extractions and their schematics carry no wire loads;
+# these are the estimates that the sizes were found with (doc/extraction.rst gives the
+# extracted capacitances beside them)
+LEAF_WIRING = {
+    "out_stage": {"x": 20.0, "out": 50.0},
+    "fb_divider": {"tap": 10.0, "sense": 10.0},
 }
 
 # instance to role, one list a cell
