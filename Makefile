@@ -9,6 +9,7 @@ KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib
 PYTHON_EXE ?= /opt/eda/bin/python3
 KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 EXTRACTED := build/extracted/rinola_core_merged.spice
+LEAVES := bias out_stage fb_divider
 BENCH_OUT = build/bench/$(CORNER)
 CURVES := build/curves
 CURVE_CORNERS ?= tt,ss_cold,ff_hot
@@ -104,7 +105,7 @@ signoff: pdk $(SETUP) xschem
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # drawn leaves, from the layout scripts and the sizes
-gds: build/gds/rinola_core.gds build/gds/bias.gds build/gds/out_stage.gds build/gds/fb_divider.gds
+gds: build/gds/rinola_core.gds $(LEAVES:%=build/gds/%.gds)
 
 build/gds/rinola_core.gds: $(SETUP) layout/core.py layout/pair.py layout/fold.py layout/dac.py layout/devices.py sizing/sizes.json
 	$(PYTHON) layout/core.py
@@ -118,27 +119,42 @@ build/gds/out_stage.gds: $(SETUP) layout/out_stage.py layout/devices.py sizing/s
 build/gds/fb_divider.gds: $(SETUP) layout/divider.py layout/devices.py sizing/sizes.json
 	$(PYTHON) layout/divider.py
 
-# magic's extraction with its fingers merged back into the schematic's devices
-extract: pdk $(EXTRACTED)
+# magic's extraction of each leaf with its fingers merged back into the schematic's devices
+extract: pdk $(EXTRACTED) $(LEAVES:%=build/extracted/%_merged.spice)
 
 $(EXTRACTED): build/gds/rinola_core.gds netlist/rinola_core.spice netlist/fc_stage.spice netlist/trim_dac.spice | pdk
 	signoff extract signoff/rinola_core.toml rinola_core
-	$(PYTHON) layout/merged.py
+	$(PYTHON) layout/merged.py rinola_core
 
-# picture of the drawn core for the documents
-layout-png: pdk build/gds/rinola_core.gds
-	$(PYTHON_EXE) doc/layout_png.py
+build/extracted/%_merged.spice: build/gds/%.gds netlist/%.spice signoff/%.toml layout/merged.py | pdk
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merged.py $*
 
-# the kit's klayout lvs deck on the core, outside ci. its reader wants cdl, so the
-# hand-written netlists become one file with m and r elements and no comments
-lvs-klayout: pdk build/gds/rinola_core.gds
-	@mkdir -p build/lvs_klayout
-	{ echo "* rinola_core for the kit's klayout lvs"; \
-	  cat netlist/fc_stage.spice netlist/trim_dac.spice netlist/rinola_core.spice | grep -v '^\.include' \
+# pictures of the drawn leaves for the documents
+layout-png: pdk gds
+	for cell in rinola_core $(LEAVES); do $(PYTHON_EXE) doc/layout_png.py $$cell || exit 1; done
+
+# the kit's klayout lvs deck on every leaf, outside ci. its reader wants cdl, so the
+# hand-written netlists become one file a leaf with m, r and c elements and no comments
+LVS_SOURCES_rinola_core := netlist/fc_stage.spice netlist/trim_dac.spice netlist/rinola_core.spice
+LVS_SOURCES_bias := netlist/bias.spice
+LVS_SOURCES_out_stage := netlist/out_stage.spice
+LVS_SOURCES_fb_divider := netlist/fb_divider.spice
+
+lvs-klayout: pdk gds
+	@status=0; for cell in rinola_core $(LEAVES); do \
+	  $(MAKE) --no-print-directory lvs-klayout-$$cell || status=1; \
+	done; exit $$status
+
+lvs-klayout-%:
+	@mkdir -p build/lvs_klayout/$*
+	{ echo "* $* for the kit's klayout lvs"; \
+	  cat $(LVS_SOURCES_$*) | grep -v '^\.include' \
 	  | sed -E 's/ *\$$.*//; s/^x(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_hv_[np]mos)/M\1 \2 \3 \4 \5 \6/' \
-	  | sed -E 's/^x(\S+) (\S+) (\S+) (\S+) rppd /R\1 \2 \3 \4 rppd /'; } > build/lvs_klayout/rinola_core.cdl
-	$(PYTHON_EXE) $(KIT_LVS) --layout=build/gds/rinola_core.gds --netlist=build/lvs_klayout/rinola_core.cdl \
-	  --topcell=rinola_core --run_dir=build/lvs_klayout --combine_devices
+	  | sed -E 's/^x(\S+) (\S+) (\S+) (\S+) (rppd|rhigh) /R\1 \2 \3 \4 \5 /' \
+	  | sed -E 's/^x(\S+) (\S+) (\S+) cap_cmim /C\1 \2 \3 cap_cmim /'; } > build/lvs_klayout/$*/$*.cdl
+	$(PYTHON_EXE) $(KIT_LVS) --layout=build/gds/$*.gds --netlist=build/lvs_klayout/$*/$*.cdl \
+	  --topcell=$* --run_dir=build/lvs_klayout/$* --combine_devices
 
 # the xschem testbench netlisted in batch mode. xschem keeps its own files under HOME, so it
 # gets one in the output folder and never reads the user's
