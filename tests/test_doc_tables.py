@@ -102,13 +102,14 @@ def test_extraction_table_pairs_figures_and_folds_variants(tmp_path):
     (tmp_path / "s.csv").write_text(SCHEMATIC)
     (tmp_path / "e.csv").write_text(EXTRACTED)
     (tmp_path / "core.json").write_text('{"figures": {"rinola_core.area_um2": 25073}}')
+    (tmp_path / "bias.json").write_text('{"figures": {"bias.area_um2": 4120.4, "bias.wiring_fF": 310}}')
     text = extraction_table.table(tmp_path / "s.csv", "run s", tmp_path / "e.csv", "run e",
-                                  tmp_path / "core.json", "run c")
+                                  f"{tmp_path / 'core.json'},{tmp_path / 'bias.json'}", "run c")
     body = text.split("   * - row")[1]
     assert "* - ugf\n     - tt\n     - 14.9\n     - 14.1" in body
     assert "* - startup\n     - tt\n     - 12\n     - 12" in body
     assert "* - offset_trimmed_hot\n     - tt, worst sample\n     - -0.3\n     - 0.2" in body
-    assert "25073 um²" in text
+    assert "rinola_core 25073 um², bias 4120 um²" in text
 
 
 def test_extraction_table_refuses_garbled_input(tmp_path):
