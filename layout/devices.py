@@ -515,3 +515,49 @@ def rppd(cell, w, l, a_net, b_net, origin, vertical=False, ports=None):
     ports["@body"] = um_box(place_box(body))
     ports["@outer"] = um_box(place_box(implant))
     return ports
+
+
+# rhigh resistor
+
+NSD = (7, 0)
+RHIGH_W_MIN = 500            # rhi.a, section 6.4
+RHIGH_L_MIN = 500            # rhi.f
+RHIGH_SAL_TO_CONT = 200      # rhi.d, exact
+RHIGH_IMPLANT = 200          # psd, nsd and extblock over the poly, rhi.c and rhi.e (0.18)
+RHIGH_HEAD = RHIGH_SAL_TO_CONT + CONT + POLY_ENC_CONT
+
+
+def rhigh(cell, w, l, a_net, b_net, origin, vertical=False, ports=None):
+    """A straight rhigh bar with a contact bar in each head.
+
+    Drawn as rppd is, with nsd over exactly the psd (rhi.b), so the body, heads,
+    origin and ports follow rppd().
+    """
+    ports = {} if ports is None else ports
+    width, length = nm(w), nm(l)
+    if width < RHIGH_W_MIN or length < RHIGH_L_MIN:
+        raise ValueError(f"rhigh {w} x {l} under the minimum")
+    x0, y0 = nm(origin[0]), nm(origin[1])
+
+    def place_box(box):
+        if vertical:
+            box = (box[1], box[0], box[3], box[2])
+        return (box[0] + x0, box[1] + y0, box[2] + x0, box[3] + y0)
+
+    body = (0, 0, length, width)
+    poly = (-RHIGH_HEAD, 0, length + RHIGH_HEAD, width)
+    implant = grow(poly, RHIGH_IMPLANT)
+    rect(cell, "gatpoly", place_box(poly))
+    rect(cell, RES_LAYER["polyres"], place_box(body))
+    rect(cell, RES_LAYER["salblock"], place_box((0, -SAL_OVER_POLY, length, width + SAL_OVER_POLY)))
+    for layer in ("psd", NSD, RES_LAYER["extblock"]):
+        rect(cell, layer, place_box(implant))
+
+    bar_y0, bar_y1 = POLY_ENC_CONT, width - POLY_ENC_CONT
+    for net, x in ((a_net, -RHIGH_SAL_TO_CONT - CONT), (b_net, length + RHIGH_SAL_TO_CONT)):
+        rect(cell, "cont", place_box((x, bar_y0, x + CONT, bar_y1)))
+        metal = grow((x, bar_y0, x + CONT, bar_y1), CONTBAR_M1_ENC)
+        add_port(ports, net, LAYER["metal1"], rect(cell, "metal1", place_box(metal)))
+    ports["@body"] = um_box(place_box(body))
+    ports["@outer"] = um_box(place_box(implant))
+    return ports
