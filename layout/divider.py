@@ -26,6 +26,7 @@ RES_TO_RING = 600     # resistor implant to the p+ ring's activ
 RING_CLEAR = 620      # pad metal1 to the ring's metal1, over m1.f (0.6)
 HEAD_METAL = dv.RHIGH_SAL_TO_CONT - dv.CONTBAR_M1_ENC   # body end to a head's metal1
 PORT = 1000           # length of a labelled port box
+BUDGET = {"out": 5.0, "ref": 2.0}   # port to its bar, ohm
 
 # technology lef of the kit, and the rhigh model's sheet resistance
 SHEET = {"metal1": 0.135, "metal2": 0.103, "metal3": 0.103}
@@ -436,10 +437,13 @@ def fb_divider():
     ref_lead = (ref_pad[0], ref_pad[1], ref_pad[2], top_edge)
     rect(top, "metal3", out_lead)
     rect(top, "metal2", ref_lead)
-    row.add("F", "out lead", sheet("metal3", top_edge - PORT / 2 - (out_pad[1] + out_pad[3]) / 2,
-                                   out_pad[2] - out_pad[0]))
-    row.add("G", "ref lead", sheet("metal2", top_edge - PORT / 2 - (ref_pad[1] + ref_pad[3]) / 2,
-                                   ref_pad[2] - ref_pad[0]))
+    out_ohms = sheet("metal3", top_edge - PORT / 2 - (out_pad[1] + out_pad[3]) / 2,
+                     out_pad[2] - out_pad[0])
+    ref_ohms = sheet("metal2", top_edge - PORT / 2 - (ref_pad[1] + ref_pad[3]) / 2,
+                     ref_pad[2] - ref_pad[0])
+    row.ports = {"out": out_ohms + row.parts["F"][-1][1], "ref": ref_ohms + row.parts["G"][-1][1]}
+    row.add("F", "out lead", out_ohms)
+    row.add("G", "ref lead", ref_ohms)
     tap = row.draw_fb(sensitivity)
 
     # sense switch and inverter beside the row's right end
@@ -503,14 +507,14 @@ def fb_divider():
 def report(bbox, row, sensitivity):
     width, height = bbox[2] - bbox[0], bbox[3] - bbox[1]
     print(f"{CELL}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
-    s_f, s_g = sensitivity
     error = 0.0
-    for leg, name, s in (("F", "R_F", s_f), ("G", "R_G", s_g)):
+    for leg, name, port, s in (("F", "R_F", "out", sensitivity[0]), ("G", "R_G", "ref", sensitivity[1])):
         ohms = row.total(leg)
-        lead = sum(o for n, o in row.parts[leg] if n.endswith("lead"))
         error += s * ohms
-        print(f"  {name} leg wiring {ohms:.3f} ohm (port lead {lead:.3f} ohm), "
-              f"{s:+.2e} gain per ohm, {s * ohms:+.2e} of gain")
+        print(f"  {name} leg wiring {ohms:.3f} ohm, {s:+.2e} gain per ohm, {s * ohms:+.2e} of gain; "
+              f"{port} port to the bar {row.ports[port]:.3f} ohm (budget {BUDGET[port]} ohm)")
+        if row.ports[port] > BUDGET[port]:
+            warnings.warn(f"{port} port to its bar is over the budget")
     print(f"  legs' ratio {row.total('F') / row.total('G'):.3f}, gain error {error:+.2e}")
 
 
