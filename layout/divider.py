@@ -208,10 +208,11 @@ class Row:
         if len(self.g_slots) % 2:
             raise ValueError("R_G must end on a top head, where ref leaves")
 
-    def draw_fb(self, sensitivity):
+    def draw_fb(self, sensitivity, clear_of):
         """R_F's last head and R_G's first rise to one metal3 track. The tap that the
         sense switch and C_F read is placed where the legs' wiring cancels in the
-        gain, so the wiring leaves the ratio alone. Returns the tap's via2 box."""
+        gain, so the wiring leaves the ratio alone. The metal2 line from the tap runs
+        right, so the tap stays right of x = clear_of. Returns the tap's via2 box."""
         track_mid = (self.top_track[0] + self.top_track[1]) / 2
         risers = {}
         for leg, i in (("F", self.f_slots[-1]), ("G", self.g_slots[0])):
@@ -231,7 +232,7 @@ class Row:
         x_f, x_g = (f_box[0] + f_box[2]) / 2, (g_box[0] + g_box[2]) / 2
         f_rest, g_rest = self.total("F"), self.total("G")
         t = ((-s_f * f_rest - s_g * g_rest) / k + s_f * x_f - s_g * x_g) / (s_f - s_g)
-        low, high = f_box[2] + TAP // 2, g_box[0] - TAP // 2
+        low, high = max(f_box[2], clear_of + SPACE) + TAP // 2, g_box[0] - TAP // 2
         if not low <= t <= high:
             warnings.warn(f"the fb tap wants x = {t / 1000:.2f} um, outside the track; "
                           "the wiring error is not cancelled")
@@ -444,7 +445,7 @@ def fb_divider():
     row.ports = {"out": out_ohms + row.parts["F"][-1][1], "ref": ref_ohms + row.parts["G"][-1][1]}
     row.add("F", "out lead", out_ohms)
     row.add("G", "ref lead", ref_ohms)
-    tap = row.draw_fb(sensitivity)
+    tap = row.draw_fb(sensitivity, ref_lead[2])
 
     # sense switch and inverter beside the row's right end
     switch = draw_switch(top, devices, ring[2] + BLOCK_GAP, row.top_pad[0] - SPACE)
