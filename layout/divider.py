@@ -39,6 +39,8 @@ LINE = 1000           # metal3 lines of fb, out and sense over the switch rows
 STRAP_CLEAR = 400     # gate strap to the inverter's rails
 WELL_GAP = 2300       # ring activ to ring activ: nw.e twice and 1.82 of pwell (nw.b1)
 BLOCK_GAP = 3000      # resistor ring to the switch rings
+CAP_GAP = 2000        # switch block to C_F's metal5
+STACK = 3000          # width of the out line's stack up to topmetal1
 
 
 def load_sizes():
@@ -463,6 +465,22 @@ def fb_divider():
     rect(top, "metal3", (fb_col[0], fb_col[1], fb_col[2], tap[3]))
     dv.via_array(top, 2, um_box((fb_col[0], tap[1], fb_col[2], tap[3])))
 
+    # C_F right of the switch, its metal5 bottom plate level with the fb line at the
+    # top and its topmetal1 plate reached from a stack on the out line
+    cap = devices["xcf"]
+    cap_top = row.top_track[1] - dv.MIM_M5_ENC
+    origin = (switch["box"][2] + CAP_GAP + dv.MIM_M5_ENC, cap_top - nm(cap["l"]))
+    plates = dv.mim(top, cap["w"], cap["l"], "out", "fb", (origin[0] / 1000, origin[1] / 1000))
+    top_plate = nm_box(plates["out"][0][1])
+    bottom_plate = nm_box(plates["fb"][0][1])
+    if not top_plate[1] <= out_pad[1] < out_pad[3] <= top_plate[3]:
+        raise ValueError("the out line misses C_F's top plate")
+    dv.via_stack(top, "metal3", "metal5", um_box((fb_col[0], tap[1], fb_col[2], tap[3])))
+    rect(top, "metal5", (fb_col[0], tap[1], bottom_plate[0], tap[3]))
+    out_stack = (out_col[2] - STACK, out_pad[1], out_col[2], out_pad[3])
+    dv.via_stack(top, "metal3", "topmetal1", um_box(out_stack))
+    rect(top, "topmetal1", (out_stack[0], out_stack[1], top_plate[0] + dv.TM1_WIDTH, out_stack[3]))
+
     # sense and unity leave at the top edge
     sense_col = columns["sense"]
     sense = (sense_col[0], sense_col[1], sense_col[2], top_edge)
@@ -501,7 +519,7 @@ def fb_divider():
         dv.label(top, layer, net, box)
 
     bottom = min(row.bottom_track[0], ring[1], switch["box"][1])
-    bbox = um_box((ring[0], bottom, max(switch["box"][2], ring[2]), top_edge))
+    bbox = um_box((ring[0], bottom, bottom_plate[2], top_edge))
     return top, bbox, row, sensitivity
 
 
