@@ -51,10 +51,6 @@ def nm_box(box):
     return tuple(nm(v) for v in box)
 
 
-def shift(box, dx, dy):
-    return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
-
-
 def middle(a, b):
     return (a + b) // 2 // dv.GRID * dv.GRID
 
@@ -124,6 +120,8 @@ class Row:
         tallest = max(self.lengths.values())
         self.x = {i: (i + 1) * self.pitch for i in range(-1, count + 1)}
         self.parts = {"F": [], "G": []}
+        # a head's contact bar counts as the lef's cuts by area. Every bar has two, so
+        # they stand 3 to 1 between the legs and cancel in the gain
         self.contact = CUT_OHMS["cont"] * dv.CONT / (self.width - 2 * dv.POLY_ENC_CONT)
 
         for i in range(count):
@@ -322,7 +320,8 @@ def switch_pieces(devices):
 def draw_switch(top, devices, x0, y_top):
     """The sense switch rows, nmos under pmos, with the unity inverter at their right
     and the gate straps between. Drawn from x0 rightwards with the pmos ring's well
-    at or under y_top. Returns the ports and the block's box (nm)."""
+    at or under y_top. Returns the metal3 columns, the unity strap, the rings' sides
+    and the block's box, in nm."""
     pieces = switch_pieces(devices)
     probe = {k: v[1] for k, v in pieces.items()}
 
@@ -384,9 +383,8 @@ def draw_switch(top, devices, x0, y_top):
     strap_unity_b = (left_strap - half, line[0], left_strap + half,
                      max(gate_y["unity_b"]) + dv.VIA // 2 + dv.VIA_ENDCAP)
     rect(top, "metal2", strap_unity_b)
-    unity_top = nm(p_ring["@outer"][3]) + dv.NW_ENC_NTIE
     strap_unity = (right_strap - half, min(gate_y["unity"]) - dv.VIA // 2 - dv.VIA_ENDCAP,
-                   right_strap + half, unity_top)
+                   right_strap + half, well_top)
     rect(top, "metal2", strap_unity)
 
     # inverter output: a metal3 drop over both inverters to the unity_b line
@@ -416,9 +414,9 @@ def draw_switch(top, devices, x0, y_top):
         for r in rails_here:
             dv.via_array(top, 2, um_box((cx, r[1], cx + LINE, r[3])))
 
-    box = (x0, nm(n_ring["@outer"][1]), nm(p_ring["@outer"][2]) + dv.NW_ENC_NTIE, unity_top)
+    box = (x0, nm(n_ring["@outer"][1]), nm(p_ring["@outer"][2]) + dv.NW_ENC_NTIE, well_top)
     return {"columns": columns, "unity": strap_unity, "n_sides": n_sides, "p_sides": p_sides,
-            "box": box, "unity_top": unity_top}
+            "box": box}
 
 
 def fb_divider():
