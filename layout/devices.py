@@ -515,3 +515,111 @@ def rppd(cell, w, l, a_net, b_net, origin, vertical=False, ports=None):
     ports["@body"] = um_box(place_box(body))
     ports["@outer"] = um_box(place_box(implant))
     return ports
+
+
+# mim capacitor and the vias up to topmetal1
+
+LAYER.update({
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "mim": (36, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
+    "vmim": (129, 0),
+})
+PIN.update({"metal4": (50, 2), "metal5": (67, 2), "topmetal1": (126, 2)})
+TEXT.update({"metal4": (50, 25), "metal5": (67, 25), "topmetal1": (126, 25)})
+
+METALS = ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1")
+VIAS = ("via1", "via2", "via3", "via4", "topvia1")
+
+# topvia1 and topmetal1
+TV1 = 420                    # tv1.a, section 5.21
+TV1_SPACE = 420              # tv1.b
+TV1_M5_ENC = 100             # tv1.c
+TV1_TM1_ENC = 420            # tv1.d
+TM1_WIDTH = 1640             # tm1.a, section 5.22
+TM1_SPACE = 1640             # tm1.b
+
+# mim, section 6.11
+MIM_W_MIN = 1140             # mim.a
+MIM_SPACE = 600              # mim.b
+MIM_M5_ENC = 600             # mim.c
+MIM_ENC_VIA = 360            # mim.d
+MIM_TM1_SPACE = 600          # mim.e, topmetal1 of another net or a pad beside the plate
+MIM_AREA_MIN = 1.30          # mim.f, um2
+MIM_AREA_MAX = 5625.0        # mim.g, um2
+VMIM_GAP = 840               # cut gap of the kit's own cmim cell, which magic merges into one contact
+MIM_VIA4_SPACE = 810         # via4 kept off the plate's edge, as magic's mim rules ask
+
+
+def via_stack(cell, bottom, top, box, net=None, ports=None):
+    """Every metal from `bottom` to `top` over one box (um), with a cut array at each
+    level; Via1 to Via4 by sections 5.19 and 5.20, TopVia1 by section 5.21. Returns
+    the top metal box."""
+    low, high = METALS.index(bottom), METALS.index(top)
+    if high <= low:
+        raise ValueError(f"no via from {bottom} up to {top}")
+    box = tuple(nm(v) for v in box)
+    if high == len(METALS) - 1 and min(box[2] - box[0], box[3] - box[1]) < TM1_WIDTH:
+        raise ValueError(f"box {um_box(box)} under the topmetal1 width")
+    for level in range(low, high):
+        via = VIAS[level]
+        if via == "topvia1":
+            cuts = cut_array(cell, via, box, TV1, TV1_SPACE, TV1_SPACE, TV1_TM1_ENC)
+        else:
+            cuts = cut_array(cell, via, box, VIA, VIA_SPACE, VIA_SPACE_ARRAY, VIA_ENDCAP,
+                             limit=3)
+        if not cuts:
+            raise ValueError(f"box {um_box(box)} holds no {via}")
+    for metal in METALS[low:high + 1]:
+        upper = rect(cell, metal, box)
+    if ports is not None and net is not None:
+        add_port(ports, net, LAYER[top], upper)
+    return upper
+
+
+def mim(cell, w, l, top_net, bottom_net, origin, ports=None):
+    """A cap_cmim of w (along x) by l (along y), both in um, the MIM box's lower left
+    corner at origin (um).
+
+    The bottom plate is Metal5 over the MIM with the MIM.c margin, and the top plate is
+    TopMetal1 over an array of Vmim cuts held MIM.d and TV1.d inside the MIM. Magic
+    extracts the MIM box as the device, top plate first. Connections are the
+    caller's: the top plate leaves on a TopMetal1 strap no wider than the plate, and
+    the bottom plate on a Metal5 tab whose Via4 stays MIM_VIA4_SPACE off the MIM.
+    Returns ports {top_net: [(topmetal1, box)], bottom_net: [(metal5, box)],
+    "@mim": box}, in um.
+    """
+    ports = {} if ports is None else ports
+    width, length = nm(w), nm(l)
+    area = width * length / 1e6
+    if min(width, length) < MIM_W_MIN or area < MIM_AREA_MIN:
+        raise ValueError(f"mim {w} x {l} under the minimum (mim.a, mim.f)")
+    if area > MIM_AREA_MAX:
+        raise ValueError(f"mim {w} x {l} is {area:.0f} um2, over mim.g")
+    x0, y0 = nm(origin[0]), nm(origin[1])
+    body = (x0, y0, x0 + width, y0 + length)
+
+    # the cut array keeps tv1.d inside the mim, so the top plate stays on it
+    margin = max(MIM_ENC_VIA, TV1_TM1_ENC)
+    nx, ox = _fit(width, TV1, VMIM_GAP, margin)
+    ny, oy = _fit(length, TV1, VMIM_GAP, margin)
+    if nx < 1 or ny < 1:
+        raise ValueError(f"mim {w} x {l} holds no vmim cut")
+    for i in range(nx):
+        for j in range(ny):
+            cx = x0 + ox + i * (TV1 + VMIM_GAP)
+            cy = y0 + oy + j * (TV1 + VMIM_GAP)
+            rect(cell, "vmim", (cx, cy, cx + TV1, cy + TV1))
+    plate = (x0 + ox - TV1_TM1_ENC, y0 + oy - TV1_TM1_ENC,
+             x0 + ox + nx * TV1 + (nx - 1) * VMIM_GAP + TV1_TM1_ENC,
+             y0 + oy + ny * TV1 + (ny - 1) * VMIM_GAP + TV1_TM1_ENC)
+
+    rect(cell, "mim", body)
+    add_port(ports, top_net, LAYER["topmetal1"], rect(cell, "topmetal1", plate))
+    add_port(ports, bottom_net, LAYER["metal5"], rect(cell, "metal5", grow(body, MIM_M5_ENC)))
+    ports["@mim"] = um_box(body)
+    return ports
