@@ -1,23 +1,8 @@
 rinola open-loop bench
 .param code=32 unity_on=0 tramp=10u
 .include pins.spice
-vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-vsig sig 0 {vref}
-rsrc sig vip 1k
-
-* gear integration rides through the start-up edge where trapezoidal stalls
-.options method=gear reltol=1e-4
-
-* rinola with its loop opened between the sense switch and the inverting input, for a
-* voltage and a current injection (middlebrook)
 .include ../netlist/rinola.spice
-.include fixture.spice
-.include liveness.spice
-xdut vdd 0 vref vip vout unity trim5 trim4 trim3 trim2 trim1 trim0 pd sense inn rinola_open
-
-vreturn sense inj 0
-vinject inn inj dc 0 ac 1
-iinject 0 inj dc 0 ac 0
+.include loop.spice
 
 * sense gates' on-resistance, each over the range it sees: the output gate over 0.5 to 2.5 v
 * with unity high, 1 mv across, and the tap gate over 1.25 to 1.75 v in gain 4. out and ref
@@ -33,21 +18,7 @@ istap 0 stap dc 0
 xgtap vdd 0 gtap gtap 0 stap fb_divider
 
 .control
-* liveness from a start on the supply ramp, since the operating point alone can land alive
-* where the bias would not start
-save v(vout) v(vdd) v(xdut.vbp) i(vsup)
-tran 5n 40u 0 5n uic
-let gap = v(vdd) - v(xdut.vbp)
-meas tran vout_start find v(vout) at=39.9u
-meas tran gap_start find gap at=39.9u
-meas tran idd_start avg i(vsup) from=35u to=39.9u
-set start_live = 0
-if abs(vout_start - 1.5) < live_vout & gap_start > live_gap_min & gap_start < live_gap_max & -idd_start > live_idd_min & -idd_start < live_idd_max
-  set start_live = 1
-end
-echo "vout_start_v = $&vout_start"
-echo "vbp_gap_start_v = $&gap_start"
-delete all
+.include loop_start.spice
 
 alter istap dc = 0.5u
 dc vsweep 0 1 0.02
@@ -59,44 +30,17 @@ echo "ron_out_ohm = $&ron_out_max"
 echo "ron_tap_ohm = $&ron_tap_max"
 
 alter istap dc = 0
-op
-let vout_op = v(vout)
-echo "vout_op_v = $&vout_op"
-
-* voltage injection: the amplifier and the voltage loop gain
-ac dec 20 0.1 1g
-let amp = v(vout)/(v(vip) - v(inn))
-let tv = -v(inj)/v(inn)
-
-* what the tap sees at the inverting input
-let input_c = abs(imag(i(vinject)/v(inn)))/(2*pi*frequency)
-meas ac c_in find input_c at=1meg
-let c_in_ff = c_in*1e15
-set c_in_text = "$&c_in_ff"
-
-* current injection
-alter vinject acmag = 0
-alter iinject acmag = 1
-ac dec 20 0.1 1g
-let ti = -i(vreturn)/(-i(vinject))
-let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let amp = ac1.amp
+.include loop_gain4.spice
 
 let amp_mag = mag(amp)
 let amp_phase = 180/pi*cph(amp)
-let loop_mag = mag(loop)
-let loop_phase = 180/pi*cph(loop)
 let amp_db = db(amp)
 wrdata openloop_amp.txt amp_db amp_phase
 meas ac ugf when amp_mag=1 fall=1
 meas ac amp_phase_u find amp_phase at=ugf
-meas ac fc_gain4 when loop_mag=1 fall=1
-meas ac loop_phase_c find loop_phase at=fc_gain4
 let dc_gain = 20*log10(amp_mag[0])
 let ugf_mhz = ugf/1e6
 let pm = 180 + amp_phase_u
-let pm_gain4 = 180 + loop_phase_c
-let fc_gain4_mhz = fc_gain4/1e6
 
 if $start_live = 1
   echo "dc_gain_db = $&dc_gain"
