@@ -19,7 +19,7 @@ SPACE = 0.6         # wide-metal space everywhere, SG13G2 Layout Rules, section 
 SUPPLY = 2.0        # vdd and vss straps and risers
 OUT_STRAP = 3.0     # metal3 out strap
 BAND = 4.0          # metal5 bands from the out strap to the cc plates
-RES_GAP = 1.0       # out strap to the rz implant, rz head to the zc stack
+RES_GAP = 1.0       # out strap to the rz implant
 CC_GAP = 2.0        # mim to mim, over mim.b
 PORT = 1.0
 
@@ -405,6 +405,8 @@ def out_stage():
         plates.append(dv.mim(top, cc["w"], cc["l"], "zc", "out", (x0, r(bottom + margin))))
     if not plates[0]["@mim"][1] < stack[1] < stack[3] < plates[0]["@mim"][3]:
         raise ValueError("the zc stack is not level with the first mim")
+    if plates[0]["@mim"][0] - out_x1 < dv.MIM_VIA4_SPACE / 1000:
+        raise ValueError("the out strap's via4 comes too near the first mim")
     for a, b in zip(plates, plates[1:]):
         bottom_a, bottom_b = a["out"][0][1], b["out"][0][1]
         box(top, "metal5", (bottom_a[2], bottom_a[1], bottom_b[0], bottom_a[3]))
