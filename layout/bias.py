@@ -31,9 +31,11 @@ EDGE = 1.0
 PORT = 1.0
 XCP_ROWS = 2
 
-# channel tracks from the top, the upper row's own nets first and the lower row's last
-TRACKS = ["rs", "pm", "vss", "pd", "pdb", "st", "vbp", "nb", "vbpc", "vbn", "vbo", "vbnc",
-          "sn3", "sn7", "nm"]
+# channel tracks from the top. The upper row's verticals land only in the upper half
+# and the lower row's only in the lower half, so the two never cross; a net of both
+# rows has a track in each half and one join between them
+SHARED = ["vss", "pd", "pdb", "st", "vbp", "nb", "vbpc", "vbn", "vbo", "vbnc"]
+TRACKS = {"upper": ["rs", "pm"] + SHARED, "lower": SHARED + ["sn3", "sn7", "nm"]}
 OUTPUTS = ["vbp", "vbpc", "vbnc", "vbn", "vbo"]
 
 
@@ -92,8 +94,8 @@ class Group:
     A pmos group has its activ bottoms on y = 0 and its gates below, an nmos
     group its activ tops on y = 0 and its gates above, so every gate faces the
     channel between the two rows. Once placed, each device's nets are joined to
-    the channel tracks and supply straps by metal3 verticals, and `extra` draws
-    what is special to the group.
+    its row's half of the channel and to the supply straps by metal3 verticals,
+    and `extra` draws what is special to the group.
     """
 
     def __init__(self, name, kind, net):
@@ -165,13 +167,14 @@ class Group:
     def hook(self, board):
         for name, ports in self.devices.items():
             for net in self.hooked[name]:
-                board.terminal(ports, net, self.supply, self.gates[name])
+                goal = "strap" if net == self.supply else self.row
+                board.terminal(ports, net, goal, self.gates[name])
 
         # vdd rings to the vdd strap, every other ring down to its track or strap
         if self.net == "vdd":
             board.tie(self.side("top"), "vdd", "strap")
         else:
-            board.tie(self.side("bottom"), self.net, "track" if self.row == "upper" else "strap")
+            board.tie(self.side("bottom"), self.net, self.row if self.row == "upper" else "strap")
         for draw in self.extra:
             draw(board, self)
 
@@ -182,7 +185,7 @@ class Board:
     def __init__(self, top):
         self.top = top
         self.verticals = []
-        self.track_x = {net: [] for net in TRACKS}
+        self.track_x = {(half, net): [] for half, nets in TRACKS.items() for net in nets}
         self.track_y = {}
         self.straps = {}
 
@@ -197,8 +200,8 @@ class Board:
         return True
 
     def vertical(self, net, goal, landings, span=None, fixed=None):
-        """A metal3 vertical of net from its landings to its channel track
-        (goal "track") or supply strap (goal "strap").
+        """A metal3 vertical of net from its landings to its track in one half of
+        the channel (goal "upper" or "lower") or to its supply strap (goal "strap").
 
         landings are (kind, box): "m2" for metal2 such as rails, "bus" for a gate
         bus, "m1" for metal1 that takes a via1 (ring sides, resistor heads). The
@@ -207,7 +210,7 @@ class Board:
         if goal == "strap":
             end = self.straps[net]
         else:
-            y0, y1 = self.track_y[net]
+            y0, y1 = self.track_y[(goal, net)]
             end = (None, y0, None, y1)
         extents = [(end[1], end[3])]
         for kind, b in landings:
@@ -239,8 +242,8 @@ class Board:
             else:
                 dv.via_array(self.top, 2, (column[0], b[1], column[1], b[3]))
         dv.via_array(self.top, 2, (column[0], end[1], column[1], end[3]))
-        if goal == "track":
-            self.track_x[net].append(x)
+        if goal != "strap":
+            self.track_x[(goal, net)].append(x)
         box(self.top, "metal3", (column[0], y0, column[1], y1))
         self.verticals.append((column[0], column[1], y0, y1, net))
         return x
@@ -257,7 +260,7 @@ class Board:
         box(self.top, "metal2", (x - 0.4, y - side, x + 0.4, y + side))
         box(self.top, "via2", (x - half, y - half, x + half, y + half))
 
-    def terminal(self, ports, net, supply, gates):
+    def terminal(self, ports, net, goal, gates):
         rails = shapes(ports, net, "metal2")
         landings = [("m2", b) for b in rails]
         if net in gates:
@@ -266,7 +269,7 @@ class Board:
             raise ValueError(f"{net} has no rail or gate bus to land on")
         activ = ports["@activ"]
         span = (min([activ[0]] + [b[0] for b in rails]), max([activ[2]] + [b[2] for b in rails]))
-        return self.vertical(net, "strap" if net == supply else "track", landings, span=span)
+        return self.vertical(net, goal, landings, span=span)
 
     def tie(self, side, net, goal):
         inset = 0.5
@@ -274,26 +277,54 @@ class Board:
 
     def channel(self):
         """Track positions below y = 0. Returns the channel's bottom edge."""
-        for k, net in enumerate(TRACKS):
-            y1 = -CHANNEL_MARGIN - k * PITCH
-            self.track_y[net] = (r(y1 - LINE), r(y1))
-        return r(-2 * CHANNEL_MARGIN - (len(TRACKS) - 1) * PITCH - LINE)
+        k = 0
+        for half in ("upper", "lower"):
+            for net in TRACKS[half]:
+                y1 = -CHANNEL_MARGIN - k * PITCH
+                self.track_y[(half, net)] = (r(y1 - LINE), r(y1))
+                k += 1
+        return r(-2 * CHANNEL_MARGIN - (k - 1) * PITCH - LINE)
+
+    def join(self, net):
+        """One vertical between a net's two tracks, at the first free place."""
+        upper, lower = self.track_x[("upper", net)], self.track_x[("lower", net)]
+        if not upper or not lower:
+            return
+        y0 = self.track_y[("lower", net)][0]
+        y1 = self.track_y[("upper", net)][1]
+        start, stop = min(upper + lower), max(upper + lower)
+        count = int(math.floor((stop - start) / STEP + 1e-6)) + 1
+        x = next((c for c in (r(start + k * STEP) for k in range(count))
+                  if self.free(c, y0, y1, net)), None)
+        if x is None:
+            raise ValueError(f"no free place to join the two {net} tracks")
+        for half in ("upper", "lower"):
+            ty0, ty1 = self.track_y[(half, net)]
+            dv.via_array(self.top, 2, (r(x - LINE / 2), ty0, r(x + LINE / 2), ty1))
+            self.track_x[(half, net)].append(x)
+        box(self.top, "metal3", (r(x - LINE / 2), y0, r(x + LINE / 2), y1))
+        self.verticals.append((r(x - LINE / 2), r(x + LINE / 2), y0, y1, net))
 
     def tracks(self, left, right):
+        """Draw every used track; the output lines run on to the right edge and pd
+        to the left edge, each in the upper half where it has a track there."""
+        for net in SHARED:
+            self.join(net)
         ports = {}
-        for net in TRACKS:
-            xs = self.track_x[net]
-            if not xs:
-                continue
-            y0, y1 = self.track_y[net]
-            x0, x1 = r(min(xs) - LINE / 2), r(max(xs) + LINE / 2)
-            if net in OUTPUTS:
-                x1 = right
-                ports[net] = (r(right - PORT), y0, right, y1)
-            if net == "pd":
-                x0 = left
-                ports[net] = (left, y0, r(left + PORT), y1)
-            box(self.top, "metal2", (x0, y0, x1, y1))
+        for half in ("upper", "lower"):
+            for net in TRACKS[half]:
+                xs = self.track_x[(half, net)]
+                if not xs:
+                    continue
+                y0, y1 = self.track_y[(half, net)]
+                x0, x1 = r(min(xs) - LINE / 2), r(max(max(xs) + LINE / 2, min(xs) + LANDING))
+                if net in OUTPUTS and net not in ports:
+                    x1 = right
+                    ports[net] = (r(right - PORT), y0, right, y1)
+                if net == "pd" and net not in ports:
+                    x0 = left
+                    ports[net] = (left, y0, r(left + PORT), y1)
+                box(self.top, "metal2", (x0, y0, x1, y1))
         return ports
 
 
@@ -355,13 +386,13 @@ def startup(upper, lower):
 
         # st from the top row's left end down to the channel
         x, y, _ = ends[(3, "left")]
-        board.vertical("st", "track", [("m2", (x - LINE / 2, y - 0.25, x + LINE / 2, y + 0.25))],
+        board.vertical("st", "upper", [("m2", (x - LINE / 2, y - 0.25, x + LINE / 2, y + 0.25))],
                        fixed=x)
 
         # the chain's gates on vss through one vertical at the middle
         gates = [buses(group.devices[name], "vss")[0] for name, _ in chain]
         middle = r((gates[0][0] + gates[0][2]) / 2)
-        board.vertical("vss", "track", [("bus", b) for b in gates], fixed=middle)
+        board.vertical("vss", "upper", [("bus", b) for b in gates], fixed=middle)
 
     pull.extra += [cut, joints]
     upper.append(pull)
@@ -433,8 +464,8 @@ def mirror_group():
             x0, x1 = (ring[2] - 0.1, plate[2]) if end == "left" else (plate[0], ring[0] + 0.1)
             box(board.top, "metal1", (x0, plate[1], x1, plate[3]))
 
-        # the upper row's vss track returns here
-        board.tie(group.side("top"), "vss", "track")
+        # the channel's vss tracks return here
+        board.tie(group.side("top"), "vss", "lower")
 
     group.extra.append(plates)
     return group
@@ -489,7 +520,7 @@ def rs_group():
     join_heads(group.cell, bars)
     resistor_ring(group, bars)
     group.extra.append(lambda board, g: head_verticals(
-        board, g, [("rs", "track", bars[0]), ("vdd", "strap", bars[-1])]))
+        board, g, [("rs", "upper", bars[0]), ("vdd", "strap", bars[-1])]))
     return group
 
 
@@ -501,7 +532,7 @@ def degeneration_group():
     for name, node in (("xrn3", "sn3"), ("xrn7", "sn7")):
         bars = bar_stack(group.cell, name, node, "vss", x=x)
         stacks += bars
-        heads += [(node, "track", bars[-1]), ("vss", "strap", bars[0])]
+        heads += [(node, "lower", bars[-1]), ("vss", "strap", bars[0])]
         x = r(max(b["@outer"][2] for b in bars) + STACK_GAP)
     resistor_ring(group, stacks)
     group.extra.append(lambda board, g: head_verticals(board, g, heads))
