@@ -190,12 +190,14 @@ class Board:
         self.straps = {}
 
     def free(self, x, y0, y1, net):
-        # a vertical of the same net may lie exactly on another, never just beside it
+        # a vertical of the same net may overlap another exactly in line, never
+        # come just beside or just short of it
         for v in self.verticals:
             gap_x = max(v[0] - (x + LINE / 2), (x - LINE / 2) - v[1])
             gap_y = max(v[2] - y1, y0 - v[3])
             if gap_x < SPACE and gap_y < SPACE:
-                if v[4] != net or abs(v[0] + LINE / 2 - x) > 1e-6:
+                in_line = v[4] == net and abs(v[0] + LINE / 2 - x) < 1e-6 and gap_y <= 0
+                if not in_line:
                     return False
         return True
 
