@@ -153,8 +153,13 @@ lvs-klayout-%:
 	  | sed -E 's/ *\$$.*//; s/^x(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_hv_[np]mos)/M\1 \2 \3 \4 \5 \6/' \
 	  | sed -E 's/^x(\S+) (\S+) (\S+) (\S+) (rppd|rhigh) /R\1 \2 \3 \4 \5 /' \
 	  | sed -E 's/^x(\S+) (\S+) (\S+) cap_cmim /C\1 \2 \3 cap_cmim /'; } > build/lvs_klayout/$*/$*.cdl
+	@# the deck's script exits 0 on a mismatch too, so the verdict is read from its log
 	$(PYTHON_EXE) $(KIT_LVS) --layout=build/gds/$*.gds --netlist=build/lvs_klayout/$*/$*.cdl \
-	  --topcell=$* --run_dir=build/lvs_klayout/$* --combine_devices
+	  --topcell=$* --run_dir=build/lvs_klayout/$* --combine_devices > build/lvs_klayout/$*/run.log 2>&1 || \
+	  { tail -20 build/lvs_klayout/$*/run.log; exit 1; }
+	@grep -q "Comparison mode: PASS" build/lvs_klayout/$*/run.log || \
+	  { grep -E "Outcome|ERROR" build/lvs_klayout/$*/run.log; echo "$*: the kit's klayout lvs reports no match" >&2; exit 1; }
+	@grep -E "Outcome" build/lvs_klayout/$*/run.log | sed -E 's/.*Outcome *\| */$*: /; s/ *\| *$$//'
 
 # the xschem testbench netlisted in batch mode. xschem keeps its own files under HOME, so it
 # gets one in the output folder and never reads the user's

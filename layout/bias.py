@@ -489,11 +489,19 @@ def bar_stack(cell, name, top_net, bottom_net, x=0.0):
     w, l = SIZE[name]["w"], SIZE[name]["l"]
     count = math.ceil(l / BAR_MAX)
     nodes = [top_net] + [f"{name}_{k}" for k in range(1, count)] + [bottom_net]
+
+    # bar lengths on the grid that add up to l exactly, since the kit's lvs sums them
+    # and compares the total without tolerance
+    total = dv.nm(l)
+    base = total // count // dv.GRID * dv.GRID
+    longer = (total - base * count) // dv.GRID
+    lengths = [(base + (dv.GRID if k < longer else 0)) / 1000 for k in range(count)]
+
     bars = []
     for k in range(count):
         t = count - 1 - k
         left, right = (nodes[t], nodes[t + 1]) if t % 2 == 0 else (nodes[t + 1], nodes[t])
-        bars.append(dv.rppd(cell, w, l / count, left, right, (x, r(k * (w + RES_GAP)))))
+        bars.append(dv.rppd(cell, w, lengths[k], left, right, (x, r(k * (w + RES_GAP)))))
     join_heads(cell, bars)
     return bars
 
