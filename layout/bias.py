@@ -23,7 +23,7 @@ ROW_GAP = 0.3        # poly to poly of stacked rows
 RES_GAP = 1.0        # poly to poly of resistor bars side by side
 RES_TO_RING = 0.6    # resistor implant to the ring activ, over EXTB.c (0.31)
 STACK_GAP = 3.0      # between the two stacks of degeneration bars
-BAR_MAX = 52.0       # longest resistor bar, a longer resistor is split into equal bars in series
+BAR_MAX = 52.0       # longest resistor bar, a longer resistor is split into bars in series, equal within 5 nm
 CHANNEL_MARGIN = 0.8
 STRAP = 2.0
 STRAP_GAP = 1.0
@@ -483,7 +483,7 @@ def join_heads(cell, bars):
 
 
 def bar_stack(cell, name, top_net, bottom_net, x=0.0):
-    """A resistor as equal rppd bars stacked in series, top_net at the top bar's
+    """A resistor as rppd bars of equal length (within the grid) stacked in series, top_net at the top bar's
     left head and bottom_net at the free head of the bottom bar. Bars are
     returned bottom first."""
     w, l = SIZE[name]["w"], SIZE[name]["l"]
