@@ -1,19 +1,22 @@
-Layout of the core
-==================
+Layout
+======
 
-rinola_core, the folded-cascode first stage with the trim DAC, is drawn by
-layout/core.py, a gdstk script, and built by ``make gds`` into
-build/gds/rinola_core.gds. Every device is drawn from the kit's layout rules (SG13G2
-Layout Rules, chapter 5) by layout/devices.py: sg13_hv MOS rows under thick gate oxide
-with contacts on every source and drain strip, P+ and N+ tie rings, via arrays and
-straight rppd bars. Every size is read from sizing/sizes.json, so the drawn devices are
-the netlist's. The picture below is made by ``make layout-png``.
+All four leaves are drawn by short gdstk scripts and built by ``make gds`` into
+build/gds: rinola_core (layout/core.py with its pieces pair.py, fold.py and dac.py), bias
+(layout/bias.py), out_stage (layout/out_stage.py) and fb_divider (layout/divider.py).
+Every device is drawn from the kit's layout rules (SG13G2 Layout Rules, chapters 5 and 6)
+by layout/devices.py: sg13_hv MOS rows under thick gate oxide with contacts on every
+source and drain strip, P+ and N+ tie rings, via arrays up to TopMetal1, straight rppd and
+rhigh bars with the marker layers that the kit needs, and MIM squares. Every size is read
+from sizing/sizes.json, so the drawn devices are the netlist's. The pictures are made by
+``make layout-png``. Every port of a leaf is a labelled metal shape in its top cell.
+
+Core
+----
 
 .. image:: layout.png
    :width: 450
 
-Placement
----------
 
 The input pair sits at the top, above a routing channel, with the folding sinks, the
 cascodes and the mirror below it and the trim DAC on the left of the fold.
@@ -51,8 +54,101 @@ cascodes and the mirror below it and the trim DAC on the left of the fold.
 
 fa and fb come down from the pair as Metal3 straps at equal distance from the centre
 line, jog symmetrically on Metal2 in the channel and continue on Metal3 into the fold,
-so the two nets have the same length and layers. Every port of rinola_core is a labelled
-metal shape at the cell's edge.
+so the two nets have the same length and layers.
+
+Bias
+----
+
+.. image:: layout_bias.png
+   :width: 450
+
+PMOS groups sit above a Metal2 channel in N-well rings on vdd, NMOS and resistor groups
+below it in P+ rings on vss. The channel has one half for each row, joined once for each
+net that both rows use, so no placement of the groups can make the rows' verticals cross
+(doc/failures/bias-channel-crossing.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - drawing
+   * - K = 4 pair (xp1, xp2)
+     - xp2's eight fingers split into two wells of four on rs, mirror images either side
+       of xp1's well on vdd, so both centroids fall on xp1's centre. End dummies on every
+       row. The script checks the centroid after placement.
+   * - NMOS mirror (xn1, xn2)
+     - ABBA on one active area, a dummy on its own active area at each end
+   * - R_S (xr1 to xr4)
+     - four rppd bars side by side in one P+ ring
+   * - degeneration (xrn3, xrn7)
+     - 3 and 6 bars in series, equal within the 5 nm grid and adding up to the netlist's
+       length, side by side in one ring
+   * - xcp, start-up, power-down switches
+     - apart from the core: xcp as two rows of 10 fingers, the start-up drawn by one
+       function placed once, the switches in small rings of their own
+   * - outputs
+     - vbp, vbpc, vbnc, vbn and vbo each leave on its own Metal2 track at the right edge
+
+Output stage
+------------
+
+.. image:: layout_out_stage.png
+   :width: 450
+
+The driver's 86 fingers are two rows (44 and 42) in one vdd N-well ring, with x in the
+gate channel between them, so x runs short from the port to every gate and to Rz. The
+sink's 35 fingers are two rows (18 and 17) in their own P+ ring, the pd inverter and the
+X pull-up in small rings beside it. Rz is an rppd bar beside the out strap at x's height,
+and its zc head is stacked up to a TopMetal1 strap into Cc's two 63.685 um MIM squares,
+which share one Metal5 bottom plate on out. The out and vdd paths are sized for 2 mA at
+85 °C by the current-density rules of the kit's process specification (SG13G2 Process
+Specification, section 2.15), and the script prints each path's rating. The narrowest
+are the 2 um Metal3 vdd strap (4 mA) and the 3 um Metal3 out strap (6 mA).
+
+Feedback divider
+----------------
+
+.. image:: layout_fb_divider.png
+   :width: 450
+
+The sixteen rhigh bars lie straight and parallel in one row in the order
+FGFFFFGFFGFFFFGF (F a bar of R_F, G one of R_G), symmetric about the row's centre, with a
+dummy bar at each end tied to the vss ring. R_F's jumpers run on Metal2, R_G's on Metal3
+above R_F's heads, and every head and jumper end has a via array. The tap fb is placed on
+a 2 um Metal3 track where the two legs' wiring cancels in the gain. The sense switch and
+the unity inverter sit right of the row, and C_F (one 22.3 um MIM square) beside them,
+with its bottom plate on fb and its top plate on out.
+
+The extraction the benches simulate holds the divider's wiring resistance as well
+(parasitics = "rc" in signoff/fb_divider.toml, merged by ``make extract``). The script
+also computes each leg's wiring from the kit's technology values (20 ohm a via cut,
+0.103 ohm/sq on Metal2 to Metal5, 0.135 on Metal1, 22 ohm a contact scaled by area) and
+prints it with the gain error it implies. For G = 1 + R_F/(R_G + Z) with the drawn bars
+the gain moves by +1.05e-4 per ohm at R_F's top and −3.15e-4 per ohm at R_G's end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - leg
+     - wiring
+     - gain error
+     - port to its bar
+     - budget
+   * - R_F
+     - 23.590 ohm
+     - +2.47e-3
+     - out, 0.600 ohm
+     - 5 ohm
+   * - R_G
+     - 7.864 ohm
+     - −2.47e-3
+     - ref, 0.492 ohm
+     - 2 ohm
+
+The legs stand at 3.000 to 1, so the two errors cancel to −1.05e-7 of gain. Magic's own
+resistance values for the kit (0.088 ohm/sq on Metal2 and up, 9 ohm a via) are lower than
+the technology values, and its RC extraction moves the nominal ratio by +1e-4 against
+the capacitance-only one (4.0001 against 4.00001 at tt).
 
 Checks
 ------

@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from measure.drawn import netlist_label
+
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "netlist"
 SIZES = ROOT / "sizing" / "sizes.json"
@@ -165,9 +167,10 @@ def measured_run(folder=RUN):
         rows.setdefault(where, {})[entry["row"]] = value
     if not rows:
         raise RunError(f"{shown(values)} holds no figure")
-    # the values say schematic whenever any block is, the inputs tell the extracted core
-    if any(name.endswith(".gds") or name.startswith("build/extracted/") for name in document.get("inputs", {})):
-        netlists = {"extracted core"}
+    # the values say schematic whenever any block is, the inputs tell the drawn leaves
+    label = netlist_label(document.get("inputs", {}))
+    if label:
+        netlists = {label}
     name = f"{shown(report)} ({document['name']}, {document['verdict']}, {', '.join(sorted(netlists))})"
     return name, rows, sigma
 

@@ -54,7 +54,7 @@ def test_good_inputs_print_every_figure_beside_its_measurement(inputs, capsys):
     out, err = capsys.readouterr()
     assert err == ""
     assert "compare: " in out and "devices agree" in out
-    assert "measured: " in out and "(rinola, PASS, extracted core)" in out
+    assert "measured: " in out and "(rinola, PASS, extracted rinola_core)" in out
     paired = [line for line in out.splitlines() if line.startswith("  f_u (MHz)")]
     assert [line.split()[-1] for line in paired] == ["15.620", "12.880", "19.040"]
     assert sum(line.startswith("  supply (uA)") for line in out.splitlines()) == 1

@@ -146,12 +146,18 @@ def test_crossings_table_fails_without_a_bench(tmp_path):
         crossings_table.read(tmp_path)
 
 
-def test_results_name_the_extracted_core_from_the_run_inputs(tmp_path):
+def test_results_name_the_extracted_leaves_from_the_run_inputs(tmp_path):
     spec = tmp_path / "run" / "spec"
     spec.mkdir(parents=True)
     (spec / "values.csv").write_text(VALUES)
     (tmp_path / "run" / "report.json").write_text('{"inputs": {"build/extracted/rinola_core_merged.spice": "0"}}')
-    assert "| extracted core |" in rows_of(results.table(spec / "values.csv", "test run"))["thd"]
+    assert "| extracted rinola_core |" in rows_of(results.table(spec / "values.csv", "test run"))["thd"]
+    (tmp_path / "run" / "report.json").write_text(
+        '{"inputs": {"build/extracted/rinola_core_merged.spice": "0", "build/extracted/bias_merged.spice": "0", '
+        '"build/extracted/out_stage_merged.spice": "0", "build/extracted/fb_divider_merged.spice": "0"}}')
+    assert "| extracted leaves |" in rows_of(results.table(spec / "values.csv", "test run"))["thd"]
+    (tmp_path / "run" / "report.json").write_text('{"inputs": {"build/gds/bias.gds": "0"}}')
+    assert "| extracted bias |" in rows_of(results.table(spec / "values.csv", "test run"))["thd"]
     (tmp_path / "run" / "report.json").write_text('{"inputs": {"netlist/bias.spice": "0"}}')
     assert "| schematic |" in rows_of(results.table(spec / "values.csv", "test run"))["thd"]
 
