@@ -56,7 +56,7 @@ def table(values, run):
         "=========",
         "",
         "The short benches run once outside CI at the crossings of the specification's",
-        "ranges, beside the three sign-off corners, with the core extracted. The trim bench",
+        "ranges, beside the three sign-off corners, with every leaf extracted. The trim bench",
         "and the gain over mismatch samples run at the typical corner only and are not run",
         "here, and supply current is judged at the typical corner alone. Where a bench runs",
         f"at two temperatures both figures are shown. Figures from ``{run}``.",
