@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from layout import merged
 from layout.merged import MergeError, merge
 
 CASE = Path(__file__).parent / "cases" / "extracted_fingers.spice"
@@ -35,6 +36,7 @@ def test_capacitors_and_ports_are_kept():
     text, *_ = merge(CASE.read_text())
     assert "C0 d s 1.5e-15" in text and "Cw1 g vdd 2e-15" in text
     assert "X9 d s vdd rppd l=2u w=1u" in text and "Rfloat0 n1 0 1e15" in text
+    assert "X10 s g vdd rhigh l=19.49u w=11.12u" in text and "X11 g d cap_cmim l=22.3u w=22.3u" in text
     assert text.splitlines()[1].startswith(".subckt cell vdd d g s")
     assert text.rstrip().endswith(".ends cell")
 
@@ -44,6 +46,7 @@ def test_capacitors_and_ports_are_kept():
     lambda t: t.replace(".ends cell\n", ""),
     lambda t: t.replace("Cw1 g vdd 2e-15", "L1 g vdd 1n"),
     lambda t: t.replace("rppd l=2u", "nokit_res l=2u"),
+    lambda t: t.replace("cap_cmim l=22.3u", "nokit_cap l=22.3u"),
     lambda t: t.replace("X2 d g s vdd sg13_hv_pmos ad=1p pd=2u as=3p ps=4u w=3u l=1u pre_layout=0",
                         "X2 d g s vdd sg13_hv_pmos ad=1p pd=2u as=3p ps=4u w=3u l=1u pre_layout=1"),
     lambda t: re.sub(r"(?m)^X.*\n", "", t),
@@ -51,3 +54,9 @@ def test_capacitors_and_ports_are_kept():
 def test_garbled_netlists_fail(change):
     with pytest.raises(MergeError):
         merge(change(CASE.read_text()))
+
+
+@pytest.mark.parametrize("argv", [[], ["nokit_cell"], ["bias", "out_stage"]])
+def test_merge_names_one_drawn_leaf(argv, capsys):
+    assert merged.main(argv) == 2
+    assert "usage" in capsys.readouterr().err

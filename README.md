@@ -1,6 +1,6 @@
 # Rinola
 
-Rinola is a single-ended, gain-of-4 ADC driver for a wearable biopotential chip on IHP SG13G2. It takes the programmable front end's output around the 1.5 V reference and drives a 12-bit SAR input (10 kΩ in parallel with 10 pF) with −70 dBc THD at 2 Vpp. It runs from 3.0 to 3.6 V on sg13_hv devices over −20 to 85 °C. A two-stage Miller amplifier closes a non-inverting gain-of-4 loop through an rhigh divider. The folding sinks and the mirror of the first stage are degenerated in rppd to cut their flicker noise. A 6-bit current DAC trims the offset at production, and a sense switch at the inverting input sets unity gain for that trim, carrying only the pair's gate current so that its on-resistance never enters the gain. A power-down pin turns every branch off between a wearable's measurements. Every device is sized by a geometric program fitted to sg13_hv simulations. The first stage with the trim DAC (rinola_core) is drawn by a gdstk script and simulated from its extraction. A Verilog-A model, fitted at each corner to simulations of the blocks, gives the records too long for transistors: 64k-point spectra and trim statistics over 200 samples.
+Rinola is a single-ended, gain-of-4 ADC driver for a wearable biopotential chip on IHP SG13G2. It takes the programmable front end's output around the 1.5 V reference and drives a 12-bit SAR input (10 kΩ in parallel with 10 pF) with −70 dBc THD at 2 Vpp. It runs from 3.0 to 3.6 V on sg13_hv devices over −20 to 85 °C. A two-stage Miller amplifier closes a non-inverting gain-of-4 loop through an rhigh divider. The folding sinks and the mirror of the first stage are degenerated in rppd to cut their flicker noise. A 6-bit current DAC trims the offset at production, and a sense switch at the inverting input sets unity gain for that trim, carrying only the pair's gate current so that its on-resistance never enters the gain. A power-down pin turns every branch off between a wearable's measurements. Every device is sized by a geometric program fitted to sg13_hv simulations. Its four leaves, the first stage with the trim DAC (rinola_core), the bias, the output stage and the feedback divider, are each drawn by a short gdstk script and simulated from their extractions. A Verilog-A model, fitted at each corner to simulations of the blocks, gives the records too long for transistors: 64k-point spectra and trim statistics over 200 samples.
 
 ```
                  VDD (3.0 to 3.6 V)
@@ -64,14 +64,14 @@ Every figure above comes from transistor netlists in ngspice, apart from the thr
 
 | command | what it does |
 |---|---|
-| `make bench` | the main job: draws and extracts the core, then runs every bench at the typical corner (`CORNER=ss_cold` or `ff_hot` for the others) into build/bench/CORNER/, and prints the table of rows by name with each figure and whether it is met |
-| `make test` | the unit tests, the sizes and the drawn core rebuilt from source, the xschem testbench netlisted and run once at tt, `signoff run` on every configuration in signoff/, the program against that run, then the open items of signoff/pending |
+| `make bench` | the main job: draws and extracts the four leaves, then runs every bench at the typical corner (`CORNER=ss_cold` or `ff_hot` for the others) into build/bench/CORNER/, and prints the table of rows by name with each figure and whether it is met |
+| `make test` | the unit tests, the sizes and the drawn leaves rebuilt from source, the xschem testbench netlisted and run once at tt, `signoff run` on every configuration in signoff/, the program against that run, then the open items of signoff/pending |
 
-Both commands install the Python packages of requirements.txt first, and both check first that $PDK_ROOT/ihp-sg13g2 holds the kit's ngspice models, stopping with a message that names PDK_ROOT if it does not. Each corner of `make bench` keeps its own folder, so runs at several corners stand side by side, and a missed row fails the job only after the whole table is printed. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes on one BLAS thread), which must write the committed sizing/sizes.json byte for byte, so a change of sizes is committed with the change that causes it. It then rebuilds the layout (`make gds`) and the merged extraction (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. A missing, empty or damaged sizes.json, report.json or values.csv, or a figure without a measurement, stops it with one line naming the file and its fault. `.ci/run` installs make, git and (when missing) xschem, and runs `make test`. The whole `.ci/run` took 6 min 52 s on 8 cores on a clean clone of commit 05c0e2d with an empty HOME: the signoff run of signoff/rinola.toml spent 229 s on its benches (the model bench and 30 mismatch samples of the static gain among them) and 90 s on its three faults, and that of the core 28 s on DRC, LVS, extraction, its row and its fault. The results table printed from that run is the same, figure for figure, as the one from the run of commit b0b3e79.
+Both commands install the Python packages of requirements.txt first, and both check first that $PDK_ROOT/ihp-sg13g2 holds the kit's ngspice models, stopping with a message that names PDK_ROOT if it does not. Each corner of `make bench` keeps its own folder, so runs at several corners stand side by side, and a missed row fails the job only after the whole table is printed. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes on one BLAS thread), which must write the committed sizing/sizes.json byte for byte, so a change of sizes is committed with the change that causes it. It then rebuilds the layouts (`make gds`) and the merged extractions (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. A missing, empty or damaged sizes.json, report.json or values.csv, or a figure without a measurement, stops it with one line naming the file and its fault. `.ci/run` installs make, git and (when missing) xschem, and runs `make test`. The whole `.ci/run` took 6 min 52 s on 8 cores on a clean clone of commit 05c0e2d with an empty HOME: the signoff run of signoff/rinola.toml spent 229 s on its benches (the model bench and 30 mismatch samples of the static gain among them) and 90 s on its three faults, and that of the core 28 s on DRC, LVS, extraction, its row and its fault. The results table printed from that run is the same, figure for figure, as the one from the run of commit b0b3e79.
 
 A trim code given with `--at code=` must be an integer from 0 to 63. Any other value stops the deck with a message that names the code, and the bench's rows are left unmeasured. The trim tester runs as the bench trim: `signoff sim signoff/rinola.toml trim --corner tt --samples 2 -j 1` trims two mismatch samples in about 45 s and judges the three trim rows, and `--samples 0` trims the nominal circuit alone (about 22 s) and judges none. signoff's `--samples` takes 0, or 2 or more. `python3 -m tester.trim --help` prints the same.
 
-rinola_core is simulated from its layout, and the layout is drawn from sizing/sizes.json, not from the netlists. An edit to a device of netlist/fc_stage.spice or netlist/trim_dac.spice therefore changes nothing in a run on the extracted core, and LVS fails on it. Such an edit is tried with `--schematic`, or made in the program and carried through a new layout. signoff reports a row as "met on the schematic" whenever any block of the run is a schematic, which stays so while bias, out_stage and fb_divider are not drawn, even though the core in that run is its extraction. The value's netlist column and the results table's "from" column say which.
+Every leaf is simulated from its layout, and the layouts are drawn from sizing/sizes.json, not from the netlists. An edit to a device of a leaf's netlist therefore changes nothing in a run on the extracted leaves, and LVS fails on it. Such an edit is tried with `--schematic`, or made in the program and carried through a new layout. signoff reports a row as "met on the schematic" whenever any block of the run is a schematic. In signoff/rinola.toml no block is, while each leaf's own configuration (bias, out_stage, fb_divider) simulates that leaf from its extraction and the others as schematics. The value's netlist column and the results table's "from" column say which.
 
 Outside CI:
 
@@ -80,8 +80,8 @@ Outside CI:
 | `make crossings` | the short benches at the crossings of the ranges (doc/crossings.rst) |
 | `make shares` | each device's share of the output noise at 1 Hz and 10 kHz, schematic only |
 | `make op` | the operating point against the program, schematic only |
-| `make layout-png` | doc/layout.png from the built GDS, with KLayout and the kit's layer colours |
-| `make lvs-klayout` | the kit's KLayout LVS deck on the drawn core, which reports a match (doc/layout.rst) |
+| `make layout-png` | doc/layout.png (the core) and doc/layout_CELL.png (the other leaves) from the built GDS, with KLayout and the kit's layer colours |
+| `make lvs-klayout` | the kit's KLayout LVS deck on every drawn leaf, failing on any leaf that it does not report as a match (doc/layout.rst) |
 | `make model` | compiles model/rinola.va with OpenVAF to build/model/rinola.osdi (also part of `make test` and `make bench`) |
 | `make distortion` | the transistors' HD2 and HD3 split by block at one corner (doc/model.rst) |
 | `make curves` | fresh runs at the three corners for the datasheet's curves (open-loop gain, THD against amplitude, noise, step response, supply rejection, power-down and wake-up) and its table of characteristics at every corner, about 35 minutes on two cores |
@@ -125,8 +125,8 @@ VOUT = VREF + 4 (VIP − VREF) in normal mode and VOUT = VIP in unity mode, with
 | doc/model.rst | the Verilog-A model, its fits, where the transistors' distortion comes from, and the model against the transistors |
 | doc/long_records.rst | the 64k-point spectra and the 200-sample trim statistics on the model |
 | doc/design_review.rst | the findings of the plan's three reviews, each with its fix and the run that covers it |
-| doc/layout.rst | the drawn core: placement, matching, checks and area |
-| doc/extraction.rst | every row on the extracted core beside the schematic (generated by doc/extraction_table.py) |
+| doc/layout.rst | the drawn leaves: placement, matching, the divider's wiring resistance, checks and areas |
+| doc/extraction.rst | every row on the extracted leaves beside the schematics (generated by doc/extraction_table.py) |
 | doc/low_frequency_noise.rst | the attempts at the 0.5 to 150 Hz stretch row |
 | doc/trim_samples.rst | the trim bench per mismatch sample (generated by doc/trim_table.py) |
 | doc/crossings.rst | the short benches at the crossings of the ranges (`make crossings`, outside CI) |
@@ -138,7 +138,7 @@ VOUT = VREF + 4 (VIP − VREF) in normal mode and VOUT = VIP in unity mode, with
 | folder | contents |
 |---|---|
 | netlist/ | one hand-written subcircuit a block, and the top level rinola.spice |
-| layout/ | the gdstk script of the core (core.py), its pieces (pair, fold, dac), the device primitives, and the merge of the extraction |
+| layout/ | the gdstk scripts of the leaves (core.py with its pieces pair, fold and dac; bias.py; out_stage.py; divider.py), the device primitives, and the merge of the extractions |
 | sizing/ | sweeps, fits, the device model (devices.py), the GP solver and Rinola's program (design.py); sizes.json is its output |
 | benches/ | ngspice decks, one a bench, and their shared fixture and live window |
 | measure/ | THD, noise-share and live-window measurements used by the benches |
