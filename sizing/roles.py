@@ -36,8 +36,9 @@ WIRE_LOADS = {
 
 # the program's allowance for the wiring inside the drawn leaves on x, vout and the tap, fF.
 # the leaves are simulated from their extractions and their schematics carry no wire loads;
-# these are the estimates that the sizes were found with (doc/extraction.rst gives the
-# extracted capacitances beside them)
+# these are the estimates that the sizes were found with. the first drawn leaves extract
+# more (make extract at commit f69a62a): 138 fF on x and 246 fF on out in out_stage, 67 fF
+# on fb and 15 fF on sense in fb_divider. the margins are judged on those extractions
 LEAF_WIRING = {
     "out_stage": {"x": 20.0, "out": 50.0},
     "fb_divider": {"tap": 10.0, "sense": 10.0},
