@@ -7,8 +7,9 @@ below names a failing case worked through the plan, and the test or run that now
 it. "Full run" is the CI run of
 ``signoff run signoff/rinola.toml`` and ``signoff run signoff/rinola_core.toml`` on a clean
 clone of commit 3dd6a7b, with rinola_core simulated from its merged extraction and the
-other blocks from their schematics. Figures are given at tt, ss_cold and ff_hot in that
-order.
+other blocks from their schematics. "Leaves run" is the CI run of every configuration on
+a clean clone of commit 49cb922, with all four leaves drawn and simulated from their
+extractions. Figures are given at tt, ss_cold and ff_hot in that order.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +250,9 @@ fb_divider as schematics. "Crossings" is ``make crossings`` on commit 5bb3366
        plates on zc, bottom plates on VOUT with 74 fF of plate parasitic as a wire load.
        The program sizes Cc as equal units and stops if a unit breaks MIM.g or 8 pF.
      - ``python3 -m sizing.compare`` in CI. openloop and thd at every corner after the
-       split (third run). DRC of the drawn out_stage comes with its layout.
+       split (third run). The drawn out_stage (two 63.685 um MIM squares on one Metal5
+       bottom plate) has zero DRC errors in ``signoff run signoff/out_stage.toml`` (leaves
+       run).
    * - DR21
      - the unity gate across R_F stayed in the feedback path, so unity mode read a gain
        of 1.044 to 1.047 at ss_cold and 85 °C and the trim picked up part of the input's
@@ -286,6 +289,9 @@ fb_divider as schematics. "Crossings" is ``make crossings`` on commit 5bb3366
        estimate of the devices' overlap capacitance (pre_layout), which the extraction
        replaces. A faster loop with 20 pF on vbp reached 0.467 and 0.487 us but broke the
        program's p2 ≥ 4 f_u and was not merged (doc/failures/settling-bias-tail.rst).
+       With every leaf extracted (leaves run) the slower edge takes 0.349, 0.499 and
+       0.242 us, within the design target, and overload recovery 0.601, 0.809 and
+       0.487 us.
    * - DR24
      - supply rejection reaches 0 dB near 4 MHz because the driver's source is on VDD
        while Cc ties X to VOUT
@@ -345,8 +351,9 @@ fb_divider as schematics. "Crossings" is ``make crossings`` on commit 5bb3366
      - out_stage's row is the gain-4 margin with its extraction in place, and bias's
        judges the vbp and vbn branch currents within 1 % with the core and out_stage as
        load
-     - the leaf configurations come with the drawn leaves (signoff/pending,
-       layout_leaves).
+     - own rows out_stage_margin in signoff/out_stage.toml, 82.85, 86.33 and 79.23 deg, and bias_wake in
+       signoff/bias.toml, 4.42, 4.79 and 4.05 us (the slower temperature) against 5 us, every corner and both temperatures
+       (leaves run)
    * - DR31
      - the current budget left out the DAC's 15 uA
      - bookkeeping
@@ -354,6 +361,32 @@ fb_divider as schematics. "Crossings" is ``make crossings`` on commit 5bb3366
        quiescent current
      - supply_current at tt in the third run: 835.1 uA, unchanged from the run of
        79633e4.
+   * - DR34
+     - once bias and fb_divider are simulated from their extractions, a fault that patches
+       only their netlists leaves extraction and schematic apart, which is an error and
+       not a catch
+     - the three planted circuit faults stop being caught
+     - no_startup and startup_ungated patch layout/bias.py and netlist/bias.spice
+       together, divider_swapped_digits patches layout/divider.py and
+       netlist/fb_divider.spice, each with build = "make gds extract". Each patched copy
+       builds and matches in LVS. The leaf's own planted layout fault
+       divider_gain_jumper_on_fb draws R_G's top jumper into the fb track.
+     - faults check of signoff/rinola.toml in the leaves run: 3 of 3 caught (startup,
+       pd_current and model_gain fail). divider_gain_jumper_on_fb fails LVS in
+       signoff/fb_divider.toml.
+   * - DR35
+     - the divider's legs carry tens of ohms of wiring that a capacitance-only extraction
+       hides, at −3·10⁻⁴ of gain per ohm at R_G's end
+     - a false pass on gain_mismatch
+     - via arrays on every head and jumper, the legs' wiring in the ratio 3 to 1, the tap
+       placed where the two cancel. layout/divider.py prints R_F's leg 23.590 ohm, R_G's
+       7.864 ohm, ratio 3.000, gain error −1.05·10⁻⁷, and 0.600 and 0.492 ohm from the
+       out and ref ports to their bars (budgets 5 and 2 ohm). fb_divider's configuration
+       extracts resistance (parasitics = "rc"), and rinola.toml simulates that RC
+       extraction. The datasheet gives the gain's sensitivity to VREF's source resistance.
+       The route from the VREF pin comes with the macro (signoff/pending, layout_macro).
+     - own row divider_ratio on the RC extraction, 30 samples at tt: 3.9910 to 4.0128. gain_mismatch
+       with every leaf extracted: 3.98196 to 4.00512 (leaves run).
 
 Operating point against the program
 -----------------------------------

@@ -145,26 +145,33 @@ the gain moves by +1.05e-4 per ohm at R_F's top and −3.15e-4 per ohm at R_G's 
      - ref, 0.492 ohm
      - 2 ohm
 
-The legs stand at 3.000 to 1, so the two errors cancel to −1.05e-7 of gain. Magic's own
-resistance values for the kit (0.088 ohm/sq on Metal2 and up, 9 ohm a via) are lower than
-the technology values, and its RC extraction moves the nominal ratio by +1e-4 against
-the capacitance-only one (4.0001 against 4.00001 at tt).
+The legs stand at 3.000 to 1, so the two errors cancel to −1.05e-7 of gain (printed by
+``python3 layout/divider.py`` at commit 49cb922). Magic's own resistance values for the
+kit (its extraction rules: 0.088 ohm/sq on Metal2 to Metal5, 9 ohm a via) are lower than
+the technology values, and its RC extraction gives a nominal ratio of 4.0001 at tt
+against 4.0000 with capacitance alone (``signoff sim signoff/fb_divider.toml divider
+--corner tt --samples 0`` at commit 49cb922, and the same on a copy of the configuration
+with parasitics = "c").
 
 Checks
 ------
 
-DRC and LVS are signed off by ``signoff run signoff/rinola_core.toml``: the kit's
-KLayout DRC deck, and Magic's extraction matched by netgen. The same run extracts the
-core, simulates the core's own row (its first-stage excess phase at 10 MHz, between the
-bias and out_stage schematics) and reports the area. Results are in the README's table
-and in doc/extraction.rst.
+DRC and LVS of each leaf are signed off by its own configuration (signoff/rinola_core.toml,
+signoff/bias.toml, signoff/out_stage.toml and signoff/fb_divider.toml): the kit's KLayout
+DRC deck, and Magic's extraction matched by netgen. The same run extracts the leaf,
+simulates its own row with the other blocks as schematics and reports its area. Results
+are in the README's table and in doc/extraction.rst. signoff/fb_divider.toml extracts
+resistance as well as capacitance (parasitics = "rc"), so its row and every bench of
+signoff/rinola.toml see the divider's wiring resistance.
 
-The benches of signoff/rinola.toml simulate Magic's extraction with its fingers merged
+The benches of signoff/rinola.toml simulate Magic's extractions with their fingers merged
 back into one device each (layout/merged.py, ``make extract``). Magic writes one device a
-finger, 614 in all, of which 154 are shorted dummies. The merge gives 45 devices and keeps
-every capacitance. Timed with ``signoff sim`` at tt: one thd run took 304 s on Magic's own
-netlist of the first drawn core (538 fingers) and 45 s on the merged netlist of the final
-one; one trim sample took 334 s on Magic's netlist and 34 s merged.
+finger: 614 in the core, of which 154 are shorted dummies, 78 in the bias and 132 in the
+output stage. The merge gives 41, 31 and 5 MOS devices and keeps every capacitance and
+resistor. The divider's RC extraction splits its nets into pieces, so its 14 switch
+fingers stay separate devices. Timed with ``signoff sim`` at tt on the core alone: one thd
+run took 304 s on Magic's own netlist of the first drawn core (538 fingers) and 45 s on
+the merged netlist of the final one, and one trim sample 334 s against 34 s.
 
 Two of the kit's rules, the 20 um reach of every N+ area outside a well to a substrate
 tie (LU.b) and the space beside a wide line, were also to be measured by a rule-check
@@ -175,18 +182,42 @@ makes. The deck's log of ``signoff run signoff/rinola_core.toml --only drc`` on 
 drawn core, with no error. The layout scripts draw to both rules. The missing script
 stays open in signoff/pending as own_rule_check.
 
-``make lvs-klayout`` runs the kit's KLayout LVS deck on the same GDS, outside CI, against
-the three hand-written netlists joined into one CDL file, where the MOS devices are M
-elements and the resistors R elements with their substrate node. On the final core it
-reports "Comparison mode: PASS (netlists match)", with 45 devices after combining fingers
-(41 MOS and the four rppd bars), in 6.5 s. The first form of the target passed the
+``make lvs-klayout`` runs the kit's KLayout LVS deck on every leaf, outside CI, against
+its hand-written netlists joined into one CDL file, where the MOS devices are M elements,
+the resistors R elements with their substrate node and the MIMs C elements. The deck's
+script exits with 0 on a mismatch too, so the target reads the verdict from its log and
+fails unless it says PASS. At commit f69a62a the deck matched the core, the output stage
+and the divider but not the bias: it sums the lengths of resistor bars in series and
+compares the total with the netlist's exactly, and the bias's degeneration resistors,
+drawn as three and six bars of a length rounded to the 5 nm grid, came to 154.275 and
+308.730 um against 154.270 and 308.735 um. The bars now take lengths that add up to the
+netlist's, and ``make lvs-klayout`` reports "Comparison mode: PASS (netlists match)" on
+all four leaves in 15 s (commit 3d237c9). The first form of the target passed the
 ngspice netlists unchanged, and the deck read no schematic from them
 (doc/failures/klayout-lvs-subcircuits.rst).
 
 Area
 ----
 
-The core measures 174.4 by 165.7 um, 28,900 um² (rinola_core.area_um2 of ``signoff run
-signoff/rinola_core.toml`` in the CI run of commit 3dd6a7b). The area is reported and not
-bound. The region above the DAC and left of the pair is empty, so a later placement could
-save about a fifth of it.
+.. list-table::
+   :header-rows: 1
+
+   * - leaf
+     - size (um)
+     - area (um²)
+   * - rinola_core
+     - 174.4 by 165.7
+     - 28,900
+   * - bias
+     - 311.8 by 59.8
+     - 18,645
+   * - out_stage
+     - 192.3 by 64.9
+     - 12,475
+   * - fb_divider
+     - 258.5 by 35.0
+     - 9,046
+
+Areas are the CELL.area_um2 figures of each leaf's ``signoff run`` in .ci/run on a clean clone of commit 49cb922. They are
+reported and not bound. In the core the region above the DAC and left of the pair is
+empty, so a later placement could save about a fifth of it.

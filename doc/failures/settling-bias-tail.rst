@@ -66,5 +66,8 @@ Decision
 --------
 
 None of the attempts was kept. The settling row (0.6 us) is met on the extracted core,
-which judges it, and the design target of 0.5 us stays missed at ss_cold. The rising
-edge's overshoot and the vbp tail on the falling edge remain the places to work on.
+which judges it. With every leaf drawn and extracted (CI run of commit 49cb922) the slower
+edge takes 0.349, 0.499 and 0.242 us at tt, ss_cold and ff_hot, so the 0.5 us target is
+met by 1 ns at ss_cold. The schematics give 0.451, 0.671 and 0.249 us (doc/extraction.rst).
+The rising edge's overshoot and the vbp tail on the falling edge remain the places to work
+on for margin.
