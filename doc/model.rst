@@ -87,7 +87,7 @@ Parameters
 The model bench (``signoff sim signoff/rinola.toml model``, a command bench in
 model/bench.py) simulates the blocks at the run's corner on the netlists of that run, fits
 the parameters and writes them, with their fit errors, to model_params.json in its run
-folder. rinola_core is the extracted core whenever the run extracts it. The bias nets are
+folder. Every leaf is its extraction whenever the run extracts it. The bias nets are
 held at the values of the live amplifier at rest, read after a 10 us supply ramp, because
 the bias cell lost its state in a sweep that steers the pair fully at ss_cold.
 
