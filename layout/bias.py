@@ -5,6 +5,7 @@ import pathlib
 import gdstk
 
 import devices as dv
+from devices import on_grid as r, rect_um as box
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizing" / "sizes.json"
@@ -39,10 +40,6 @@ TRACKS = {"upper": ["rs", "pm"] + SHARED, "lower": SHARED + ["sn3", "sn7", "nm"]
 OUTPUTS = ["vbp", "vbpc", "vbnc", "vbn", "vbo"]
 
 
-def r(value):
-    return round(value * 200) / 200
-
-
 SIZE = json.loads(SIZES.read_text())["devices"]["bias"]
 
 
@@ -72,10 +69,6 @@ def strips(ports):
     found = [(net, b) for net, items in ports.items() if not net.startswith("@")
              for lay, b in items if lay == dv.LAYER["metal1"] and activ[1] <= b[1] < activ[3]]
     return sorted(found, key=lambda item: item[1][0])
-
-
-def box(cell, layer, b):
-    return dv.rect(cell, layer, tuple(dv.nm(v) for v in b))
 
 
 def shift(b, dx, dy):

@@ -3,6 +3,7 @@ import pathlib
 import gdstk
 
 import devices as dv
+from devices import on_grid as r, rect_um as box
 from dac import dac
 from fold import fold
 from pair import pair
@@ -15,14 +16,6 @@ SUPPLY = 2.0        # vdd track and riser, vss strap
 SPACE = 0.6         # between tracks, the wide-metal space everywhere (SG13G2 Layout Rules, section 5.17, Mn.f)
 RISER_GAP = 0.8     # dac risers to the pieces beside them
 PORT = 1.0          # length of a labelled port box
-
-
-def r(value):
-    return round(value * 200) / 200
-
-
-def box(cell, layer, b):
-    return dv.rect(cell, layer, tuple(dv.nm(v) for v in b))
 
 
 def vias(cell, b):

@@ -103,6 +103,22 @@ def union_box(boxes):
             max(b[2] for b in boxes), max(b[3] for b in boxes))
 
 
+def on_grid(value_um):
+    """A coordinate in um rounded to the 5 nm grid."""
+    return round(value_um * 200) / 200
+
+
+def rect_um(cell, layer, box):
+    return rect(cell, layer, tuple(nm(v) for v in box))
+
+
+def place(top, cell, ports, x, y):
+    """A reference to cell at (x, y) um on the grid; returns its moved ports."""
+    x, y = on_grid(x), on_grid(y)
+    top.add(gdstk.Reference(cell, (x, y)))
+    return moved(ports, x, y)
+
+
 def rect(cell, layer, box):
     """Add a rectangle given in nm; returns the box in um."""
     box_um = um_box(box)
@@ -476,20 +492,11 @@ CONTBAR_M1_ENC = 50          # cntb.h1, section 5.15
 RPPD_HEAD = RPPD_SAL_TO_CONT + CONT + POLY_ENC_CONT
 
 
-def rppd(cell, w, l, a_net, b_net, origin, vertical=False, ports=None):
-    """A straight rppd bar with a contact bar in each head.
-
-    origin (um) is the lower left corner of the body, the poly under the salicide
-    block, which is l long and w wide; l is measured between the two salicide
-    block edges, as the kit defines it. The bar runs along x with head a on the
-    left, or along y with head a at the bottom. Its bulk is the well under it,
-    so a bar meant for vss is placed outside every nwell. Returns ports
-    {a_net: [(metal1, box)], b_net: [...], "@body": box, "@outer": box}, in um.
-    """
+def _poly_bar(cell, kind, w, l, a_net, b_net, origin, vertical, ports, implants):
     ports = {} if ports is None else ports
     width, length = nm(w), nm(l)
     if width < RPPD_W_MIN or length < RPPD_L_MIN:
-        raise ValueError(f"rppd {w} x {l} under the minimum")
+        raise ValueError(f"{kind} {w} x {l} under the minimum")
     x0, y0 = nm(origin[0]), nm(origin[1])
 
     def place_box(box):
@@ -503,8 +510,8 @@ def rppd(cell, w, l, a_net, b_net, origin, vertical=False, ports=None):
     rect(cell, "gatpoly", place_box(poly))
     rect(cell, RES_LAYER["polyres"], place_box(body))
     rect(cell, RES_LAYER["salblock"], place_box((0, -SAL_OVER_POLY, length, width + SAL_OVER_POLY)))
-    rect(cell, "psd", place_box(implant))
-    rect(cell, RES_LAYER["extblock"], place_box(implant))
+    for layer in implants:
+        rect(cell, layer, place_box(implant))
 
     # heads: one contact bar across the width, metal1 over it
     bar_y0, bar_y1 = POLY_ENC_CONT, width - POLY_ENC_CONT
@@ -517,50 +524,32 @@ def rppd(cell, w, l, a_net, b_net, origin, vertical=False, ports=None):
     return ports
 
 
-# rhigh resistor
+def rppd(cell, w, l, a_net, b_net, origin, vertical=False, ports=None):
+    """A straight rppd bar with a contact bar in each head.
+
+    origin (um) is the lower left corner of the body, the poly under the salicide
+    block, which is l long and w wide; l is measured between the two salicide
+    block edges, as the kit defines it. The bar runs along x with head a on the
+    left, or along y with head a at the bottom. Its bulk is the well under it,
+    so a bar meant for vss is placed outside every nwell. Returns ports
+    {a_net: [(metal1, box)], b_net: [...], "@body": box, "@outer": box}, in um.
+    """
+    return _poly_bar(cell, "rppd", w, l, a_net, b_net, origin, vertical, ports,
+                     ("psd", RES_LAYER["extblock"]))
+
+
+# rhigh resistor: the same bar with nsd over exactly the psd (rhi.b, section 6.4). its
+# minimum width and length (rhi.a, rhi.f), salicide block to contact (rhi.d) and implant
+# overlap (rhi.c, rhi.e) are rppd's values
 
 NSD = (7, 0)
-RHIGH_W_MIN = 500            # rhi.a, section 6.4
-RHIGH_L_MIN = 500            # rhi.f
-RHIGH_SAL_TO_CONT = 200      # rhi.d, exact
-RHIGH_IMPLANT = 200          # psd, nsd and extblock over the poly, rhi.c and rhi.e (0.18)
-RHIGH_HEAD = RHIGH_SAL_TO_CONT + CONT + POLY_ENC_CONT
 
 
 def rhigh(cell, w, l, a_net, b_net, origin, vertical=False, ports=None):
-    """A straight rhigh bar with a contact bar in each head.
-
-    Drawn as rppd is, with nsd over exactly the psd (rhi.b), so the body, heads,
-    origin and ports follow rppd().
-    """
-    ports = {} if ports is None else ports
-    width, length = nm(w), nm(l)
-    if width < RHIGH_W_MIN or length < RHIGH_L_MIN:
-        raise ValueError(f"rhigh {w} x {l} under the minimum")
-    x0, y0 = nm(origin[0]), nm(origin[1])
-
-    def place_box(box):
-        if vertical:
-            box = (box[1], box[0], box[3], box[2])
-        return (box[0] + x0, box[1] + y0, box[2] + x0, box[3] + y0)
-
-    body = (0, 0, length, width)
-    poly = (-RHIGH_HEAD, 0, length + RHIGH_HEAD, width)
-    implant = grow(poly, RHIGH_IMPLANT)
-    rect(cell, "gatpoly", place_box(poly))
-    rect(cell, RES_LAYER["polyres"], place_box(body))
-    rect(cell, RES_LAYER["salblock"], place_box((0, -SAL_OVER_POLY, length, width + SAL_OVER_POLY)))
-    for layer in ("psd", NSD, RES_LAYER["extblock"]):
-        rect(cell, layer, place_box(implant))
-
-    bar_y0, bar_y1 = POLY_ENC_CONT, width - POLY_ENC_CONT
-    for net, x in ((a_net, -RHIGH_SAL_TO_CONT - CONT), (b_net, length + RHIGH_SAL_TO_CONT)):
-        rect(cell, "cont", place_box((x, bar_y0, x + CONT, bar_y1)))
-        metal = grow((x, bar_y0, x + CONT, bar_y1), CONTBAR_M1_ENC)
-        add_port(ports, net, LAYER["metal1"], rect(cell, "metal1", place_box(metal)))
-    ports["@body"] = um_box(place_box(body))
-    ports["@outer"] = um_box(place_box(implant))
-    return ports
+    """A straight rhigh bar with a contact bar in each head; body, heads, origin and
+    ports as rppd()."""
+    return _poly_bar(cell, "rhigh", w, l, a_net, b_net, origin, vertical, ports,
+                     ("psd", NSD, RES_LAYER["extblock"]))
 
 
 # mim capacitor and the vias up to topmetal1

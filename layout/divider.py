@@ -24,7 +24,7 @@ FB_TRACK = 2000       # top metal3 fb track, narrow enough to hold the tap's bal
 TAP = 1000            # width of the via2 array at the fb tap
 RES_TO_RING = 600     # resistor implant to the p+ ring's activ
 RING_CLEAR = 620      # pad metal1 to the ring's metal1, over m1.f (0.6)
-HEAD_METAL = dv.RHIGH_SAL_TO_CONT - dv.CONTBAR_M1_ENC   # body end to a head's metal1
+HEAD_METAL = dv.RPPD_SAL_TO_CONT - dv.CONTBAR_M1_ENC    # body end to a head's metal1 (rhi.d is rppd.c)
 PORT = 1000           # length of a labelled port box
 BUDGET = {"out": 5.0, "ref": 2.0}   # port to its bar, ohm
 

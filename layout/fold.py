@@ -5,6 +5,7 @@ import pathlib
 import gdstk
 
 import devices as dev
+from devices import on_grid as r, place, rect_um as box
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizing" / "sizes.json"
@@ -26,20 +27,6 @@ RES_GAP = 1.0       # poly to poly of two resistors side by side
 RES_TO_RISER = 0.8  # resistor to the metal3 risers beside it
 RES_TO_RING = 0.6   # resistor implant to the p+ ring's activ, over extb.c (0.31)
 SAL_SPACE = 0.42    # sal.b, section 5.13
-
-
-def r(value):
-    return round(value * 200) / 200
-
-
-def box(cell, layer, b):
-    return dev.rect(cell, layer, tuple(dev.nm(v) for v in b))
-
-
-def place(top, cell, ports, x, y):
-    x, y = r(x), r(y)
-    top.add(gdstk.Reference(cell, (x, y)))
-    return dev.moved(ports, x, y)
 
 
 def shapes(ports, net, layer):

@@ -4,6 +4,7 @@ import pathlib
 import gdstk
 
 import devices as dv
+from devices import on_grid as r, place, rect_um as box
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizing" / "sizes.json"
@@ -27,20 +28,6 @@ PORT = 1.0
 DESIGN_MA = 2.0
 DENSITY_MA_UM = {"metal1": 1.0, "metal2": 2.0, "metal3": 2.0, "metal4": 2.0, "metal5": 2.0}
 CUT_MA = 0.4        # via1 to via4
-
-
-def r(value):
-    return round(value * 200) / 200
-
-
-def box(cell, layer, b):
-    return dv.rect(cell, layer, tuple(dv.nm(v) for v in b))
-
-
-def place(top, cell, ports, x, y):
-    x, y = r(x), r(y)
-    top.add(gdstk.Reference(cell, (x, y)))
-    return dv.moved(ports, x, y)
 
 
 def shapes(ports, net, layer):
