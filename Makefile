@@ -44,7 +44,7 @@ $(SETUP): requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	@mkdir -p build && touch $@
 
-# main job: every bench at one corner on the extracted core, each corner in its own folder,
+# main job: every bench at one corner on the extracted leaves, each corner in its own folder,
 # then the table of results. a missed row (the supply row at ff_hot, say) fails the job only
 # after the table is printed
 bench: corner pdk $(SETUP) extract model
@@ -89,7 +89,7 @@ crossings: pdk $(SETUP)
 distortion: corner pdk $(SETUP) extract model
 	signoff sim signoff/rinola.toml distortion --corner $(CORNER) --out $(BENCH_OUT)/distortion
 
-# tests: unit tests, the sizes and the drawn core rebuilt from source, sign-off of every
+# tests: unit tests, the sizes and the drawn leaves rebuilt from source, sign-off of every
 # configuration, the program against that run, then the open items
 test: pdk unit sizes extract model xschem-run
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
