@@ -5,7 +5,7 @@ import pathlib
 import gdstk
 
 import devices as dv
-from devices import on_grid as r, rect_um as box
+from devices import on_grid as r, rect_um as box, shapes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizing" / "sizes.json"
@@ -52,10 +52,6 @@ def same_size(names):
     sizes = {(SIZE[n]["w"], SIZE[n]["l"], SIZE[n].get("ng")) for n in names}
     if len(sizes) != 1:
         raise ValueError(f"{', '.join(names)} differ in size: {sorted(sizes)}")
-
-
-def shapes(ports, net, layer):
-    return [b for lay, b in ports.get(net, []) if lay == dv.LAYER[layer]]
 
 
 def buses(ports, net):

@@ -119,6 +119,27 @@ def place(top, cell, ports, x, y):
     return moved(ports, x, y)
 
 
+def shapes(ports, net, layer):
+    """The boxes (um) of a net's ports on one layer."""
+    return [b for lay, b in ports.get(net, []) if lay == LAYER[layer]]
+
+
+def rail(ports, net):
+    return shapes(ports, net, "metal2")[0]
+
+
+def bus(ports, net):
+    """The metal1 gate bus of a net, the one shape outside the activ rows."""
+    activ = ports["@activ"]
+    return [b for b in shapes(ports, net, "metal1") if b[3] <= activ[1] or b[1] >= activ[3]][0]
+
+
+def strips(ports, net):
+    activ = ports["@activ"]
+    return sorted((b for b in shapes(ports, net, "metal1") if activ[1] <= b[1] < activ[3]),
+                  key=lambda b: b[0])
+
+
 def rect(cell, layer, box):
     """Add a rectangle given in nm; returns the box in um."""
     box_um = um_box(box)

@@ -5,7 +5,7 @@ import pathlib
 import gdstk
 
 import devices as dev
-from devices import on_grid as r, place, rect_um as box
+from devices import bus, on_grid as r, place, rail, rect_um as box, shapes, strips
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizing" / "sizes.json"
@@ -27,26 +27,6 @@ RES_GAP = 1.0       # poly to poly of two resistors side by side
 RES_TO_RISER = 0.8  # resistor to the metal3 risers beside it
 RES_TO_RING = 0.6   # resistor implant to the p+ ring's activ, over extb.c (0.31)
 SAL_SPACE = 0.42    # sal.b, section 5.13
-
-
-def shapes(ports, net, layer):
-    return [b for lay, b in ports[net] if lay == dev.LAYER[layer]]
-
-
-def rail(ports, net):
-    return shapes(ports, net, "metal2")[0]
-
-
-def bus(ports, net):
-    """The metal1 gate bus of a net, the one shape outside the activ rows."""
-    activ = ports["@activ"]
-    return [b for b in shapes(ports, net, "metal1") if b[3] <= activ[1] or b[1] >= activ[3]][0]
-
-
-def strips(ports, net):
-    activ = ports["@activ"]
-    return sorted((b for b in shapes(ports, net, "metal1") if activ[1] <= b[1] < activ[3]),
-                  key=lambda b: b[0])
 
 
 def bus_via(cell, x, bus_box, up=2):

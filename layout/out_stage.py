@@ -4,7 +4,7 @@ import pathlib
 import gdstk
 
 import devices as dv
-from devices import on_grid as r, place, rect_um as box
+from devices import bus, on_grid as r, place, rail, rect_um as box, shapes, strips
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIZES = ROOT / "sizing" / "sizes.json"
@@ -28,25 +28,6 @@ PORT = 1.0
 DESIGN_MA = 2.0
 DENSITY_MA_UM = {"metal1": 1.0, "metal2": 2.0, "metal3": 2.0, "metal4": 2.0, "metal5": 2.0}
 CUT_MA = 0.4        # via1 to via4
-
-
-def shapes(ports, net, layer):
-    return [b for lay, b in ports.get(net, []) if lay == dv.LAYER[layer]]
-
-
-def rail(ports, net):
-    return shapes(ports, net, "metal2")[0]
-
-
-def bus(ports, net):
-    activ = ports["@activ"]
-    return [b for b in shapes(ports, net, "metal1") if b[3] <= activ[1] or b[1] >= activ[3]][0]
-
-
-def strips(ports, net):
-    activ = ports["@activ"]
-    return sorted((b for b in shapes(ports, net, "metal1") if activ[1] <= b[1] < activ[3]),
-                  key=lambda b: b[0])
 
 
 def extent(ports):
