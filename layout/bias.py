@@ -636,9 +636,6 @@ def bias():
 
 if __name__ == "__main__":
     cell, bbox = bias()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT))
+    dv.write_gds(cell, OUT)
     width, height = bbox[2] - bbox[0], bbox[3] - bbox[1]
     print(f"bias: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")

@@ -177,11 +177,7 @@ def core():
 
 if __name__ == "__main__":
     cell, bbox = core()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cells = {c.name: c for c in cell.dependencies(True)}
-    library.add(cell, *cells.values())
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT))
+    dv.write_gds(cell, OUT)
     width, height = bbox[2] - bbox[0], bbox[3] - bbox[1]
     print(f"rinola_core: {width:.2f} x {height:.2f} um, {width * height:.0f} um2, "
           f"box ({bbox[0]:.3f}, {bbox[1]:.3f}, {bbox[2]:.3f}, {bbox[3]:.3f})")

@@ -140,6 +140,15 @@ def strips(ports, net):
                   key=lambda b: b[0])
 
 
+def write_gds(cell, path):
+    """cell and every cell below it into one GDS file in um, on the 1 nm database grid."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    below = {c.name: c for c in cell.dependencies(True)}
+    library.add(cell, *below.values())
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
 def rect(cell, layer, box):
     """Add a rectangle given in nm; returns the box in um."""
     box_um = um_box(box)

@@ -537,8 +537,5 @@ def report(bbox, row, sensitivity):
 
 if __name__ == "__main__":
     cell, bbox, row, sensitivity = fb_divider()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT))
+    dv.write_gds(cell, OUT)
     report(bbox, row, sensitivity)
