@@ -10,7 +10,7 @@ to 154.275 and 308.730 um. Magic and netgen in signoff's LVS accept that (sizes 
 but the kit's KLayout LVS deck sums series bars and compares the total length with the
 netlist's exactly, so ``make lvs-klayout`` at commit f69a62a reported "netlists do not
 match" on sn3 and sn7 for the bias. The target still exited with 0, because the deck's
-script does so on a mismatch too, and the first reading of its output took it for a pass.
+script does so on a mismatch too, so only its log showed the failure.
 
 Fix
 ---
