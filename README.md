@@ -72,7 +72,7 @@ Every figure above comes from transistor netlists in ngspice, apart from the thr
 | `make bench` | the main job: draws and extracts the four leaves, then runs every bench at the typical corner (`CORNER=ss_cold` or `ff_hot` for the others) into build/bench/CORNER/, and prints the table of rows by name with each figure and whether it is met |
 | `make test` | the unit tests, the sizes and the drawn leaves rebuilt from source, the xschem testbench netlisted and run once at tt, `signoff run` on every configuration in signoff/, the program against that run, then the open items of signoff/pending |
 
-Both commands install the Python packages of requirements.txt first, and both check first that $PDK_ROOT/ihp-sg13g2 holds the kit's ngspice models, stopping with a message that names PDK_ROOT if it does not. Each corner of `make bench` keeps its own folder, so runs at several corners stand side by side, and a missed row fails the job only after the whole table is printed. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes on one BLAS thread), which must write the committed sizing/sizes.json byte for byte, so a change of sizes is committed with the change that causes it. It then rebuilds the layouts (`make gds`) and the merged extractions (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. A missing, empty or damaged sizes.json, report.json or values.csv, or a figure without a measurement, stops it with one line naming the file and its fault. `.ci/run` installs make, git and (when missing) xschem, and runs `make test`. The whole `.ci/run` took 11 min 25 s on 8 cores on a clean clone of commit 49cb922 with an empty HOME: the signoff run of signoff/rinola.toml spent 362 s on its benches (the model bench and 30 mismatch samples of the static gain among them) and 137 s on its three faults, each of which rebuilds the layouts and extractions, and those of the four leaves 15 to 37 s each on DRC, LVS, extraction, their rows and faults. The same `.ci/run` was repeated on commits 08a96e4, 5f1131a and 9e1c3e4, after the layout scripts' shared helpers moved into layout/devices.py with every GDS unchanged polygon for polygon: each passed in 11 to 12.5 minutes with the same verdicts, and their figures differ from the table's and from each other's only in the fifth or sixth digit, apart from model_thd, which read 0.04046 to 0.04115 dB. The runs are not bit-for-bit repeatable on the same layout, and no run's figure lies near its limit by that much.
+Both commands install the Python packages of requirements.txt first, and both check first that $PDK_ROOT/ihp-sg13g2 holds the kit's ngspice models, stopping with a message that names PDK_ROOT if it does not. Each corner of `make bench` keeps its own folder, so runs at several corners stand side by side, and a missed row fails the job only after the whole table is printed. `make test` rebuilds the sizes (`make sizes`: sweeps, fits and the geometric program, about 3 minutes on one BLAS thread), which must write the committed sizing/sizes.json byte for byte, so a change of sizes is committed with the change that causes it. It then rebuilds the layouts (`make gds`) and the merged extractions (`make extract`), and `python3 -m sizing.compare` checks every netlist device against the program and prints its predictions beside the figures of the last `signoff run signoff/rinola.toml`. A missing, empty or damaged sizes.json, report.json or values.csv, or a figure without a measurement, stops it with one line naming the file and its fault. `.ci/run` installs make, git and (when missing) xschem, and runs `make test`. The whole `.ci/run` took 11 min 25 s on 8 cores on a clean clone of commit 49cb922 with an empty HOME: the signoff run of signoff/rinola.toml spent 362 s on its benches (the model bench and 30 mismatch samples of the static gain among them) and 137 s on its three faults, each of which rebuilds the layouts and extractions, and those of the four leaves 15 to 37 s each on DRC, LVS, extraction, their rows and faults. The same `.ci/run` was repeated on commits 08a96e4, 5f1131a and 9e1c3e4, after the layout scripts' shared helpers moved into layout/devices.py with every GDS unchanged polygon for polygon: each passed in 11 to 12.5 minutes with the same verdicts, and their figures differ from the table's and from each other's only in the fifth or sixth digit, apart from model_thd, which read 0.04046 to 0.04115 dB. The runs are not bit-for-bit repeatable on the same layout, and the spread is far below every row's distance to its limit.
 
 A trim code given with `--at code=` must be an integer from 0 to 63. Any other value stops the deck with a message that names the code, and the bench's rows are left unmeasured. The trim tester runs as the bench trim: `signoff sim signoff/rinola.toml trim --corner tt --samples 2 -j 1` trims two mismatch samples in about 45 s and judges the three trim rows, and `--samples 0` trims the nominal circuit alone (about 22 s) and judges none. signoff's `--samples` takes 0, or 2 or more. `python3 -m tester.trim --help` prints the same.
 
